@@ -1,0 +1,48 @@
+# lesser-spur: 10-bit 500 MS/s current-steering DAC on IHP SG13G2
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/dac.toml
+PATTERNS := glitch step ramp sine
+COSIM := $(PATTERNS:%=build/cosim/%.vvp)
+EQF := build/eqf/dac_core_eqf.sp build/eqf/dac_top_eqf.sp
+RTL := rtl/dac_datapath.sv benches/dac_cosim.sv
+
+.PHONY: all build test check signoff sine clean
+.SECONDARY: $(PATTERNS:%=build/cosim/%.hex)
+
+all: build
+
+build: $(COSIM) $(EQF)
+
+build/cosim/%.hex: meas/patterns.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m meas.patterns $* $@
+
+build/cosim/%.vvp: build/cosim/%.hex $(RTL)
+	iverilog -g2012 -DCODE_FILE='"$(abspath build/cosim/$*.hex)"' -o $@ $(RTL)
+
+# the equal-finger core and top differ from the real ones only in the array they instantiate
+build/eqf/dac_core_eqf.sp: cells/dac_core.sp
+	@mkdir -p $(@D)
+	sed -e 's/\bdac_array\b/dac_array_eqf/' -e 's/\bdac_core\b/dac_core_eqf/' -e '1a * generated from $< by the Makefile' $< > $@
+
+build/eqf/dac_top_eqf.sp: cells/dac_top.sp
+	@mkdir -p $(@D)
+	sed -e 's/\bdac_core\b/dac_core_eqf/' -e 's/\bdac_top\b/dac_top_eqf/' -e '1a * generated from $< by the Makefile' $< > $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+check: build test signoff
+
+# the main job: the whole DAC converts the test sine at typical
+sine: build
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt
+	$(PYTHON) -m meas.plot_spectrum build/signoff/dac.sim.sine/spec/sine/tt/sine.txt build/spectrum_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,7 @@
+* glitch_eqf: the glitch run on the array with both switch fingers at L + dL/2
+.param tper=2n
+.include benches/dac_env.inc
+.include $ROOT/build/eqf/dac_core_eqf.sp
+.include $ROOT/build/eqf/dac_top_eqf.sp
+.include benches/glitch_run.inc
+.end

@@ -1,0 +1,197 @@
+Design review
+=============
+
+The plan of the DAC was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. Each finding below has its failing case, its severity, what was changed,
+and the test or run that shows the fix. Where that test belongs to a part not built yet, the row names
+the step and the part stands in ``signoff/pending``. A second reading of the plan later added S1 and S2.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Glitch and step drove the core with ideal 125 uA sinks, so the full-scale current never saw
+       VREF, the OTA, the turn-around, the global mirror or R_SET, and an OTA settling FSADJ 12 mV off
+       would have passed.
+     - serious
+     - Every whole-DAC bench instantiates ``dac_top`` through ``benches/dac_env.inc``: VREF through
+       1 kohm, R_SET 4.8 kohm with 5 pF, a kit clock buffer from a 50 ps edge, kit buffers on the cell
+       data, 25 ohm and 2 pF on each output.
+     - The step bench at every corner (``step.ifs_ma``). R_SET at 4.9 kohm moves I_REF and the lbias
+       and unary currents by -2.04 to -2.05 % at typical (``benches/bias_rset.sp``, hand run) and
+       ``step.ifs_ma`` by the amount recorded in ``runs/rset_4k9.md``. The planted 1:1.05 turn-around
+       fault is a later step (``fault_circuit_turnaround`` in pending).
+   * - R2
+     - A register-free datapath launched on the falling edge had 0.9 ns for 1.1 to 1.8 ns of logic at
+       the slow corner, and a transparent cell latch would pass the row-3 decoder hazard at 511 to 512.
+     - serious
+     - ``rtl/dac_datapath.sv`` registers its 67 outputs; ``dac_latch`` is a master latch (open while
+       CK is low) ahead of the low-crossing slave (open while CK is high), so the switches move only
+       just after CK rises.
+     - ``benches/latch_timing.sp``: kit buffer into ``dac_latch`` at ss_hot with data 100 ps before
+       and 50 ps after the edge. The glitch bench runs the datapath and the 67 registers together.
+       Setup and hold of the routed datapath are the flow's rows (``flow`` in pending).
+   * - R3
+     - The last entry into the 0.5 LSB band fell at the last clock edge of the record, because each
+       CK edge kicks v_diff by several LSB at code 1023, so settle_ns read the hold length.
+     - serious
+     - ``meas/settle.py`` takes errors against the steady waveform of each code at the same clock
+       phase and searches only the two periods after the launching edge.
+     - ``tests/test_meas.py``: RC step with a spike every 1 ns reads 0.48 ns, a slow second pole misses
+       2 ns, a record with no transition fails.
+   * - R4
+     - Opening the loop at VBN, the dominant-pole node, moves the dominant pole, so pm_deg is not the
+       loop's margin.
+     - serious
+     - ``benches/bias_loop.sp`` breaks the loop at the OTA's FSADJ-sense gate (1 GH from FSADJ, AC
+       through 1 F), with lbias and a lumped array stand-in as load.
+     - ``benches/bias_step.sp`` (hand run, ff at -40 C): a 10 mV VREF step overshoots 3.32 %, which a
+       second-order loop has at 66.9 degrees, against pm_deg = 65.5. With half the compensation,
+       11.9 % (56.5 degrees) against pm_deg = 56.5.
+   * - R5
+     - The FSADJ pole is fixed by the bench parts while the crossover rises with mobility, so a loop
+       tuned at ff_hot has 42 to 49 degrees at ff, 1.32 V, -40 C, which no corner ran.
+     - serious
+     - The limits run bias_stability and bias_startup at -40 and 125 C at every corner. The loop is
+       compensated at ff and -40 C (9.6 pF of MIM on VBN).
+     - bias_stability and bias_startup at every corner and both temperatures; the ff at -40 C
+       crossing gives 65.5 degrees (hand run).
+   * - R6
+     - Kind models has no DRC, LVS or extraction, so a layout fault would have nothing to fail.
+     - serious
+     - Once drawn, the array gets its layout key and its own configuration of kind analog.
+     - Later step (``layout`` and ``fault_layout`` in pending).
+   * - R7
+     - Binary switches of unary size leave 60 fC (1.5 pV s) at mid-code, where one unary pair flips
+       one way and four binary pairs the other.
+     - serious
+     - Binary switch fingers are 1, 2, 4 and 8 sixteenths of the unary ones at the same L and L + dL,
+       and half-width dummy gates give every register the load of a unary switch side.
+     - ``benches/cell_charge.sp`` (hand runs at tt, ss_cold, ss_hot, ff_hot): output charge per flip
+       of 1.27, 2.55, 5.12, 8.96 and 16.6 fC for 1, 2, 4, 8 and 16 LSB at typical, so the binary cells
+       sit 1.08 to 1.28 times above exact proportion and the mid-code residual is 1.1 to 1.9 fC against
+       40 fC. The glitch bench runs both directions at every corner.
+   * - R8
+     - ss at 1.08 V and 125 C needs about 1.01 V of the 1.08 V for one cell and has the slowest
+       registers, and no corner ran it.
+     - serious
+     - The limits add the ss_hot corner.
+     - Every row at ss_hot; ``benches/cell_headroom.sp`` shows every device of an ON cell saturated
+       with the output at 100 mV there.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - m1
+     - A datapath in d_cosim draws no power, so pa_mw cannot include logic.
+     - minor
+     - Logic power comes from the flow's power report with the sine's activity.
+     - Later step (``flow`` in pending).
+   * - m2
+     - Averaging v_512 over the periods right after the edge puts the glitch into its own reference
+       (28 % low).
+     - minor
+     - v_511 is the period ending at the edge, v_512 the third and fourth periods after it.
+     - ``tests/test_meas.py``: a 1-LSB step with a 1.0 pV s pulse reads 1.00 +- 0.02.
+   * - m3
+     - The decoder did not state R_7 = C_7 = 0, so the RTL and the model could differ.
+     - minor
+     - Stated in ``rtl/dac_datapath.sv``.
+     - The datapath bench against the model (``datapath_bench`` in pending); the glitch and ramp runs
+       pass every row boundary through the RTL.
+   * - m4
+     - The sine record was read as 128 sine periods.
+     - minor
+     - 10 lead-in and 128 measured clock periods (13 sine cycles), in ``meas/patterns.py``.
+     - ``tests/test_meas.py`` plays the sine schedule through the measurement.
+   * - m5
+     - A 20 to 60 ps finger stagger is out of reach with quasi-static models and 0.11 V of
+       short-channel span.
+     - minor
+     - dL = 0.2 um takes most of the available threshold step (14 to 16 mV); the stagger is a few ps.
+     - ``benches/cell_charge.sp`` prints each finger's half-current time (0.4 to 0.9 ps apart).
+       The glitch bench prints the crossing and the common node, but not the finger currents, which
+       signoff's renumbered devices do not expose.
+   * - m6
+     - One LSB of offset is 54 dB below the fundamental, so bin 0 must not count as a spur.
+     - minor
+     - ``meas/spectrum.py`` skips DC.
+     - ``tests/test_meas.py``: a large DC offset leaves 71.8 dBc.
+   * - m7
+     - VBC is 0.12 to 0.24 V at ss_cold, too low for an NMOS sink.
+     - minor
+     - IBL1 sinks at a follower node one V_GS above VBC, IBL0 at VBP.
+     - ``bias_loop`` prints both nodes: 0.51 V or more at every corner and temperature.
+   * - m8
+     - The array adds 1.3 to 1.5 pF per output, not 0.5 pF.
+     - minor
+     - The array netlist carries 300 fF of output line per side; the devices add 1.05 to 1.32 pF.
+     - ``benches/cell_zout.sp``; the model takes the extracted value later.
+   * - m9
+     - 1,023 unit sources would nearly double the devices and the CPU time.
+     - minor
+     - Unary sources are four quarters.
+     - 608 MOS in ``dac_array``; the drawn array is a later step.
+   * - m10
+     - 150 kohm per LSB at 50 MHz leaves 1 dB of SFDR.
+     - minor
+     - The target is 200 kohm per LSB (12.5 kohm for a unary cell).
+     - ``benches/cell_zout.sp``: 196 to 238 kohm for an ON unary cell at the four corners.
+   * - m11
+     - At the crossing each switch carries half the current, so at ss_cold the gate crossing must be
+       no higher than about 0.09 V.
+     - minor
+     - The register drives the falling gate directly and the rising one an inverter later.
+     - The glitch bench prints the crossing, the common node and the cascode V_SD of cell 31 at every
+       corner.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - D[9:0] had no setup or hold against CLK. The input register samples on CKD, after the clock
+       driver and the clock tree, so with 0.2 to 0.5 ns of insertion delay a baseband flop launching
+       on CLK can change D just as it is sampled. At 511 to 512 all ten bits change, and a mixed
+       sample is a full-scale error. The flow's hold row and the d_cosim benches, which have no clock
+       tree, would both pass.
+     - serious
+     - D setup and hold are to be specified at the pins against CLK, with the SDC input delays derived
+       from them and the minimum and maximum CLK-to-CKD delay.
+     - Not built yet: the flow and a bench driving D at those limits through the routed clock-tree
+       delay (``flow`` and ``review_d_timing`` in pending).
+   * - S2
+     - The linearity yield drew ideal weights plus random error, so a systematic binary-to-unary
+       error (binary cells 3 % low gives +0.45 LSB DNL at every 16k+15 to 16k+16 step) would pass at
+       100 % while only one array in ten really meets DNL.
+     - serious
+     - Each draw is to be centred on the 67 cell currents measured without mismatch at that corner,
+       with the random error added.
+     - Not built yet: the model, with a case of binary cells 4 % low that must fail
+       (``model`` and ``review_systematic_yield`` in pending).

@@ -1,0 +1,124 @@
+"""Mid-code glitch of the glitch bench: net area of v_diff against the ideal delayed step."""
+
+import sys
+
+import numpy as np
+
+from meas import patterns
+from meas.records import MeasurementError, clock_edges, mean_over, read_record, run_post
+
+WINDOW = 2e-9
+
+
+def step_delay(time, v_diff, edge, period):
+    """Midpoint delay of a large step after `edge`, and the levels before and after it."""
+    before = mean_over(time, v_diff, edge - period, edge)
+    after = mean_over(time, v_diff, edge + 2 * period, edge + 4 * period)
+    middle = 0.5 * (before + after)
+    window = (time >= edge) & (time <= edge + 2 * period)
+    t, v = time[window], v_diff[window]
+    crossed = np.nonzero((v - middle) * np.sign(after - before) >= 0)[0]
+    if len(crossed) == 0 or crossed[0] == 0:
+        raise MeasurementError(f"no transition after the edge at {edge * 1e9:.3f} ns")
+    i = crossed[0]
+    t_mid = t[i - 1] + (middle - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+    return t_mid - edge, before, after
+
+
+def glitch_area(time, v_diff, edge, period, t_pd):
+    """Signed area in V s over WINDOW from `edge`, against a step from the level of the period before the
+    edge to the mean of the third and fourth periods after it, placed t_pd after the edge."""
+    v_from = mean_over(time, v_diff, edge - period, edge)
+    v_to = mean_over(time, v_diff, edge + 2 * period, edge + 4 * period)
+    grid = np.linspace(edge, edge + WINDOW, 20001)
+    ideal = np.where(grid < edge + t_pd, v_from, v_to)
+    error = np.interp(grid, time, v_diff) - ideal
+    return float(np.trapezoid(error, grid)), v_from, v_to
+
+
+def finger_times(time, currents, edge, period):
+    """Time after `edge` at which each finger current passes half way between its levels."""
+    result = []
+    for current in currents:
+        before = mean_over(time, current, edge - 0.5 * period, edge)
+        after = mean_over(time, current, edge + 0.5 * period, edge + period)
+        if abs(after - before) < 1e-9:
+            raise MeasurementError("a finger current does not move at the edge")
+        middle = 0.5 * (before + after)
+        window = (time >= edge) & (time <= edge + period)
+        t, i = time[window], current[window]
+        crossed = np.nonzero((i - middle) * np.sign(after - before) >= 0)[0]
+        if len(crossed) == 0 or crossed[0] == 0:
+            raise MeasurementError("a finger current does not cross half way")
+        k = crossed[0]
+        result.append(t[k - 1] + (middle - i[k - 1]) * (t[k] - t[k - 1]) / (i[k] - i[k - 1]) - edge)
+    return result
+
+
+# operating points of the cell that turns on at 511 to 512 (unary cell 31), printed beside the figure
+PROBES = ("v_com", "v_src", "v_vbp", "v_vbc", "v_fsadj", "v_vdda")
+GATES = ("v_gp", "v_gn")
+
+
+def crossing_voltage(time, gate_a, gate_b, edge, period):
+    """Voltage at which two complementary gate waveforms cross in the period after `edge`."""
+    window = (time >= edge) & (time <= edge + period)
+    t, a, b = time[window], gate_a[window], gate_b[window]
+    difference = a - b
+    change = np.nonzero(np.sign(difference[:-1]) != np.sign(difference[1:]))[0]
+    if len(change) == 0:
+        raise MeasurementError("the switch gates do not cross after the edge")
+    k = change[0]
+    share = difference[k] / (difference[k] - difference[k + 1])
+    return a[k] + share * (a[k + 1] - a[k])
+
+
+def measure(path, *finger_columns):
+    columns = ["v_diff", "v_clk"] + list(finger_columns)
+    record = read_record(path, columns, PROBES + GATES)
+    time, v_diff = record["time"], record["v_diff"]
+    edges, period = clock_edges(record, path)
+    pattern = patterns.GLITCH
+
+    def edge_of(index):
+        number = patterns.switch_edge(index)
+        if number >= len(edges):
+            raise MeasurementError(f"{path}: the record ends before clock edge {number}")
+        return edges[number]
+
+    full = patterns.first_index(pattern, patterns.FULL_SCALE)
+    mid_up = patterns.first_index(pattern, 512, full)
+    mid_down = patterns.first_index(pattern, 511, mid_up)
+    t_pd, v_zero, v_full = step_delay(time, v_diff, edge_of(full), period)
+    if abs(v_full - v_zero) < 0.01:
+        raise MeasurementError(f"{path}: no full-scale step ({(v_full - v_zero) * 1e3:.2f} mV)")
+    figures = {"t_pd_ns": t_pd * 1e9, "fs_step_mv": (v_full - v_zero) * 1e3}
+    area_up, v511, v512 = glitch_area(time, v_diff, edge_of(mid_up), period, t_pd)
+    area_down, _, _ = glitch_area(time, v_diff, edge_of(mid_down), period, t_pd)
+    figures["glitch_pvs"] = abs(area_up) * 1e12
+    figures["glitch_signed_pvs"] = area_up * 1e12
+    figures["reverse_glitch_pvs"] = abs(area_down) * 1e12
+    figures["mid_step_lsb"] = (v512 - v511) / ((v_full - v_zero) / 1023)
+    hold = (edge_of(mid_up) + 2 * period, edge_of(mid_up) + 4 * period)
+    for name in PROBES:
+        if name in record:
+            figures[f"{name[2:]}_v"] = mean_over(time, record[name], *hold)
+    if "v_com" in record and "v_src" in record:
+        figures["cascode_vsd_v"] = figures["src_v"] - figures["com_v"]
+    if "v_src" in record and "v_vdda" in record:
+        figures["source_vsd_v"] = figures["vdda_v"] - figures["src_v"]
+    if all(name in record for name in GATES):
+        figures["crossing_v"] = crossing_voltage(time, record["v_gp"], record["v_gn"], edge_of(mid_up), period)
+    if finger_columns:
+        for name, value in zip(finger_columns, finger_times(time, [record[c] for c in finger_columns],
+                                                            edge_of(mid_up), period)):
+            figures[f"{name}_half_ps"] = value * 1e12
+    return figures
+
+
+def main(argv=None):
+    return run_post(measure, "glitch.txt", "glitch", sys.argv[1:] if argv is None else argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

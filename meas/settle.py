@@ -1,0 +1,77 @@
+"""Full-scale settling and full-scale current of the step bench.
+
+Errors are taken against the steady waveform of each code at the same clock phase, because the clock
+feeds through every period and would otherwise be read as settling."""
+
+import sys
+
+import numpy as np
+
+from meas import patterns
+from meas.records import MeasurementError, clock_edges, mean_over, read_record, run_post
+
+LOAD_OHM = 25.0
+HOLD = patterns.HOLD
+
+
+def settling(time, v_diff, edge, period, codes=patterns.FULL_SCALE, band_lsb=0.5):
+    """Start and end of the transition launched at `edge`, in s.
+
+    p_i is the period that ends at the edge and p_f the last held period after it (the fifth). The
+    transition starts when v_diff - p_i first leaves the band after the edge, and has settled at the last
+    time within the next two periods that v_diff - p_f is outside it."""
+    if edge - period < time[0] or edge + HOLD * period > time[-1]:
+        raise MeasurementError("the record does not hold the periods around the step")
+    points = 2000
+    step = period / points
+    phase = np.arange(points) * step
+    initial = np.interp(edge - period + phase, time, v_diff)
+    final = np.interp(edge + (HOLD - 1) * period + phase, time, v_diff)
+    lsb = abs(final.mean() - initial.mean()) / codes
+    if lsb < 1e-7:
+        raise MeasurementError("no transition at the edge")
+    grid = np.arange(2 * points) * step
+    v = np.interp(edge + grid, time, v_diff)
+    reference_initial = np.tile(initial, 2)[: len(grid)]
+    reference_final = np.tile(final, 2)[: len(grid)]
+    left = np.nonzero(np.abs(v - reference_initial) > band_lsb * lsb)[0]
+    if len(left) == 0:
+        raise MeasurementError("the output never leaves the initial code's waveform")
+    outside = np.nonzero(np.abs(v - reference_final) > band_lsb * lsb)[0]
+    end = grid[outside[-1]] + step if len(outside) else grid[left[0]]
+    return edge + grid[left[0]], edge + end, lsb
+
+
+def measure(path):
+    record = read_record(path, ["v_diff", "v_clk", "v_outp", "v_outn"])
+    time, v_diff = record["time"], record["v_diff"]
+    edges, period = clock_edges(record, path)
+    pattern = patterns.STEP
+    up = patterns.first_index(pattern, patterns.FULL_SCALE)
+    down = patterns.first_index(pattern, 0, up)
+    figures = {}
+    for name, index in (("up", up), ("down", down)):
+        number = patterns.switch_edge(index)
+        if number >= len(edges):
+            raise MeasurementError(f"{path}: the record ends before clock edge {number}")
+        start, end, _ = settling(time, v_diff, edges[number], period)
+        figures[f"settle_{name}_ns"] = (end - start) * 1e9
+        figures[f"start_{name}_ps"] = (start - edges[number]) * 1e12
+    figures["settle_ns"] = max(figures["settle_up_ns"], figures["settle_down_ns"])
+
+    # full scale: both outputs in the last held period of code 1023
+    edge = edges[patterns.switch_edge(up)]
+    window = (edge + (HOLD - 1) * period, edge + HOLD * period)
+    current_p = mean_over(time, record["v_outp"], *window) / LOAD_OHM
+    current_n = mean_over(time, record["v_outn"], *window) / LOAD_OHM
+    figures["ifs_ma"] = (current_p + current_n) * 1e3
+    figures["ioutn_at_fs_ua"] = current_n * 1e6
+    return figures
+
+
+def main(argv=None):
+    return run_post(measure, "step.txt", "settling", sys.argv[1:] if argv is None else argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+"""SFDR of the sine bench: v_diff resampled at 32 points a period over exactly 128 periods, no window."""
+
+import os
+import sys
+
+import numpy as np
+
+from meas import patterns
+from meas.records import MeasurementError, clock_edges, mean_over, read_record, run_post
+
+POINTS_PER_PERIOD = 32
+SPUR_BAND_HZ = (1e6, 250e6)
+
+
+def sfdr_dbc(samples, sample_rate, fundamental_bin, band=SPUR_BAND_HZ):
+    """Fundamental against the largest other bin whose frequency lies in `band`; DC is never a spur.
+
+    Returns (sfdr in dBc, spur bin)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 4 * fundamental_bin or not np.all(np.isfinite(samples)):
+        raise MeasurementError("the record is too short or not finite")
+    spectrum = np.abs(np.fft.rfft(samples))
+    frequency = np.fft.rfftfreq(len(samples), 1.0 / sample_rate)
+    candidates = (frequency >= band[0]) & (frequency <= band[1])
+    candidates[0] = False
+    candidates[fundamental_bin] = False
+    if spectrum[fundamental_bin] <= 0 or not np.any(candidates):
+        raise MeasurementError("no fundamental")
+    spur = int(np.argmax(np.where(candidates, spectrum, -1.0)))
+    if spectrum[spur] <= 0:
+        raise MeasurementError("an exactly clean spectrum: the record is not a simulation")
+    return 20 * np.log10(spectrum[fundamental_bin] / spectrum[spur]), spur
+
+
+def resample(time, signal, start, period, periods=patterns.SINE_POINTS, points=POINTS_PER_PERIOD):
+    if start < time[0] or start + periods * period > time[-1]:
+        raise MeasurementError("the record does not hold the measured periods")
+    grid = start + np.arange(periods * points) * (period / points)
+    return np.interp(grid, time, signal)
+
+
+def measure(path, vdd):
+    record = read_record(path, ["v_diff", "v_clk", "i_vdda"])
+    time = record["time"]
+    edges, period = clock_edges(record, path)
+    number = patterns.switch_edge(len(patterns.HEAD) + patterns.SINE_LEAD_IN)
+    if number >= len(edges):
+        raise MeasurementError(f"{path}: the record ends before clock edge {number}")
+    start = edges[number]
+    samples = resample(time, record["v_diff"], start, period)
+    sfdr, spur = sfdr_dbc(samples, POINTS_PER_PERIOD / period, patterns.SINE_CYCLES)
+    stop = start + patterns.SINE_POINTS * period
+    power = -vdd * mean_over(time, record["i_vdda"], start, stop)
+    spectrum = np.abs(np.fft.rfft(samples))
+    return {
+        "sfdr_tran_dbc": sfdr,
+        "spur_mhz": spur / (patterns.SINE_POINTS * period) / 1e6,
+        "fundamental_mv": 2 * spectrum[patterns.SINE_CYCLES] / len(samples) * 1e3,
+        "pa_mw": power * 1e3,
+    }, samples, period
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("spectrum measurement failed: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    return run_post(lambda path: measure(path, vdd)[0], "sine.txt", "spectrum", argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

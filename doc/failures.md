@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the run that
+showed them.
+
+## Bias chain
+
+- **Mirror output conductance.** Plain kit mirrors at L = 4 to 8 um changed their current by 1.5 to
+  8 % for 0.3 V of drain voltage, far outside the 0.5 % budgets. Both the PMOS turn-around and the
+  global NMOS mirror are now cascoded.
+- **Plain five-transistor OTA.** The first sizing put VBN (0.41 V) below the input pair's saturation
+  limit, a 30 mV FSADJ error at typical; resized, it still left 2.9 mV at typical and 7 mV at ff_hot,
+  because NMOS gm/gds is only 35 to 65 even at L = 16 um. Self-cascoded devices (split gates sharing
+  one gate node) keep the five-device topology and bring the error to 1.4 mV or less at every corner
+  (bias_loop hand runs, tt, ss and ff at -40 and 125 C).
+- **Turn-around cascode bias.** Its self-bias resistor was 0.42 kohm instead of about 2 kohm, leaving the
+  top devices at V_SD = 0.08 V and IBL0 up to 1.9 % off. With 1.9 kohm the ff_cold error went from
+  -0.92 % to -0.24 %.
+- **Mirror cascode gate too low.** The NMOS mirror bottoms sat at V_DS = 0.12 V, VBN clipped near the
+  supply and I_REF fell 28 % at ss_hot and 14 % at ff_hot. A triode-referenced cascode gate (VNC) fixed it.
+- **Triode PMOS for the VBC drop.** It gave 0.40 V at ff_hot and pushed the VBP replica's cascode into
+  triode (unary current +0.68 % against IBL0/2). An rppd reference brought that to +0.37 %.
+- **Wide VBC follower.** With 8u/1u, IBL1 fell to 0.43 V at ss_hot and its current dropped 3.9 %; 2u/1u
+  keeps the node at 0.52 V.
+- **Phase margin at ff and -40 C.** 36 degrees at 3.7 MHz with no MIM, 58.6 degrees with 4.8 pF, and
+  65.5 degrees at 1.31 MHz with 9.6 pF on VBN (bias_loop hand run at ff_cold).
+
+## Current-cell array
+
+- **Dummy gates drew twice the gate charge.** Full-width dummy gates with source and drain on VDD took
+  106.5 fC per swing against 54.5 fC for a unary switch side (typical), because their channel inverts
+  from about 0.8 V down. Half-width dummies give 54.6 to 55.4 fC. The binary cells' output charge then
+  rose from 1.08 to 1.13 up to 1.21 to 1.23 times exact proportion, because their gate edges are now as
+  fast as a unary one's (cell_charge hand runs).
+- **Bias replica of the cell benches.** An ideal bench replica loop converged to VBP = 15 V at three
+  corners, where gate current balances the loop. A .nodeset on VBP fixed it.
+
+## Benches and tools
+
+- **d_cosim with Icarus hangs on wide ports.** Any port wider than 32 bits stopped ngspice with no
+  message (t[62:0] of the datapath). The bench's d_cosim top splits t into two halves; the datapath
+  keeps its ports.
+- **Whole-DAC operating point.** With about 3,600 PSP devices, dynamic and true gmin stepping both
+  failed, and the fallback to source stepping took several minutes at 65 ms an iteration. Source
+  stepping alone (gminsteps=0) and KLU converge in 403 iterations and 8.5 s.
+- **Timepoints of the whole-DAC transient.** ngspice reduces trtol to 1 once XSPICE bridges are present.
+  An 8 ns window took 1,220 timepoints and 113 s; with xtrtol = 7 it took 721 and 63 s.
+- **Step settling read 4.0 ns at typical.** The last held period after the up step also carried the
+  next code at the register input; the master latch follows it in that period and moves the array's
+  clock feedthrough bump by about 50 ps, which is 17 to 42 LSB at the bump. Errors against that period
+  never fell inside 0.5 LSB. The step pattern now holds each code one period longer at the input than
+  is measured at the switches, and settle_ns read 1.58 ns in both directions (step at tt, schematic).
+  A 10 pF test capacitor on VBC made it worse (2.35 ns), so the bias lines are not the cause.
