@@ -15,12 +15,12 @@ XMP4 CK k2 VDD VDD sg13_lv_pmos w=80u l=0.13u ng=40
 
 * CKB, pass gate and two inverters
 * The pass gate stands in for the first inverter of the CK path, so both outputs see the same number
-* of stages. CKB carries about a third of the CK load, hence the smaller final stage.
-XMN5 a VDD b1 VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 $ sets the CK-CKB skew at the CK rising edge
-XMP5 a VSS b1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ and at the falling edge
+* of stages. CKB carries about half the CK load, hence the smaller final stage.
+XMN5 a VDD b1 VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 $ sets the CK-CKB skew at the CK rising edge
+XMP5 a VSS b1 VDD sg13_lv_pmos w=1.85u l=0.13u ng=1 $ and at the falling edge
 XMN6 b2 b1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XMP6 b2 b1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
-XMN7 CKB b2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 $ 67 x 0.5 fF of pins and 150 fF wire
+XMN7 CKB b2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 $ 67 x 1 to 2 fF of register CKB pins and 150 fF wire
 XMP7 CKB b2 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10
 
 * CKD, datapath copy of CK

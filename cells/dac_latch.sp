@@ -2,7 +2,7 @@
 .subckt dac_latch VDD VSS CK CKB D Q QB
 
 * master latch, open while CK is low
-XMN1 D CKB m1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ setup 100 ps at ss_hot
+XMN1 D CKB m1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ wide to shorten the setup time
 XMP1 D CK m1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMN2 m2 m1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMP2 m2 m1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
