@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dac.toml
 PATTERNS := glitch step ramp sine
 COSIM := $(PATTERNS:%=build/cosim/%.vvp)
-EQF := build/eqf/dac_core_eqf.sp build/eqf/dac_top_eqf.sp
+EQF := build/eqf/dac_core_eqf.sp
 RTL := rtl/dac_datapath.sv benches/dac_cosim.sv
 
 .PHONY: all build test check signoff sine clean
@@ -22,14 +22,11 @@ build/cosim/%.hex: meas/patterns.py
 build/cosim/%.vvp: build/cosim/%.hex $(RTL)
 	iverilog -g2012 -DCODE_FILE='"$(abspath build/cosim/$*.hex)"' -o $@ $(RTL)
 
-# the equal-finger core and top differ from the real ones only in the array they instantiate
+# The equal-finger core differs from the real one only in the array it instantiates. It keeps the name
+# dac_core, so the glitch_eqf deck includes it in place of cells/dac_core.sp.
 build/eqf/dac_core_eqf.sp: cells/dac_core.sp
 	@mkdir -p $(@D)
-	sed -e 's/\bdac_array\b/dac_array_eqf/' -e 's/\bdac_core\b/dac_core_eqf/' -e '1a * generated from $< by the Makefile' $< > $@
-
-build/eqf/dac_top_eqf.sp: cells/dac_top.sp
-	@mkdir -p $(@D)
-	sed -e 's/\bdac_core\b/dac_core_eqf/' -e 's/\bdac_top\b/dac_top_eqf/' -e '1a * generated from $< by the Makefile' $< > $@
+	sed -e 's/\bdac_array\b/dac_array_eqf/' -e '1a * generated from $< by the Makefile' $< > $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,6 @@
 .param tper=2n
 .include benches/dac_env.inc
 .include $ROOT/build/eqf/dac_core_eqf.sp
-.include $ROOT/build/eqf/dac_top_eqf.sp
+.include cells/dac_top.sp
 .include benches/glitch_run.inc
 .end

@@ -10,8 +10,9 @@ sys.path.insert(0, ROOT)
 from meas import spectrum  # noqa: E402
 from meas.records import MeasurementError, print_figures  # noqa: E402
 
-# 146 pattern periods, 3 of latency and the clock's 1 ns start
-STOP = "302n"
+# The record ends right after the 128 measured periods: 6 head, 3 latency and 10 lead-in periods from
+# the clock's 1.1 ns start, then 256 ns.
+STOP = "296n"
 
 # signoff's netlist holds the bench's one cell, the array; the other leaves come from cells/
 LEAVES = ("dac_ota", "dac_gbias", "dac_lbias", "dac_latch", "dac_clkdrv")

@@ -45,7 +45,9 @@ Serious findings
        CK edge kicks v_diff by several LSB at code 1023, so settle_ns read the hold length.
      - serious
      - ``meas/settle.py`` takes errors against the steady waveform of each code at the same clock
-       phase and searches only the two periods after the launching edge.
+       phase and searches only the two periods after the launching edge. The steady waveforms are
+       taken from periods in which the code is held at the register input too, because the master
+       latch follows the next code one period early and shifts the clock feedthrough.
      - ``tests/test_meas.py``: RC step with a spike every 1 ns reads 0.48 ns, a slow second pole misses
        2 ns, a record with no transition fails.
    * - R4

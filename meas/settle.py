@@ -17,15 +17,18 @@ HOLD = patterns.HOLD
 def settling(time, v_diff, edge, period, codes=patterns.FULL_SCALE, band_lsb=0.5):
     """Start and end of the transition launched at `edge`, in s.
 
-    p_i is the period that ends at the edge and p_f the last held period after it (the fifth). The
+    p_i and p_f are the last periods before and after the step in which the code is held both at the
+    switches and at the register input: the period before the one that ends at the edge, and the fifth
+    after it (the pattern holds each step code one period longer at the input). In the period before an
+    edge the register's master already follows the next code, which shifts the clock feedthrough. The
     transition starts when v_diff - p_i first leaves the band after the edge, and has settled at the last
     time within the next two periods that v_diff - p_f is outside it."""
-    if edge - period < time[0] or edge + HOLD * period > time[-1]:
+    if edge - 2 * period < time[0] or edge + HOLD * period > time[-1]:
         raise MeasurementError("the record does not hold the periods around the step")
     points = 2000
     step = period / points
     phase = np.arange(points) * step
-    initial = np.interp(edge - period + phase, time, v_diff)
+    initial = np.interp(edge - 2 * period + phase, time, v_diff)
     final = np.interp(edge + (HOLD - 1) * period + phase, time, v_diff)
     lsb = abs(final.mean() - initial.mean()) / codes
     if lsb < 1e-7:

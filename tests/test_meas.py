@@ -77,8 +77,8 @@ def test_slow_second_pole_misses_the_settling_limit(tmp_path):
 
 
 def test_settling_reports_the_slower_direction_in_either_order():
-    time = np.arange(0, 14e-9, STEP)
-    edge = 3e-9
+    time = np.arange(0, 16e-9, STEP)
+    edge = 5e-9
     for tau_first, tau_second in ((100e-12, 50e-12), (50e-12, 100e-12)):
         fast_up = 1023 * LSB * (1 - np.exp(-np.clip(time - edge, 0, None) / tau_first))
         start, end, _ = settle.settling(time, fast_up, edge, PERIOD)

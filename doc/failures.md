@@ -40,9 +40,14 @@ showed them.
 - **d_cosim with Icarus hangs on wide ports.** Any port wider than 32 bits stopped ngspice with no
   message (t[62:0] of the datapath). The bench's d_cosim top splits t into two halves; the datapath
   keeps its ports.
-- **Whole-DAC operating point.** With about 3,600 PSP devices, dynamic and true gmin stepping both
-  failed, and the fallback to source stepping took several minutes at 65 ms an iteration. Source
-  stepping alone (gminsteps=0) and KLU converge in 403 iterations and 8.5 s.
+- **Whole-DAC operating point.** With about 3,600 PSP devices and the default solver, dynamic and true
+  gmin stepping both failed and the fallback to source stepping took several minutes at 65 ms an
+  iteration. Source stepping alone with KLU converged at typical in 403 iterations, but failed at
+  ss_cold in the first whole run, which voided the glitch, step and sine runs there. KLU with the
+  default dynamic gmin stepping converges in 10 to 15 s at all four corners.
+- **The equal-finger glitch run found no dac_top.** The generated equal-finger top was renamed along
+  with its core, while the bench environment instantiates dac_top. Only the core is generated now, and
+  it keeps its name.
 - **Timepoints of the whole-DAC transient.** ngspice reduces trtol to 1 once XSPICE bridges are present.
   An 8 ns window took 1,220 timepoints and 113 s; with xtrtol = 7 it took 721 and 63 s.
 - **Step settling read 4.0 ns at typical.** The last held period after the up step also carried the
