@@ -56,3 +56,12 @@ showed them.
   never fell inside 0.5 LSB. The step pattern now holds each code one period longer at the input than
   is measured at the switches, and settle_ns read 1.58 ns in both directions (step at tt, schematic).
   A 10 pF test capacitor on VBC made it worse (2.35 ns), so the bias lines are not the cause.
+
+## Open
+
+- **Full-scale settling at ss_hot, attempt 1.** settle_ns is 2.16 ns at ss_hot against the 2.0 ns limit
+  (1.58 at tt, 1.65 at ss_cold, 1.96 at ff_hot; whole run on the schematic). The switch gates of a
+  flipping cell finish about 0.61 ns after the CLK edge at ss_hot, and the error against the final
+  code's waveform then decays with about 0.25 ns, slower than the 90 ps output pole. The likely second
+  pole is the switch common node, loaded by the switch well tied to it and recovering through the ON
+  switch. Not fixed yet; the row stands in signoff/pending.
