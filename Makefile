@@ -39,7 +39,7 @@ check: build test signoff
 # the main job: the whole DAC converts the test sine at typical
 sine: build
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
-	$(PYTHON) -m meas.plot_spectrum build/signoff/dac.sim.sine/spec/sine/tt/sine.txt build/spectrum_tt.png
+	$(PYTHON) -m meas.plots spectrum build/signoff/dac.sim.sine/spec/sine/tt/sine.txt build/spectrum_tt.png
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ Serious findings
        data, 25 ohm and 2 pF on each output.
      - The step bench at every corner (``step.ifs_ma``). R_SET at 4.9 kohm moves I_REF and the lbias
        and unary currents by -2.04 to -2.05 % at typical (``benches/bias_rset.sp``, hand run) and
-       ``step.ifs_ma`` by the amount recorded in ``runs/rset_4k9.md``. The planted 1:1.05 turn-around
+       ``step.ifs_ma`` by -2.06 % (``runs/rset_4k9.md``). The planted 1:1.05 turn-around
        fault is a later step (``fault_circuit_turnaround`` in pending).
    * - R2
      - A register-free datapath launched on the falling edge had 0.9 ns for 1.1 to 1.8 ns of logic at
@@ -37,9 +37,12 @@ Serious findings
      - ``rtl/dac_datapath.sv`` registers its 67 outputs; ``dac_latch`` is a master latch (open while
        CK is low) ahead of the low-crossing slave (open while CK is high), so the switches move only
        just after CK rises.
-     - ``benches/latch_timing.sp``: kit buffer into ``dac_latch`` at ss_hot with data 100 ps before
-       and 50 ps after the edge. The glitch bench runs the datapath and the 67 registers together.
-       Setup and hold of the routed datapath are the flow's rows (``flow`` in pending).
+     - ``benches/latch_timing.sp`` (hand runs, ``runs/latch_clkdrv.md``): kit buffer into
+       ``dac_latch`` with data 100 ps before and 50 ps after the edge. It meets both at ff_hot and
+       ff_cold and misses both at ss_cold and ss_hot, so the register's timing stands in pending
+       (``cell_register_timing``). The glitch, step, ramp and sine benches run the datapath and the 67
+       registers together at every corner. Setup and hold of the routed datapath are the flow's rows
+       (``flow`` in pending).
    * - R3
      - The last entry into the 0.5 LSB band fell at the last clock edge of the record, because each
        CK edge kicks v_diff by several LSB at code 1023, so settle_ns read the hold length.
@@ -56,7 +59,7 @@ Serious findings
      - serious
      - ``benches/bias_loop.sp`` breaks the loop at the OTA's FSADJ-sense gate (1 GH from FSADJ, AC
        through 1 F), with lbias and a lumped array stand-in as load.
-     - ``benches/bias_step.sp`` (hand run, ff at -40 C): a 10 mV VREF step overshoots 3.32 %, which a
+     - ``benches/bias_step.sp`` (hand runs, ``runs/bias_step.md``; ff at -40 C): a 10 mV VREF step overshoots 3.32 %, which a
        second-order loop has at 66.9 degrees, against pm_deg = 65.5. With half the compensation,
        11.9 % (56.5 degrees) against pm_deg = 56.5.
    * - R5
@@ -78,7 +81,7 @@ Serious findings
      - serious
      - Binary switch fingers are 1, 2, 4 and 8 sixteenths of the unary ones at the same L and L + dL,
        and half-width dummy gates give every register the load of a unary switch side.
-     - ``benches/cell_charge.sp`` (hand runs at tt, ss_cold, ss_hot, ff_hot): output charge per flip
+     - ``benches/cell_charge.sp`` (hand runs at tt, ss_cold, ss_hot, ff_hot, ``runs/cell_charge.md``): output charge per flip
        of 1.27, 2.55, 5.12, 8.96 and 16.6 fC for 1, 2, 4, 8 and 16 LSB at typical, so the binary cells
        sit 1.08 to 1.28 times above exact proportion and the mid-code residual is 1.1 to 1.9 fC against
        40 fC. The glitch bench runs both directions at every corner.

@@ -240,18 +240,28 @@ def test_truncated_line_fails(tmp_path):
 
 
 def test_spectrum_plot_is_written(tmp_path):
-    from meas import plot_spectrum
+    from meas import plots
 
     time = span(patterns.SINE)
     v = dac_output(time, patterns.SINE, tau=40e-12)
     path = write_record(tmp_path / "sine.txt", {"time": time, "v_diff": v, "v_clk": clock(time),
                                                 "i_vdda": -3.5e-3 + 0 * time})
     png = tmp_path / "spectrum.png"
-    assert plot_spectrum.main([path, str(png)]) == 0
+    assert plots.main(["spectrum", path, str(png)]) == 0
     assert png.read_bytes()[:4] == b"\x89PNG"
 
 
 def test_spectrum_plot_of_a_missing_record_fails(tmp_path):
-    from meas import plot_spectrum
+    from meas import plots
 
-    assert plot_spectrum.main([str(tmp_path / "absent.txt"), str(tmp_path / "x.png")]) == 1
+    assert plots.main(["spectrum", str(tmp_path / "absent.txt"), str(tmp_path / "x.png")]) == 1
+
+
+def test_glitch_plot_is_written(tmp_path):
+    from meas import plots
+
+    mid = patterns.first_index(patterns.GLITCH, 512, patterns.first_index(patterns.GLITCH, 1023))
+    path = glitch_record(tmp_path / "g.txt", 0.5e-12, edge_time(mid) + 0.3e-9)
+    png = tmp_path / "glitch.png"
+    assert plots.main(["glitch", path, str(png)]) == 0
+    assert png.read_bytes()[:4] == b"\x89PNG"

@@ -40,7 +40,76 @@ The two array netlists are written by `layout/gen_array_netlist.py`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (first-cut transistor netlists with kit junction areas and estimated
+wire loads, no extraction) and was printed by the whole `signoff run signoff/dac.toml` of 2026-12-21 in a
+clean clone, run by `.ci/run`. Corners are those of the specification's limits: tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C); the bias rows run each
+corner's process and supply at -40 and 125 C.
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | State |
+|---|---|---|---|---|---|---|---|
+| glitch | glitch.glitch_pvs (pV s) | <= 1.0 (stretch 0.5) | 0.034 | 0.016 | 0.013 | 0.047 | met |
+| | reverse glitch 512 to 511 (pV s) | | 0.036 | 0.050 | 0.042 | 0.049 | printed |
+| glitch_equal_fingers | glitch_eqf.glitch_pvs (pV s) | reported, tt | 0.034 | | | | printed |
+| settle | step.settle_ns (ns) | <= 2.0 | 1.58 | 1.65 | **2.16** | 1.96 | missed at ss_hot, pending |
+| full_scale | step.ifs_ma (mA) | 3.88 to 4.12 | 4.002 | 4.013 | 4.027 | 3.994 | met |
+| sine | sine.sfdr_tran_dbc (dBc) | >= 55 | 69.0 | 69.2 | 69.9 | 71.1 | met |
+| power | sine.pa_mw (mW) | <= 14, tt | 9.76 | 8.29 | 8.32 | 11.73 | met |
+| ramp | ramp.err_lsb (LSB) | <= 0.5, tt | 0.134 | | | | met |
+| bias_stability | bias_loop.pm_deg (deg), -40 / 125 C | >= 60 | 71.5 / 83.2 | 79.1 / 86.5 | 79.1 / 86.5 | 65.5 / 79.6 | met |
+| bias_startup | startup.t_on_us (us), -40 / 125 C | <= 10 | 2.8 / 4.0 | 4.7 / 7.2 | 4.7 / 7.2 | 1.7 / 2.5 | met |
+| sfdr, linearity, model_agreement | model | | | | | | not built, pending |
+| datapath, datapath_setup, datapath_hold, datapath_route | logic bench and flow | | | | | | not built, pending |
+
+Beside each figure the benches print the operating points a designer checks. At tt the cell that turns
+on at 511 to 512 has its switch common node at 0.51 V, source V_SD 0.27 V and cascode V_SD 0.42 V, and
+its switch gates cross at 56 mV (35 mV at ss_cold, 94 mV at ff_hot). The output moves 0.48 ns after the
+CLK edge at tt and 0.67 ns at ss_hot. I_REF is 124.7 to 125.2 uA at every corner and temperature.
+
+The glitch run with equal-length fingers gives nearly the same area as the staggered fingers at
+typical (0.034 against 0.034 pV s). The lv models leave only 14 to 16 mV of threshold between the two
+finger lengths, so the stagger is under 1 ps at the register's edge (cell_charge hand runs), and the
+mid-code glitch is small with either array because the binary switches are scaled and every register
+drives the same gate load.
+
+The R_SET step of the review (4.8 to 4.9 kohm) moves ifs_ma by -2.06 % (`runs/rset_4k9.md`).
+
+![mid-code transition at tt](doc/glitch_tt.png)
+
+![spectrum at tt](doc/spectrum_tt.png)
+
+Both plots are drawn by `meas/plots.py` from the records of that run at typical. The mid-code
+transition shows the falling gate of cell 31 reaching ground before the rising one leaves it, and a
+doublet at the output whose net area is 0.034 pV s. In the spectrum the largest spur sits at 152 MHz,
+69.0 dB below the 50.78 MHz fundamental.
+
+## Open items
+
+`signoff/pending` lists what is not met or not built. Measured and not met: full-scale settling at
+ss_hot (2.16 ns against 2.0 ns) and the cell register's own 100 ps setup and 50 ps hold at the slow
+corners. Not built yet: the real-number model and its rows (model SFDR, linearity yield, agreement
+with the transistors), the datapath's self-checking bench and reset test, the datapath flow with its
+SDC, the drawn and extracted array, the planted faults, and the datasheet. `doc/design_review.rst`
+keeps the review findings and what covers each, and `doc/failures.md` the design failures met so far.
+
+### CPU time
+
+One thread a run, wall time of each run in the whole sign-off run, where up to eight runs shared the
+eight cores. The whole spec check took 33 minutes.
+
+| Bench | Simulated | Time a run |
+|---|---|---|
+| sine (command) | 147 clock periods, whole DAC with datapath | 22 to 26 min |
+| ramp | 143 periods | 23 min |
+| glitch, glitch_eqf | 37 periods | 7 to 8 min |
+| step | 30 periods | 6 to 7 min |
+| bias_loop | operating point and AC | under 1 s |
+| startup | 40 us of the bias chain | 7 to 8 s |
+
+The sine bench alone passes 20 minutes at every corner. Its record already ends right after the 128
+measured periods, and what it simulates besides them is the reset, the pipeline latency and the 10
+lead-in periods. The whole DAC has about 3,600 MOS, of which the 67 cell registers hold 2,600, so a
+leaner register is the way to a shorter run.
 
 ## Commands
 

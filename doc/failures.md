@@ -65,3 +65,10 @@ showed them.
   code's waveform then decays with about 0.25 ns, slower than the 90 ps output pole. The likely second
   pole is the switch common node, loaded by the switch well tied to it and recovering through the ON
   switch. Not fixed yet; the row stands in signoff/pending.
+- **Cell register setup and hold at the slow corners.** In the latch_timing hand runs at ss_cold and
+  ss_hot, data arriving 100 ps before the CK edge is taken 0.66 to 0.80 ns late and data changing
+  50 ps after the edge is not kept out; CK to crossing is 155 to 159 ps against 150 ps. It meets both
+  at ff_hot and ff_cold (runs/latch_clkdrv.md). Not fixed yet; it stands in signoff/pending.
+- **Run time of the whole-DAC benches.** The 67 cell registers hold 2,600 of the about 3,600 MOS of
+  the whole DAC, and the sine bench takes 22 to 26 min a corner, over the 20 min planned; the whole
+  spec check took 33 min on 8 cores. A leaner register is the fix; not done yet.
