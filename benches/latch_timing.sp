@@ -125,9 +125,11 @@ XLO60 vdda 0 ck ckb 0 qo60 qbo60 dac_latch
 XLO61 vdda 0 ck ckb vdda qo61 qbo61 dac_latch
 XLO62 vdda 0 ck ckb 0 qo62 qbo62 dac_latch
 
-* switch common node and drain
-VSCOM scommon 0 0.68
-VSDRN sdrain 0 0.05
+* switch common node and drain, 1 ohm each so the solver does not stall at tt
+VSCOM scommonv 0 0.68
+RSCOM scommonv scommon 1
+VSDRN sdrainv 0 0.05
+RSDRN sdrainv sdrain 1
 
 .control
 * pass 1: CK edges and buffer delay

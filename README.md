@@ -41,8 +41,9 @@ The two array netlists are written by `layout/gen_array_netlist.py`.
 ## Results
 
 Every figure is from the schematic (first-cut transistor netlists with kit junction areas and estimated
-wire loads, no extraction) and was printed by the whole `signoff run signoff/dac.toml` of 2026-12-21 in a
-clean clone, run by `.ci/run`. Corners are those of the specification's limits: tt (1.2 V, 27 C),
+wire loads, no extraction) and was printed by the whole `signoff run signoff/dac.toml` of commit 7158483,
+run by `.ci/run` in a clean clone on 2026-12-21. That run ended SIGNOFF OPEN after 32 minutes; the
+circuits and benches have not changed since. Corners are those of the specification's limits: tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C); the bias rows run each
 corner's process and supply at -40 and 125 C.
 
@@ -95,7 +96,8 @@ keeps the review findings and what covers each, and `doc/failures.md` the design
 ### CPU time
 
 One thread a run, wall time of each run in the whole sign-off run, where up to eight runs shared the
-eight cores. The whole spec check took 33 minutes.
+eight cores. The spec check took 32 minutes (1,924 s) and the whole of `.ci/run` 32 minutes, over the
+30 minutes aimed at.
 
 | Bench | Simulated | Time a run |
 |---|---|---|

@@ -65,6 +65,13 @@ showed them.
   code's waveform then decays with about 0.25 ns, slower than the 90 ps output pole. The likely second
   pole is the switch common node, loaded by the switch well tied to it and recovering through the ON
   switch. Not fixed yet; the row stands in signoff/pending.
+- **Full-scale settling at ss_hot, attempt 2.** With every switch well on VDD instead of the common node
+  (a copy of the array, step bench at ss_hot) settle_ns fell from 2.16 to 1.68 ns, which confirms the
+  common node, loaded by the switch drain-to-well junctions that the tied well puts between each
+  output and the common node. The back-gate bias raises the common node by 65 to 85 mV, though, and
+  with the output at 100 mV the cascode is then 12 mV out of saturation at ss_hot and 9 mV inside it at
+  ss_cold (cell_headroom hand runs), against 70 and 75 mV with the tied well. Not adopted; the headroom
+  has to be found first (for example a wider cascode or switch), so the row stays pending.
 - **Cell register setup and hold at the slow corners.** In the latch_timing hand runs at ss_cold and
   ss_hot, data arriving 100 ps before the CK edge is taken 0.66 to 0.80 ns late and data changing
   50 ps after the edge is not kept out; CK to crossing is 155 to 159 ps against 150 ps. It meets both
