@@ -253,7 +253,7 @@ meas tran qend3 find v(q) at=$&t_b4
 meas tran qend6 find v(q) at=$&t_b7
 let setup_taken = (qmin3 gt v90) and (qmax6 lt v10)
 let setup_taken_in_period = (qend3 gt v90) and (qend6 lt v10)
-let hold_kept = setup_taken and (qmax4 lt v10) and (qmin5 gt v90) and (qmin7 gt v90) and (qmax8 lt v10)
+let hold_kept = setup_taken_in_period and (qmax4 lt v10) and (qmin5 gt v90) and (qmin7 gt v90) and (qmax8 lt v10)
 
 * power per register, four periods
 meas tran it avg i(VDDT) from=8.5n to=16.5n

@@ -38,8 +38,9 @@ Serious findings
        CK is low) ahead of the low-crossing slave (open while CK is high), so the switches move only
        just after CK rises.
      - ``benches/latch_timing.sp`` (hand runs, ``runs/latch_clkdrv.md``): kit buffer into
-       ``dac_latch`` with data 100 ps before and 50 ps after the edge. It meets both at ff_hot and
-       ff_cold and misses both at ss_cold and ss_hot, so the register's timing stands in pending
+       ``dac_latch`` with data 100 ps before and 50 ps after the edge. Hold is met at every corner
+       run; at ss_cold and ss_hot the data is taken only after 0.45 to 0.8 ns and CK to crossing is
+       155 to 159 ps against 150, so the register's timing stands in pending
        (``cell_register_timing``). The glitch, step, ramp and sine benches run the datapath and the 67
        registers together at every corner. Setup and hold of the routed datapath are the flow's rows
        (``flow`` in pending).

@@ -42,8 +42,8 @@ The two array netlists are written by `layout/gen_array_netlist.py`.
 
 Every figure is from the schematic (first-cut transistor netlists with kit junction areas and estimated
 wire loads, no extraction) and was printed by the whole `signoff run signoff/dac.toml` of commit 7158483,
-run by `.ci/run` in a clean clone on 2026-12-21. That run ended SIGNOFF OPEN after 32 minutes; the
-circuits and benches have not changed since. Corners are those of the specification's limits: tt (1.2 V, 27 C),
+run by `.ci/run` in a clean clone on 2026-12-21. That run ended SIGNOFF OPEN after 32 minutes, and the
+same run of commit 25a00bb printed the same figures; the circuits and benches have not changed since. Corners are those of the specification's limits: tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C); the bias rows run each
 corner's process and supply at -40 and 125 C.
 
@@ -87,8 +87,8 @@ doublet at the output whose net area is 0.034 pV s. In the spectrum the largest 
 ## Open items
 
 `signoff/pending` lists what is not met or not built. Measured and not met: full-scale settling at
-ss_hot (2.16 ns against 2.0 ns) and the cell register's own 100 ps setup and 50 ps hold at the slow
-corners. Not built yet: the real-number model and its rows (model SFDR, linearity yield, agreement
+ss_hot (2.16 ns against 2.0 ns), and the cell register's CK-to-crossing delay (155 to 159 ps against
+150 ps), marginal setup and power at the slow corners (`runs/latch_clkdrv.md`). Not built yet: the real-number model and its rows (model SFDR, linearity yield, agreement
 with the transistors), the datapath's self-checking bench and reset test, the datapath flow with its
 SDC, the drawn and extracted array, the planted faults, and the datasheet. `doc/design_review.rst`
 keeps the review findings and what covers each, and `doc/failures.md` the design failures met so far.

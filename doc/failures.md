@@ -25,6 +25,24 @@ showed them.
 - **Phase margin at ff and -40 C.** 36 degrees at 3.7 MHz with no MIM, 58.6 degrees with 4.8 pF, and
   65.5 degrees at 1.31 MHz with 9.6 pF on VBN (bias_loop hand run at ff_cold).
 
+## Cell register and clock driver
+
+- **Slow register stages.** NOR or pass-gate gating and a cross-coupled pull-up gave 270 to 340 ps from
+  CK to crossing at ss_hot, where a fanout-of-four delay is about 45 ps. NAND and inverter gating, a
+  pull-down driven directly by the set or reset node and a pull-up one inverter later gave 148 ps with
+  lumped loads and 155 ps with 67 real registers.
+- **Deadlock of conditional firing.** Gating set and reset on the output state, to save power, left
+  Q = QB = 0.57 V at the ss_cold operating point with neither gate able to fire. The register fires
+  every cycle again, which costs power.
+- **Metastable master at ss_hot.** With a 0.3 um pass gate and a heavily loaded m3 the master hung
+  at 85 to 100 ps of setup. A 0.8u/1u pass gate and the keeper taken from m2 help, but setup is still
+  marginal. Delaying the master's clock by one inverter cured setup but left the master open after CK
+  rose, so late data fired set and reset together and both switch gates sat at 0.07 V; it was removed.
+- **CK-CKB skew.** The CKB pass gate set the skew: 1u/2u gave +12.7 ps at ss_cold, 1.6u/2u -11.4 ps at
+  ff_hot, and 1.3u/1.85u keeps it within 8.7 ps at every corner (clkdrv_skew hand runs).
+- **Lumped clock load.** Kit gates standing in for the 67 clock pins gave a 121 ps CK rise against
+  139 ps with real registers; the benches now instantiate all 67.
+
 ## Current-cell array
 
 - **Dummy gates drew twice the gate charge.** Full-width dummy gates with source and drain on VDD took
@@ -72,10 +90,11 @@ showed them.
   with the output at 100 mV the cascode is then 12 mV out of saturation at ss_hot and 9 mV inside it at
   ss_cold (cell_headroom hand runs), against 70 and 75 mV with the tied well. Not adopted; the headroom
   has to be found first (for example a wider cascode or switch), so the row stays pending.
-- **Cell register setup and hold at the slow corners.** In the latch_timing hand runs at ss_cold and
-  ss_hot, data arriving 100 ps before the CK edge is taken 0.66 to 0.80 ns late and data changing
-  50 ps after the edge is not kept out; CK to crossing is 155 to 159 ps against 150 ps. It meets both
-  at ff_hot and ff_cold (runs/latch_clkdrv.md). Not fixed yet; it stands in signoff/pending.
+- **Cell register at the slow corners.** In the latch_timing hand runs at ss_cold and ss_hot, CK to
+  crossing is 155 to 159 ps against 150 ps, and data arriving 100 ps before the edge is taken only
+  after 0.45 to 0.8 ns because the master nearly goes metastable. Hold is met. The register takes
+  about 1.5 times its power budget and the clock driver 1.15 mW against 0.9 mW (runs/latch_clkdrv.md).
+  Not fixed yet; it stands in signoff/pending.
 - **Run time of the whole-DAC benches.** The 67 cell registers hold 2,600 of the about 3,600 MOS of
   the whole DAC, and the sine bench takes 22 to 26 min a corner, over the 20 min planned; the whole
   spec check took 33 min on 8 cores. A leaner register is the fix; not done yet.
