@@ -110,7 +110,7 @@ eight cores. The spec check took 32 minutes (1,924 s) and the whole of `.ci/run`
 
 The sine bench alone passes 20 minutes at every corner. Its record already ends right after the 128
 measured periods, and what it simulates besides them is the reset, the pipeline latency and the 10
-lead-in periods. The whole DAC has about 3,600 MOS, of which the 67 cell registers hold 2,600, so a
+lead-in periods. The whole DAC has about 3,400 MOS, of which the 67 cell registers hold 2,400, so a
 leaner register is the way to a shorter run.
 
 ## Commands

@@ -58,7 +58,7 @@ showed them.
 - **d_cosim with Icarus hangs on wide ports.** Any port wider than 32 bits stopped ngspice with no
   message (t[62:0] of the datapath). The bench's d_cosim top splits t into two halves; the datapath
   keeps its ports.
-- **Whole-DAC operating point.** With about 3,600 PSP devices and the default solver, dynamic and true
+- **Whole-DAC operating point.** With about 3,400 PSP devices and the default solver, dynamic and true
   gmin stepping both failed and the fallback to source stepping took several minutes at 65 ms an
   iteration. Source stepping alone with KLU converged at typical in 403 iterations, but failed at
   ss_cold in the first whole run, which voided the glitch, step and sine runs there. KLU with the
@@ -95,6 +95,6 @@ showed them.
   after 0.45 to 0.8 ns because the master nearly goes metastable. Hold is met. The register takes
   about 1.5 times its power budget and the clock driver 1.15 mW against 0.9 mW (runs/latch_clkdrv.md).
   Not fixed yet; it stands in signoff/pending.
-- **Run time of the whole-DAC benches.** The 67 cell registers hold 2,600 of the about 3,600 MOS of
+- **Run time of the whole-DAC benches.** The 67 cell registers hold 2,400 of the about 3,400 MOS of
   the whole DAC, and the sine bench takes 22 to 26 min a corner, over the 20 min planned; the whole
   spec check took 33 min on 8 cores. A leaner register is the fix; not done yet.

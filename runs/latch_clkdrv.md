@@ -1,7 +1,7 @@
 # Cell register and clock driver, hand runs
 
 Figures of the last hand runs of benches/latch_timing.sp and benches/clkdrv_skew.sp (plain ngspice,
-corner headers, the cells as committed; 46 MOS in dac_latch), one run per corner. clkdrv_skew drives
+corner headers, the cells as committed; 36 MOS in dac_latch), one run per corner. clkdrv_skew drives
 67 real registers. CPU time: latch_timing 20 to 38 min a run, clkdrv_skew 5 to 10 min.
 
 ## latch_timing: kit buffer into dac_latch, D 100 ps before and 50 ps after the CK edge
