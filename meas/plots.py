@@ -1,11 +1,11 @@
-"""PNG plots of bench records: the spectrum of the sine bench and the mid-code transition of the glitch bench."""
+"""PNG plots of bench records: the sine spectrum, the mid-code transition and the full-scale step."""
 
 import argparse
 import sys
 
 import numpy as np
 
-from meas import glitch, patterns, spectrum
+from meas import glitch, patterns, settle, spectrum
 from meas.records import MeasurementError, clock_edges, print_figures, read_record
 
 
@@ -68,7 +68,34 @@ def plot_glitch(record_path, title):
     return fig, figures
 
 
-PLOTS = {"spectrum": plot_spectrum, "glitch": plot_glitch}
+def plot_step(record_path, title):
+    figures = settle.measure(record_path)
+    record = read_record(record_path, ["v_diff", "v_clk"])
+    edges, period = clock_edges(record, record_path)
+    time, v_diff = record["time"], record["v_diff"]
+    plt = pyplot()
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
+    up = patterns.first_index(patterns.STEP, patterns.FULL_SCALE)
+    down = patterns.first_index(patterns.STEP, 0, up)
+    for axis, index, name in ((axes[0], up, "up"), (axes[1], down, "down")):
+        edge = edges[patterns.switch_edge(index)]
+        start, end, lsb, _ = settle.settling(time, v_diff, edge, period)
+        window = (time >= edge - 0.5e-9) & (time <= edge + 3 * period)
+        final = np.interp(edge + (settle.HOLD - 1) * period + (time[window] - edge) % period, time, v_diff)
+        axis.plot((time[window] - edge) * 1e9, (v_diff[window] - final) / abs(lsb), linewidth=1)
+        axis.axhspan(-0.5, 0.5, color="tab:green", alpha=0.2)
+        axis.axvline((start - edge) * 1e9, color="grey", linestyle=":")
+        axis.axvline((end - edge) * 1e9, color="grey", linestyle="--")
+        axis.set_ylim(-8, 8)
+        axis.set_xlabel("time after the CLK edge (ns)")
+        axis.set_title(f"{name}: {figures[f'settle_{name}_ns']:.2f} ns", fontsize=10)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("error against the final code (LSB)")
+    fig.suptitle(f"full-scale step, {title}", fontsize=10)
+    return fig, figures
+
+
+PLOTS = {"spectrum": plot_spectrum, "glitch": plot_glitch, "step": plot_step}
 
 
 def main(argv=None):
