@@ -31,6 +31,27 @@ its 0.5 % budget with ss devices and bcs passives.
 latch_timing ran at ff 1.08 V 125 C and ff 1.32 V -40 C with each register attempt; see
 runs/latch_timing.md.
 
+## Clock driver
+
+Commit d56c8cf (the 24-MOS register and the driver of runs/clkdrv_skew.md, third round), all 67
+registers on CK and CKB. Command, one run a corner:
+
+    make build
+    signoff sim benches/blocks.toml clkdrv_skew --corner ff_hot_low --out build/sim_skew_ff_hot_low
+    signoff sim benches/blocks.toml clkdrv_skew --corner ff_cold_high --out build/sim_skew_ff_cold_high
+
+| figure | ff 1.08 V 125 C | ff 1.32 V -40 C | budget |
+|---|---|---|---|
+| CK-CKB skew, CK rising / falling (ps) | -0.5 / -6.1 | -1.6 / -0.7 | within 10 |
+| CLK to CK, rising (ps) | 208 | 138 | |
+| CK to CKD, rising (ps) | -3.1 | -2.1 | |
+| CK rise, 10 to 90 % (ps) | 93 | 62 | |
+| clock driver power (mW) | 1.87 | 2.83 | 0.9 at tt |
+| failed measures | 0 | 0 | |
+
+Verdict: skew is within 10 ps at both crossings. The driver's power, budgeted at typical only, is
+over that budget here as at every corner (runs/clkdrv_skew.md). 414 and 378 s of CPU.
+
 ## Whole DAC at the supply and temperature crossings
 
 Commit 2042dca (the circuits of the whole CI run in runs/signoff_ci.md), extracted arrays. Command:
