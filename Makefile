@@ -9,7 +9,7 @@ COSIM := $(PATTERNS:%=build/cosim/%.vvp)
 EQF := build/eqf/dac_core_eqf.sp
 RTL := rtl/dac_datapath.sv benches/dac_cosim.sv
 
-.PHONY: all build layout extracted test check signoff sine clean
+.PHONY: all build layout extracted test check signoff sine logic flow clean
 .SECONDARY: $(PATTERNS:%=build/cosim/%.hex)
 
 all: build
@@ -69,6 +69,13 @@ check: build test signoff
 sine: build
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 	$(PYTHON) -m meas.plots spectrum build/signoff/dac.sim.sine/spec/sine/tt/sine.txt build/spectrum_tt.png
+
+# datapath bench in Icarus, and the stock ORFS flow of the datapath with its figures (build/flow)
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 # unit-cell mismatch record, 30 draws at tt and 10 at the other corners (runs/mismatch.md)
 mismatch: build

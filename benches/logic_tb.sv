@@ -23,19 +23,9 @@ module logic_tb;
     int          failures;
     int          checks;
 
-    dac_datapath dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .d     (d),
-        .t     (t),
-        .b     (b)
-    );
+    dac_datapath dut (.*);
 
-    dac_model_decoder model (
-        .code   (expected_code),
-        .unary  (expected_unary),
-        .binary (expected_binary)
-    );
+    dac_model_decoder model (.code(expected_code), .unary(expected_unary), .binary(expected_binary));
 
     initial clk = 1'b0;
     always #(PERIOD / 2) clk = ~clk;
