@@ -201,6 +201,8 @@ def main():
     os.makedirs(work, exist_ok=True)
     results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
     try:
+        if not os.environ.get("FLOW_HOME"):
+            raise FlowError("FLOW_HOME (OpenROAD-flow-scripts' flow folder) is not set")
         limits = sdc_values()
         stock_flow(work)
         netlist = os.path.join(results, "6_final.v")
