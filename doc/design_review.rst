@@ -190,10 +190,15 @@ Second reading
        sample is a full-scale error. The flow's hold row and the d_cosim benches, which have no clock
        tree, would both pass.
      - serious
-     - D setup and hold are to be specified at the pins against CLK, with the SDC input delays derived
-       from them and the minimum and maximum CLK-to-CKD delay.
-     - Not built yet: the flow and a bench driving D at those limits through the routed clock-tree
-       delay (``flow`` and ``review_d_timing`` in pending).
+     - D is specified at the pins against the rising edge of CLK: setup -0.10 ns and hold 0.75 ns, so D
+       must be stable from 0.10 to 0.75 ns after the edge. The SDC (``flow/dac_datapath.sdc``) derives
+       the input delays from them and from CLK to CKD of 0.135 to 0.320 ns, the fastest figure from a
+       new clkdrv_skew run at ff, 1.32 V, -40 C.
+     - The flow meets them at its slow and fast corners with 0.066 ns of setup and 0.119 ns of hold
+       slack. The flow bench also runs the routed netlist with each corner's SDF, CKD delayed by either
+       end of the driver's range and D known only inside its window, at 511 to 512 and 0 to 1023 among
+       other codes, and checks every output at the cell registers (``flow.d_timing_failures``, row
+       ``datapath_d_timing``). Moving the window 75 to 100 ps makes it fail (``runs/d_timing.md``).
    * - S2
      - The linearity yield drew ideal weights plus random error, so a systematic binary-to-unary
        error (binary cells 3 % low gives +0.45 LSB DNL at every 16k+15 to 16k+16 step) would pass at
