@@ -31,6 +31,10 @@ tests/faults/column_thermometer_off_by_one.patch applied with `patch -p1` to a c
 Verdict: row datapath missed under the fault, so the fault is caught. A copy whose RTL did not
 compile made the bench exit with 1, and signoff reported the row as not measured.
 
+`signoff run signoff/dac.toml --only faults,lock` on commit 832500d passed lock (2 of 2 items) and was
+stopped after about two minutes: the faults check first runs every row of the configuration clean,
+eight simulations at a time, which is the whole sign-off. The faults check itself was not completed.
+
 ## Hand mutations
 
 Each change below was made by sed in a copy of commit f5608e0 and run with `python3 benches/logic.py`.
