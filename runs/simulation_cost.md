@@ -1,0 +1,44 @@
+# Simulation cost of the whole sign-off
+
+The aim is at most 120 CPU minutes for `signoff run signoff/dac.toml`, no run over 15 minutes, and
+CI inside 30 minutes on 8 cores. The last whole run (runs/signoff_ci.md) took 139 CPU minutes, with
+sine runs of 1,064 to 1,188 s and the ramp at 1,109 s; CI took 26 minutes. The attempts so far, each
+with its own record:
+
+| attempt | record | CPU effect | figure moved |
+|---|---|---|---|
+| 1. reltol 1e-3 in place of 1e-4 | runs/reltol_glitch_tt.md | glitch run 2.4 times faster | glitch below 0.005 pV s, ramp below 0.001 LSB |
+| 2. extracted array with its fingers merged (2,624 to 418 MOS) | runs/array_extracted.md | array alone 8.1 s to 2.0 s; whole-DAC runs no slower than the schematic | none (ifs_ma 4.0022 both) |
+| 3. sine at a 50 ps maximum step | runs/sine_tt.md | sine 1,198 s to 1,082 s (-10 %) | SFDR 0.34 dB |
+| 4. ramp at a 50 ps maximum step | below | ramp -3 % | err_lsb 0.040 to 0.050 |
+
+Attempts 1 to 3 were kept. The cell register also went from 36 to 24 MOS in the register rounds
+(runs/latch_timing.md), which the plan's CPU estimate counted on.
+
+## Attempt 4: ramp at a 50 ps maximum step
+
+Commit b89141e with `tran 5p 288n 0 50p` in place of 20p in benches/ramp.sp (a separate checkout,
+not committed), against the same commit unchanged, run at the same time on the same machine:
+
+```
+make build
+signoff sim signoff/dac.toml ramp --corner tt --out build/sim_ramp50   # 50 ps copy
+signoff sim signoff/dac.toml ramp --corner tt --out build/sim_ramp20   # committed deck
+```
+
+| maximum step | timepoints written | err_lsb | worst code | CPU (user) |
+|---|---|---|---|---|
+| 20 ps | 18,581 | 0.0397 | 136 | 1,696 s |
+| 50 ps | 14,442 | 0.0503 | 972 | 1,640 s |
+
+Verdict: not kept. The longer step saves 3 % of the CPU time, because the solver's time goes into
+the clock edges where the step is short anyway, and it moves the figure by a quarter. Both runs took
+longer than in the CI record because other simulations shared the machine.
+
+## Where the time goes
+
+The 67 cell registers hold most of the devices of the whole-DAC decks, and every clock edge makes
+each of them switch (S or R pulses every cycle, runs/latch_timing.md). The sine (138 periods) and the
+ramp (139 periods) are the long records. Neither can be shortened without changing what they
+measure: the sine needs 128 coherent periods, and the ramp holds each of its 64 codes two periods.
+The row stays open in signoff/pending with these figures.
