@@ -12,8 +12,8 @@ with its own record:
 | 3. sine at a 50 ps maximum step | runs/sine_tt.md | sine 1,198 s to 1,082 s (-10 %) | SFDR 0.34 dB |
 | 4. ramp at a 50 ps maximum step | below | ramp -3 % | err_lsb 0.040 to 0.050 |
 
-Attempts 1 to 3 were kept. The cell register also went from 36 to 24 MOS in the register rounds
-(runs/latch_timing.md), which the plan's CPU estimate counted on.
+Attempts 1 to 3 were kept. The cell register also went from about 36 to 24 MOS in the register
+rounds (runs/latch_timing.md).
 
 ## Attempt 4: ramp at a 50 ps maximum step
 
