@@ -1,4 +1,5 @@
-"""sine bench (command): the whole DAC with its datapath converts the test sine; SFDR and analog power."""
+"""sine bench (command): the whole DAC with its datapath converts the test sine; SFDR and analog power,
+then the model with this corner's block runs on the same codes."""
 
 import os
 import sys
@@ -8,6 +9,7 @@ sys.path.insert(0, ROOT)
 
 from meas import spectrum, spicerun  # noqa: E402
 from meas.records import MeasurementError, print_figures  # noqa: E402
+from model import blocks, run_model  # noqa: E402
 
 # The record ends right after the 128 measured periods: 6 head, 3 latency and 10 lead-in periods from
 # the clock's 1.1 ns start, then 256 ns. A 50 ps maximum step saves 10 % of the run against 20 ps and
@@ -47,9 +49,18 @@ def main():
     try:
         folder = spicerun.simulate("sine", deck)
         figures, _, _ = spectrum.measure(os.path.join(folder, "sine.txt"), float(os.environ["SIGNOFF_VDD"]))
+
+        # model half: its own block runs, nothing taken from another bench
+        parameters, _ = blocks.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        parameters_path = os.path.join(folder, "model_parameters.txt")
+        run_model.write_parameters(parameters_path, parameters)
+        model, _ = run_model.sine_sfdr(parameters_path, folder)
     except MeasurementError as error:
         print(f"sine: {error}", file=sys.stderr)
         return 1
+    figures["sfdr_model_dbc"] = model["sfdr_dbc"]
+    figures["spur_model_mhz"] = model["spur_mhz"]
+    figures["sfdr_gap_db"] = abs(model["sfdr_dbc"] - figures["sfdr_tran_dbc"])
     print_figures(figures)
     return 0
 
