@@ -232,6 +232,8 @@ wrdata model_flips.txt i_diff
 .end
 """
 
+# A 50 ps maximum step halves the run but moved the model's SFDR by 1.3 dB at tt; 5 ps with reltol 1e-4
+# moved it by 0.3 dB from 10 ps (runs/model.md).
 MAX_STEP = "10p"
 
 

@@ -23,16 +23,11 @@ module dac_model_decoder (
 
 endmodule
 
-// The 67 cells steer their currents between IOUTP and IOUTN. Each output is a node with the load and
-// the array's own admittance, and every cell adds its on-state share (g, C) to the side it feeds, so
-// the pole and the output conductance move with the code. A switching cell moves its current t_mid
-// after the clock edge and leaves a charge on v_diff by its weight and direction; a cell whose next
-// code differs also leaves the charge of its register taking the new data.
-//
-// Dynamic use: +parameters=FILE +codes=FILE +samples=FILE +skip=N +periods=N +points=N writes v_diff
-// at points a period over periods clock periods, from the edge that takes code number skip.
-// Static use: +parameters=FILE +draws=FILE +levels=FILE writes the settled differential current of
-// every code for each line of 67 cell currents in the draws file.
+// The 67 cells steer their measured currents between two output nodes, each loaded by the bench's
+// RC, the array's own admittance and the on-state admittance of the cells it receives, so the pole
+// and the output conductance move with the code. A switching cell moves its current a measured
+// delay after the clock edge and leaves a measured charge by its weight and direction. In static use
+// the model writes the settled differential current of every code for each of many drawn arrays.
 module dac_model;
 
     localparam int CELLS = 67;
@@ -194,6 +189,7 @@ module dac_model;
                     #(wait_for * 1e12);
                     advance();
                     steer(k, up);
+                    // down charges are stored as a cell moving to IOUTP sees them
                     inject(up ? charge_up[weight_row(k)] : -charge_down[weight_row(k)]);
                 end
             end
@@ -257,7 +253,8 @@ module dac_model;
         $fclose(levels);
     endtask
 
-    // plusargs
+    // +parameters= always; +draws= and +levels= for static use, else +codes=, +samples=, +skip=,
+    // +periods= and +points=, which record v_diff from the edge that takes code number skip
     string parameters_path, codes_path, samples_path, draws_path, levels_path;
     int skip, periods, points;
 

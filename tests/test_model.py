@@ -201,3 +201,29 @@ def test_an_admittance_log_without_a_figure_fails(tmp_path):
     log.write_text("array_conductance = 1e-7\narray_capacitance = 9e-13\ncell_conductance = 4e-8\n")
     with pytest.raises(MeasurementError):
         blocks.echoed(str(log), blocks.ADMITTANCE_NAMES)
+
+
+def test_a_full_scale_step_relaxes_with_the_output_pole(tmp_path, image):
+    capacitance = 3e-12
+    parameters = ideal_parameters(load_capacitance=2e-12, array_capacitance=capacitance - 2e-12,
+                                  delay_up_4=100e-12, delay_up_3=100e-12, delay_up_2=100e-12,
+                                  delay_up_1=100e-12, delay_up_0=100e-12)
+    samples = run_model.play(write(tmp_path, parameters), [0] * 8 + [1023] * 4, str(tmp_path), 8, 2, points=40,
+                             image=image)
+    time = np.arange(len(samples)) * 50e-12
+    tau = capacitance * 25
+    expected = 1023 * UNIT * 25 * (1 - np.exp(-np.clip(time - 100e-12, 0, None) / tau))
+    # v_n falls while v_p rises, so v_diff moves from -FS to +FS around the same pole
+    assert samples - samples[0] == pytest.approx(2 * expected, abs=1e-7)
+
+
+def test_a_switching_charge_moves_v_diff_by_charge_over_capacitance(tmp_path, image):
+    capacitance = 2e-12
+    parameters = ideal_parameters(load_capacitance=capacitance, delay_up_4=10.5e-12, charge_up_4=10e-15)
+    samples = run_model.play(write(tmp_path, parameters), [0] * 8 + [16] * 4, str(tmp_path), 8, 1, points=2000,
+                             image=image)
+    # samples 1 ps apart from the edge, the cell moves at 10.5 ps
+    decay = np.exp(-0.5e-12 / (capacitance * 25))
+    side = 16 * UNIT * 25
+    expected = 2 * side * (1 - decay) + 10e-15 / capacitance * decay
+    assert samples[11] - samples[10] == pytest.approx(expected, rel=1e-6)
