@@ -298,17 +298,21 @@ def flip_run(folder, header, netlist, currents):
     return flip_parameters(os.path.join(folder, "model_flips.txt"), currents)
 
 
-def measure(folder, header, netlist, mismatch_currents=True):
-    """Every block run at this corner. Returns the model parameters of the header's own cells, the
-    nominal cell currents and the figures of the block runs."""
+def measure(folder, header, netlist):
+    """Every block run at this corner. Returns the model parameters, with the header's own cell
+    currents, and the cell currents without mismatch.
+
+    The admittance and the flips run without mismatch, because each stands for every cell of its
+    weight: one flipping cell's mismatch would move the delay of all 63 unary cells alike
+    (runs/model.md)."""
     nominal_path, has_mismatch = nominal_header(header, folder)
     currents = cell_currents(folder, header, netlist, "model_cells")
     nominal = cell_currents(folder, nominal_path, netlist, "model_cells_nominal") if has_mismatch else currents
     load_conductance, load_capacitance = bench_load()
     scalars = {"period": PERIOD, "data_delay": DATA_DELAY, "load_conductance": load_conductance,
                "load_capacitance": load_capacitance}
-    scalars.update(admittance(folder, header, netlist))
-    tables = flip_run(folder, header, netlist, currents)
+    scalars.update(admittance(folder, nominal_path, netlist))
+    tables = flip_run(folder, nominal_path, netlist, nominal)
     parameters = run_model.flatten(currents, tables, scalars)
     return parameters, nominal
 
