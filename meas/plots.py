@@ -1,11 +1,13 @@
-"""PNG plots of bench records: the sine spectrum, the mid-code transition and the full-scale step."""
+"""PNG plots of bench records: the sine spectrum, the mid-code transition, the full-scale step and the
+model's static linearity."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
 
-from meas import glitch, patterns, settle, spectrum
+from meas import glitch, patterns, settle, spectrum, static
 from meas.records import MeasurementError, clock_edges, print_figures, read_record
 
 
@@ -16,22 +18,76 @@ def pyplot():
     return plt
 
 
+def levels_dbc(samples):
+    magnitude = np.abs(np.fft.rfft(samples))
+    return 20 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[patterns.SINE_CYCLES])
+
+
 def plot_spectrum(record_path, title):
+    """The transistor spectrum of a sine run, and the model's beside it when the run folder holds it."""
     figures, samples, period = spectrum.measure(record_path, 1.2)
     figures.pop("pa_mw")
     plt = pyplot()
-    magnitude = np.abs(np.fft.rfft(samples))
     frequency = np.fft.rfftfreq(len(samples), period / spectrum.POINTS_PER_PERIOD) / 1e6
-    level = 20 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[patterns.SINE_CYCLES])
     band = frequency <= 250
     fig, axis = plt.subplots(figsize=(7, 3.6), dpi=100)
-    axis.vlines(frequency[band], -120, level[band], linewidth=1.2)
+    axis.vlines(frequency[band], -120, levels_dbc(samples)[band], linewidth=1.2, label="transistors")
+    text = f"{title}: SFDR {figures['sfdr_tran_dbc']:.1f} dBc at 50.78 MHz"
+
+    # the model's samples over the same 128 periods
+    model_path = os.path.join(os.path.dirname(record_path), "model_samples.txt")
+    if os.path.exists(model_path):
+        model = np.loadtxt(model_path, ndmin=1)
+        if model.shape != samples.shape:
+            raise MeasurementError(f"{model_path}: {model.size} samples, not {samples.size}")
+        sfdr, _ = spectrum.sfdr_dbc(model, spectrum.POINTS_PER_PERIOD / period, patterns.SINE_CYCLES)
+        figures["sfdr_model_dbc"] = sfdr
+        axis.plot(frequency[band], levels_dbc(model)[band], "o", markersize=3, fillstyle="none", label="model")
+        axis.legend(loc="upper right", fontsize=8)
+        text += f", model {sfdr:.1f} dBc"
     axis.set_ylim(-110, 5)
     axis.set_xlim(0, 250)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
-    axis.set_title(f"{title}: SFDR {figures['sfdr_tran_dbc']:.1f} dBc at 50.78 MHz")
+    axis.set_title(text, fontsize=10)
     axis.grid(alpha=0.3)
+    return fig, figures
+
+
+def plot_linearity(folder, title):
+    """INL and DNL of the sample's own cell currents, and max |INL| and |DNL| of the 1000 model draws
+    against their limits, from a model bench run folder."""
+    from model import run_model
+
+    parameters = run_model.read_parameters(os.path.join(folder, "model_parameters.txt"))
+    cells = [parameters[f"current_{k}"] for k in range(run_model.CELLS)]
+    inl, dnl = static.inl_dnl(static.code_levels(cells))
+    levels_path = os.path.join(folder, "model_levels.txt")
+    try:
+        levels = np.loadtxt(levels_path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{levels_path}: {error}") from None
+    worst = np.array([[np.max(np.abs(part)) for part in static.inl_dnl(row)] for row in levels])
+    figures = run_model.linearity(levels)
+    figures.update(inl_lsb=float(np.max(np.abs(inl))), dnl_lsb=float(np.max(np.abs(dnl))))
+
+    plt = pyplot()
+    fig, axes = plt.subplots(2, 2, figsize=(8, 5), dpi=100)
+    codes = np.arange(static.CODES)
+    axes[0][0].plot(codes, inl, linewidth=0.8)
+    axes[0][0].set_ylabel("INL (LSB)")
+    axes[1][0].plot(codes[1:], dnl, linewidth=0.8)
+    axes[1][0].set_ylabel("DNL (LSB)")
+    axes[1][0].set_xlabel("code")
+    axes[0][0].set_title(f"{title}: measured cell currents", fontsize=10)
+    for row, (name, limit) in enumerate((("max |INL|", run_model.INL_LIMIT), ("max |DNL|", run_model.DNL_LIMIT))):
+        axis = axes[row][1]
+        axis.hist(worst[:, row], bins=40)
+        axis.axvline(limit, color="tab:red", linestyle="--")
+        axis.set_xlabel(f"{name} of a draw (LSB)")
+    axes[0][1].set_title(f"{len(levels)} model draws: yield {figures['lin_yield_pct']:.1f} %", fontsize=10)
+    for axis in axes.flat:
+        axis.grid(alpha=0.3)
     return fig, figures
 
 
@@ -95,13 +151,13 @@ def plot_step(record_path, title):
     return fig, figures
 
 
-PLOTS = {"spectrum": plot_spectrum, "glitch": plot_glitch, "step": plot_step}
+PLOTS = {"spectrum": plot_spectrum, "glitch": plot_glitch, "step": plot_step, "linearity": plot_linearity}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plot a bench record as PNG")
     parser.add_argument("kind", choices=sorted(PLOTS))
-    parser.add_argument("record")
+    parser.add_argument("record", help="a bench record, or a model run folder for linearity")
     parser.add_argument("png")
     parser.add_argument("--title", default="transistors, tt")
     args = parser.parse_args(argv)

@@ -1,7 +1,10 @@
 """Block simulations that give the model its parameters: cell currents, output admittance, one-cell flips."""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 
 import numpy as np
 
@@ -23,13 +26,18 @@ FLIP_CELLS = (63, 64, 65, 66, 0)
 def nominal_header(header, folder):
     """A copy of the header with the kit's *_mismatch library sections replaced by the plain ones.
 
-    Returns its path and whether the header carried mismatch."""
+    Its comment lines go, and its seed is 1: no plain section reads the seed (the block figures of the
+    three samples of each corner in runs/model.md are equal), so every sample of a corner, and a run of
+    that corner without samples, gets the same text. Returns its path and whether the header carried
+    mismatch."""
     with open(header) as handle:
         text = handle.read()
     plain, count = re.subn(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
+    plain = re.sub(r"\bseed\s*=\s*\d+", "seed=1", plain, flags=re.IGNORECASE)
+    lines = [line for line in plain.splitlines() if not line.lstrip().startswith("*")]
     path = os.path.join(folder, "header_nominal.spice")
     with open(path, "w") as handle:
-        handle.write(plain)
+        handle.write("* the corner's header without its mismatch sections\n" + "\n".join(lines) + "\n")
     return path, count > 0
 
 
@@ -149,13 +157,6 @@ def echoed(log, names):
 
 
 ADMITTANCE_NAMES = ("array_conductance", "array_capacitance", "cell_conductance", "cell_capacitance")
-
-
-def admittance(folder, header, netlist):
-    values = echoed(run(folder, "model_admittance", admittance_deck(header, netlist)), ADMITTANCE_NAMES)
-    if values["array_capacitance"] <= 0:
-        raise MeasurementError("the array shows no output capacitance")
-    return values
 
 
 # One-cell flips. Clock edge k rises at 1 ns + k periods. The window of edge 3 is idle with every
@@ -293,9 +294,73 @@ def flip_parameters(path, currents):
     return tables
 
 
-def flip_run(folder, header, netlist, currents):
-    run(folder, "model_flips", flips_deck(header, netlist))
-    return flip_parameters(os.path.join(folder, "model_flips.txt"), currents)
+# The runs without mismatch are the same decks in every sample of a corner, and in the sine bench's model
+# half at that corner. The first run that needs them makes them and leaves their logs and records in
+# build/blocks/KEY; the others wait for it and copy them. KEY is a hash of the three decks with every
+# file they include written out, apart from the kit's own files, so another netlist, cell or deck
+# makes its own runs.
+STORE = os.path.join(ROOT, "build", "blocks")
+CORNER_RUNS = ("model_cells_nominal", "model_admittance", "model_flips")
+CORNER_RECORDS = {"model_cells_nominal": "cells.txt", "model_admittance": None, "model_flips": "model_flips.txt"}
+
+
+def written_out(text):
+    """The deck with each .include of a file outside the kit replaced by that file's text, recursively."""
+    kit = os.environ.get("PDK_ROOT")
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
+        if match and not (kit and match.group(1).startswith(kit)):
+            with open(match.group(1)) as handle:
+                lines.append(written_out(handle.read()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def corner_key(decks):
+    digest = hashlib.sha256(spicerun.spiceinit().encode())
+    for name in CORNER_RUNS:
+        digest.update(name.encode())
+        digest.update(written_out(decks[name]).encode())
+    return digest.hexdigest()[:20]
+
+
+def corner_runs(folder, nominal_path, netlist):
+    """The cell currents, admittance and flips runs without mismatch, into the run folder: run here, or
+    copied from the run of the same decks that made them. Returns where they were made."""
+    decks = {"model_cells_nominal": cell_bench.deck(nominal_path, netlist),
+             "model_admittance": admittance_deck(nominal_path, netlist),
+             "model_flips": flips_deck(nominal_path, netlist)}
+    key = corner_key(decks)
+    store = os.path.join(STORE, key)
+    os.makedirs(STORE, exist_ok=True)
+    with open(store + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isfile(os.path.join(store, "made_in")):
+            for name in CORNER_RUNS:
+                run(folder, name, decks[name])
+            part = store + ".part"
+            shutil.rmtree(part, ignore_errors=True)
+            os.makedirs(part)
+            for name in CORNER_RUNS:
+                shutil.copy(os.path.join(folder, f"{name}.log"), part)
+                if CORNER_RECORDS[name]:
+                    shutil.copy(os.path.join(folder, CORNER_RECORDS[name]), os.path.join(part, f"{name}.txt"))
+            with open(os.path.join(part, "made_in"), "w") as handle:
+                handle.write(folder + "\n")
+            shutil.rmtree(store, ignore_errors=True)
+            os.rename(part, store)
+        else:
+            for name in CORNER_RUNS:
+                shutil.copy(os.path.join(store, f"{name}.log"), folder)
+                if CORNER_RECORDS[name]:
+                    shutil.copy(os.path.join(store, f"{name}.txt"), os.path.join(folder, CORNER_RECORDS[name]))
+        with open(os.path.join(store, "made_in")) as handle:
+            made_in = handle.read().strip()
+    with open(os.path.join(folder, "corner_runs.txt"), "w") as handle:
+        handle.write(f"runs without mismatch: {', '.join(CORNER_RUNS)}\nkey {key}\nmade in {made_in}\n")
+    return made_in
 
 
 def measure(folder, header, netlist):
@@ -306,13 +371,18 @@ def measure(folder, header, netlist):
     weight: one flipping cell's mismatch would move the delay of all 63 unary cells alike
     (runs/model.md)."""
     nominal_path, has_mismatch = nominal_header(header, folder)
-    currents = cell_currents(folder, header, netlist, "model_cells")
-    nominal = cell_currents(folder, nominal_path, netlist, "model_cells_nominal") if has_mismatch else currents
+    corner_runs(folder, nominal_path, netlist)
+    nominal, _ = cell_bench.parse(os.path.join(folder, "cells.txt"))
+    nominal = np.array(nominal)
+    os.replace(os.path.join(folder, "cells.txt"), os.path.join(folder, "model_cells_nominal.txt"))
+    currents = cell_currents(folder, header, netlist, "model_cells") if has_mismatch else nominal
     load_conductance, load_capacitance = bench_load()
     scalars = {"period": PERIOD, "data_delay": DATA_DELAY, "load_conductance": load_conductance,
                "load_capacitance": load_capacitance}
-    scalars.update(admittance(folder, nominal_path, netlist))
-    tables = flip_run(folder, nominal_path, netlist, nominal)
+    scalars.update(echoed(os.path.join(folder, "model_admittance.log"), ADMITTANCE_NAMES))
+    if scalars["array_capacitance"] <= 0:
+        raise MeasurementError("the array shows no output capacitance")
+    tables = flip_parameters(os.path.join(folder, "model_flips.txt"), nominal)
     parameters = run_model.flatten(currents, tables, scalars)
     return parameters, nominal
 

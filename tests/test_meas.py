@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import glitch, patterns, ramp, settle, spectrum
+from meas import glitch, patterns, ramp, settle, spectrum, static
 from meas.records import MeasurementError, read_record
 
 PERIOD = 2e-9
@@ -411,3 +411,40 @@ def test_glitch_plot_is_written(tmp_path):
     png = tmp_path / "glitch.png"
     assert plots.main(["glitch", path, str(png)]) == 0
     assert png.read_bytes()[:4] == b"\x89PNG"
+
+
+def test_spectrum_plot_reads_the_model_samples_beside_the_record(tmp_path, capsys):
+    from meas import plots
+
+    time = span(patterns.SINE)
+    v = dac_output(time, patterns.SINE, tau=40e-12)
+    path = write_record(tmp_path / "sine.txt", {"time": time, "v_diff": v, "v_clk": clock(time),
+                                                "i_vdda": -3.5e-3 + 0 * time})
+    # the ideal codes as a zero-order hold at 32 points a period
+    held = np.repeat([code - 511.5 for code in patterns.SINE_CODES], spectrum.POINTS_PER_PERIOD)
+    np.savetxt(tmp_path / "model_samples.txt", held)
+    assert plots.main(["spectrum", path, str(tmp_path / "spectrum.png")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sfdr_model_dbc"]) == pytest.approx(71.8, abs=0.05)
+    np.savetxt(tmp_path / "model_samples.txt", held[:-1])
+    assert plots.main(["spectrum", path, str(tmp_path / "spectrum.png")]) == 1
+
+
+def test_linearity_plot_reads_a_model_run_folder(tmp_path, capsys):
+    from meas import plots
+    from model import run_model
+
+    unit = 3.90625e-6
+    # unary cell 0 one LSB high: INL reaches 15/16 LSB at codes 16 to 31, DNL 1 LSB at code 16
+    currents = [17 * unit] + [16 * unit] * 62 + [w * unit for w in (1, 2, 4, 8)]
+    tables = {table: [0.0] * 5 for table in run_model.FLIP_TABLES}
+    scalars = {name: 1.0 for name in run_model.SCALARS}
+    run_model.write_parameters(str(tmp_path / "model_parameters.txt"), run_model.flatten(currents, tables, scalars))
+    draws = [static.code_levels(currents) / run_model.ATTOAMPERE, np.arange(1024) * unit / run_model.ATTOAMPERE]
+    np.savetxt(tmp_path / "model_levels.txt", draws)
+    assert plots.main(["linearity", str(tmp_path), str(tmp_path / "linearity.png")]) == 0
+    out = capsys.readouterr().out
+    assert "lin_yield_pct = 50" in out
+    assert "dnl_lsb = 0.99" in out
+    (tmp_path / "model_levels.txt").unlink()
+    assert plots.main(["linearity", str(tmp_path), str(tmp_path / "linearity.png")]) == 1

@@ -174,16 +174,98 @@ endmodule
 
 def test_the_nominal_header_drops_every_mismatch_section(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.lib /kit/cornerRES.lib res_wcs_mismatch\n"
-                      ".lib /kit/cornerDIO.lib dio_ss\n.option seed=3\n")
+    header.write_text("* ss sample 3\n.lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.lib /kit/cornerRES.lib res_wcs_mismatch\n"
+                      ".lib /kit/cornerDIO.lib dio_ss\n.option seed=3 method=gear\n")
     path, had = blocks.nominal_header(str(header), str(tmp_path))
     assert had
-    assert open(path).read() == (".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_wcs\n"
-                                 ".lib /kit/cornerDIO.lib dio_ss\n.option seed=3\n")
+    assert open(path).read() == ("* the corner's header without its mismatch sections\n"
+                                 ".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_wcs\n"
+                                 ".lib /kit/cornerDIO.lib dio_ss\n.option seed=1 method=gear\n")
     again = tmp_path / "again"
     again.mkdir()
     _, had = blocks.nominal_header(path, str(again))
     assert not had
+
+
+def test_two_samples_of_a_corner_get_the_same_nominal_header(tmp_path):
+    texts = []
+    for sample in (1, 2):
+        folder = tmp_path / f"s{sample}"
+        folder.mkdir()
+        header = folder / "header.spice"
+        header.write_text(f"* tt sample {sample}\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.option seed={sample}\n")
+        path, _ = blocks.nominal_header(str(header), str(folder))
+        texts.append(open(path).read())
+    assert texts[0] == texts[1]
+
+
+def test_a_deck_is_written_out_but_for_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    inner = tmp_path / "inner.sp"
+    inner.write_text("R1 a b 1k\n")
+    outer = tmp_path / "outer.sp"
+    outer.write_text(f".include {inner}\nC1 a 0 1p\n")
+    text = blocks.written_out(f'* deck\n.include "{outer}"\n.include /kit/models.lib\n.end')
+    assert text == "* deck\nR1 a b 1k\nC1 a 0 1p\n.include /kit/models.lib\n.end"
+
+
+class FakeRuns:
+    """Stands in for ngspice in the block runs: writes each run's log and record, and counts the runs."""
+
+    def __init__(self, fail=()):
+        self.runs = []
+        self.fail = fail
+
+    def __call__(self, folder, name, text):
+        if name in self.fail:
+            raise MeasurementError(f"{name}: ngspice exited with 1")
+        self.runs.append((folder, name))
+        with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+            handle.write(f"{name} run in {folder}\n")
+        record = blocks.CORNER_RECORDS[name]
+        if record:
+            with open(os.path.join(folder, record), "w") as handle:
+                handle.write(f"{name} record of {folder}\n")
+
+
+def corner_folders(tmp_path, monkeypatch, netlists, fail=()):
+    monkeypatch.setattr(blocks, "STORE", str(tmp_path / "store"))
+    fake = FakeRuns(fail)
+    monkeypatch.setattr(blocks, "run", fake)
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n")
+    folders = []
+    for number, netlist_text in enumerate(netlists):
+        folder = tmp_path / f"run{number}"
+        folder.mkdir()
+        netlist = tmp_path / f"netlist{number}.spice"
+        netlist.write_text(netlist_text)
+        folders.append((str(folder), blocks.corner_runs(str(folder), str(header), str(netlist))))
+    return fake, folders
+
+
+def test_a_second_sample_copies_the_corner_runs_of_the_first(tmp_path, monkeypatch):
+    fake, folders = corner_folders(tmp_path, monkeypatch, [".subckt dac_array\n.ends\n"] * 2)
+    first, second = folders
+    assert [name for _, name in fake.runs] == list(blocks.CORNER_RUNS)
+    assert {folder for folder, _ in fake.runs} == {first[0]}
+    assert first[1] == second[1] == first[0]
+    for name, record in blocks.CORNER_RECORDS.items():
+        assert open(os.path.join(second[0], f"{name}.log")).read() == f"{name} run in {first[0]}\n"
+        if record:
+            assert open(os.path.join(second[0], record)).read() == f"{name} record of {first[0]}\n"
+
+
+def test_another_netlist_makes_its_own_corner_runs(tmp_path, monkeypatch):
+    fake, folders = corner_folders(tmp_path, monkeypatch, [".subckt dac_array\n.ends\n", ".subckt dac_array\nR1 a b 1\n.ends\n"])
+    assert len(fake.runs) == 2 * len(blocks.CORNER_RUNS)
+    assert folders[1][1] == folders[1][0]
+
+
+def test_a_failed_corner_run_leaves_nothing_to_copy(tmp_path, monkeypatch):
+    with pytest.raises(MeasurementError):
+        corner_folders(tmp_path, monkeypatch, [".subckt dac_array\n.ends\n"], fail=("model_flips",))
+    assert not [entry for entry in os.listdir(tmp_path / "store") if not entry.endswith(".lock")]
 
 
 def test_the_bench_load_is_read_from_the_whole_dac_environment(tmp_path):
