@@ -204,10 +204,11 @@ Second reading
        error (binary cells 3 % low gives +0.45 LSB DNL at every 16k+15 to 16k+16 step) would pass at
        100 % while only one array in ten really meets DNL.
      - serious
-     - Each draw is to be centred on the 67 cell currents measured without mismatch at that corner,
-       with the random error added.
-     - Not built yet: the model, with a case of binary cells 4 % low that must fail
-       (``model`` and ``review_systematic_yield`` in pending).
+     - Each draw is centred on the 67 cell currents measured without mismatch at that corner, with
+       the random error at the sample's unit sigma added (``model/run_model.py``, ``draw_arrays``).
+     - ``tests/test_model.py``: the tt parameters meet the linearity row, and the same parameters
+       with the binary cells 4 % low fail it. The planted fault of a binary source of seven units
+       (``binary8_seven_units``) fails the linearity row with 0 % yield at tt (``runs/model.md``).
 
 Review of the first circuit
 ---------------------------

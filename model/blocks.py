@@ -305,10 +305,13 @@ CORNER_RECORDS = {"model_cells_nominal": "cells.txt", "model_admittance": None, 
 
 
 def written_out(text):
-    """The deck with each .include of a file outside the kit replaced by that file's text, recursively."""
+    """The deck with each .include of a file outside the kit replaced by that file's text, recursively,
+    without its comment lines (signoff's netlist of the array names the bench in its first line)."""
     kit = os.environ.get("PDK_ROOT")
     lines = []
     for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
         match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
         if match and not (kit and match.group(1).startswith(kit)):
             with open(match.group(1)) as handle:

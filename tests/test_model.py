@@ -206,7 +206,11 @@ def test_a_deck_is_written_out_but_for_the_kit(tmp_path, monkeypatch):
     outer = tmp_path / "outer.sp"
     outer.write_text(f".include {inner}\nC1 a 0 1p\n")
     text = blocks.written_out(f'* deck\n.include "{outer}"\n.include /kit/models.lib\n.end')
-    assert text == "* deck\nR1 a b 1k\nC1 a 0 1p\n.include /kit/models.lib\n.end"
+    assert text == "R1 a b 1k\nC1 a 0 1p\n.include /kit/models.lib\n.end"
+    outer.write_text(f"* the cells of another bench\n.include {inner}\nC1 a 0 1p\n")
+    assert blocks.written_out(f'* deck\n.include "{outer}"\n.include /kit/models.lib\n.end') == text
+    outer.write_text(f".include {inner}\nC1 a 0 2p\n")
+    assert blocks.written_out(f'* deck\n.include "{outer}"\n.include /kit/models.lib\n.end') != text
 
 
 class FakeRuns:

@@ -11,7 +11,10 @@ PMOS cascode bias.
 
 The current-cell array is drawn (`layout/array.py`, kit PCells, common-centroid sources) and passes
 DRC and LVS. Every whole-DAC bench simulates its extracted netlist; the other blocks are schematics
-with kit junction areas and estimated wire loads.
+with kit junction areas and estimated wire loads. A real-number SystemVerilog model
+(`model/dac_model.sv`) carries the SFDR and the linearity yield over corners and mismatch. Its
+parameters come from block runs of the extracted array that the model bench makes at the same corner
+and sample. The datapath goes through the kit's stock OpenROAD flow (`flow/`).
 
 ## Block diagram
 
@@ -50,68 +53,45 @@ which the extraction leaves out.
 
 ## Results
 
-Every figure below was printed by the whole CI run of commit 30310d2 in a clean clone
-(`runs/signoff_ci.md`), unless another record is named. The whole-DAC benches simulate the extracted
-arrays with the other blocks as schematics; the schematic column is the step and sine before drawing
-(`runs/settle_schematic.md`, `runs/sine_tt.md`). Corners are those of the specification's limits:
-tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C); the
-bias rows run each corner's process and supply at -40 and 125 C.
+The datasheet (`doc/datasheet.md`) gives every figure at every corner with its source and the run
+that made it, the pins and operating conditions, the curves and what is not met. In short, with the
+whole-DAC benches on the extracted array (CI run of commit 30310d2, `runs/signoff_ci.md`), the model
+from `runs/model.md` and the datapath from `runs/logic.md` and `runs/flow.md`:
 
-| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source | State |
-|---|---|---|---|---|---|---|---|---|
-| glitch | glitch.glitch_pvs (pV s) | <= 1.0 (stretch 0.5) | 0.148 | 0.200 | 0.165 | 0.121 | extracted | met |
-| | peak (mV) / energy (pV s) | | 1.15 / 0.165 | 1.24 / 0.241 | 1.06 / 0.205 | 1.08 / 0.128 | extracted | printed |
-| glitch_equal_fingers | glitch_eqf.glitch_pvs (pV s) | reported, tt | 0.111 | | | | extracted | printed |
-| settle | step.settle_ns (ns) | <= 2.0 | 1.590 | 1.620 | 1.675 | 1.597 | extracted | met |
-| | step.settle_ns (ns) | | 1.059 | 1.240 | 1.498 | 1.162 | schematic, first register | |
-| full_scale | step.ifs_ma (mA) | 3.88 to 4.12 | 4.002 | 4.014 | 4.027 | 3.994 | extracted | met |
-| array_full_scale | array.ifs_ma (mA), array alone | 3.88 to 4.12 | 4.003 | 4.014 | 4.028 | 3.995 | extracted | met |
-| sine | sine.sfdr_tran_dbc (dBc) | >= 55 | 67.9 | 63.6 | 67.3 | 65.0 | extracted | met |
-| power | sine.pa_mw (mW) | <= 14, tt | 11.93 | 9.90 | 9.97 | 14.60 | extracted | met |
-| ramp | ramp.err_lsb (LSB) | <= 0.5, tt | 0.040 | | | | extracted | met |
-| bias_stability | bias_loop.pm_deg (deg), -40 / 125 C | >= 60 | 71.5 / 83.2 | 79.0 / 86.5 | 79.0 / 86.5 | 65.5 / 79.6 | schematic | met |
-| bias_startup | startup.t_on_us (us), -40 / 125 C | <= 10 | 2.8 / 4.0 | 4.7 / 7.2 | 4.7 / 7.2 | 1.7 / 2.5 | schematic | met |
-| sfdr, linearity, model_agreement | model | | | | | | | not built, pending |
-| datapath, datapath_setup, datapath_hold, datapath_route | logic bench and flow | | | | | | | not built, pending |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| glitch (pV s) | <= 1.0 | 0.148 | 0.200 | 0.165 | 0.121 | extracted |
+| glitch, equal fingers (pV s) | reported | 0.111 | | | | extracted |
+| settle (ns) | <= 2.0 | 1.590 | 1.620 | 1.675 | 1.597 | extracted |
+| full scale (mA) | 3.88 to 4.12 | 4.002 | 4.014 | 4.027 | 3.994 | extracted |
+| sine, transistors (dBc) | >= 55 | 67.9 | 63.6 | 67.3 | 65.0 | extracted |
+| power (mW) | <= 14 at tt | 11.93 | | | | extracted |
+| ramp (LSB) | <= 0.5 at tt | 0.040 | | | | extracted |
+| bias phase margin (deg), worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 | schematic |
+| bias start-up (us), worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 | schematic |
+| SFDR, worst of three samples (dBc) | >= 55 | 66.83 | 61.79 | 65.73 | 70.25 | model |
+| linearity yield (%) | >= 95 | 100 | 100 | 100 | 100 | model |
+| model against transistors at tt (dB) | <= 3 | 1.98 | | | | model, extracted |
+| datapath failures | 0 | 0 | | | | RTL |
+| setup / hold slack, slow and fast (ns) | >= 0 | 0.066 / 0.112 | | | | routed |
+| logic power (mW) | reported | 4.288 | | | | routed |
 
-The drawn array passes DRC and LVS (608 devices, 139 ports) in `signoff/dac_array.toml`, which ends
-SIGNOFF PASS, and both planted faults there are caught: a switch finger drawn onto the wrong output
-line fails LVS, and a PMOS turn-around of 1:1.05 fails the array's full-scale row.
+`signoff/dac_array.toml` passes DRC and LVS on both drawn arrays (608 devices, 139 ports), and its
+two planted faults are caught: a switch finger drawn onto the wrong output line fails LVS, and a
+PMOS turn-around of 1:1.05 fails the array's full-scale row. In `signoff/dac.toml` a binary source
+of seven units in place of eight fails the model's linearity row, and a column thermometer off by
+one fails the datapath row.
 
-The glitch is a fifth of the 1.0 pV s limit at every corner. The two finger lengths step the
-threshold by 23 to 57 mV, yet the fingers' half-current times on the whole DAC are only 0.3 to 6 ps
-apart, and the equal-finger array reads a smaller net area and energy at typical (0.111 against
-0.148 pV s). The mid-code glitch is small with either array because the binary switches are scaled
-and every register drives the same gate load; the staggered fingers do not lower it measurably in
-this process (`runs/switch_sizing.md`).
-
-The sine on the drawn array first read 55.8 dBc at typical with its largest spur at the second
-harmonic, because the gate lines coupled more to IOUTP than to IOUTN. Point-symmetric switch modules
-couple both sides alike and brought it to 68.8 dBc (`runs/sine_tt.md`).
-
-Unit-cell mismatch with the kit's models (`runs/mismatch.md`, 30 draws at tt and 10 at each other
-corner, fixed seeds): the unit sigma is 1.42 % at tt, 1.53 % at ss_cold and 1.20 to 1.22 % at the hot
-corners against the plan's 1.2 %. Every draw stays within 1.5 LSB INL and 0.5 LSB DNL (worst 0.62 and
-0.30 LSB). The glitch at tt on three draws reads 0.151 to 0.160 pV s (`runs/glitch_mismatch.md`).
-
-The crossings (ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, passives against transistors) keep the
-bias chain, the array and the register working (`runs/crossings.md`, `runs/latch_timing.md`).
-
-### Open items
-
-`signoff/pending` lists what is not met or not built. Measured and not met: the output moves 1.2 to 2.4
-LSB before the switching edge against 0.5 LSB, the cell register's setup (150 to 200 ps against 100),
-CK to crossing (308 ps at ss_hot against 150), CK-CKB skew at the slow corners and clock-driver power
-(2.26 mW against 0.9), and the simulation cost (139 CPU minutes against 120, sine and ramp runs over
-15 minutes). Not built yet: the real-number model and its rows, the datapath's self-checking bench and
-reset test, the datapath flow with its SDC, the model and logic faults, and the datasheet.
-`doc/design_review.rst` keeps the review findings and what covers each, and `doc/failures.md` the
-design failures met so far.
+`signoff/pending` lists what is measured and not met: the output moves 1.2 to 2.4 LSB before the
+switching edge against an aim of 0.5 LSB, the cell register and clock driver miss their plan budgets,
+and the whole sign-off costs more CPU time than the 120 minutes aimed at. `doc/design_review.rst`
+keeps the review findings and what covers each, and `doc/failures.md` the design failures met.
 
 ## Commands
 
-The main job simulates the whole DAC converting the 50.78 MHz test sine at the typical corner, prints
-the SFDR and the analog power, and writes the spectrum to `build/spectrum_tt.png`:
+The main job simulates the whole DAC converting the 50.78 MHz test sine at the typical corner, plays
+the same codes through the model, prints both SFDRs and the analog power, and writes the spectrum to
+`build/spectrum_tt.png`:
 
 ```
 make sine
@@ -124,15 +104,16 @@ The tests: the measurement tests with pytest, then the whole sign-off run on bot
 make check
 ```
 
-`make mismatch` remakes the unit-cell mismatch record, and `signoff sim benches/blocks.toml BENCH`
-and `signoff sim benches/crossings.toml BENCH` run the block benches and the crossings by hand.
+`make mismatch` remakes the unit-cell mismatch record, `make logic` and `make flow` run the datapath's
+bench and its flow alone, and `signoff sim benches/blocks.toml BENCH` and
+`signoff sim benches/crossings.toml BENCH` run the block benches and the crossings by hand.
 
 ## Tools
 
 The project needs the `signoff` command, which judges the design against the specification's limits.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. `signoff/dac_array.toml` ends
-SIGNOFF PASS; `signoff/dac.toml` ends SIGNOFF OPEN, because the rows and parts listed in
-`signoff/pending` are not met or not built yet. It also needs ngspice 45 with d_cosim and the Icarus
-bridge (ivlng), Icarus Verilog with libvvp, Magic, Netgen and KLayout with its Python module
-(`$PYTHON_EXE`), GNU make and time, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy,
-pytest and matplotlib (`requirements.txt`). `.ci/run` installs what it can and runs `make check`.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with
+d_cosim and the Icarus bridge (ivlng), Icarus Verilog with libvvp, Magic, Netgen, KLayout with its
+Python module (`$PYTHON_EXE`), Yosys with read_slang and OpenROAD with the stock
+OpenROAD-flow-scripts (`$FLOW_HOME`) for the datapath, GNU make and time, the IHP SG13G2 kit under
+`$PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib (`requirements.txt`). `.ci/run` installs
+what it can and runs `make check`.

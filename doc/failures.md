@@ -164,6 +164,22 @@ showed them.
   sine measurement failed it on its correlation with the codes (-0.045). It ran in a second checkout
   at the same second as a step run there. Not reproduced since; the cause is not known.
 
+## Model and sign-off runs
+
+- **Flips with the sample's mismatch.** The first model bench measured the one-cell flips in each
+  mismatch sample, so one flipping cell's mismatch moved the delay of all 63 unary cells alike and the
+  SFDR spread from 58.3 to 70.4 dBc. The admittance and flips now run without mismatch, and only the
+  cell currents carry the sample's (runs/model.md).
+- **The planted 8-LSB fault was refused.** Its first patch changed only the array generator, and the
+  extraction refused it because the committed schematic still held the 8-unit source. The patch now
+  carries the generated netlists too (runs/model.md).
+- **Sign-off time-outs.** The CI run of commit 6df60a4 failed on the sine at three corners and on the
+  ramp, which hit their 45 and 30 minute time-outs with 21,395 s of CPU spread over 8 cores
+  (runs/signoff_ci.md). Each model sample had repeated the block runs without mismatch of its corner.
+  Those runs are now made once per corner and netlist and copied by the other samples and by the
+  sine's model half, which cut the model bench at tt from 514 to 211 s. The ramp now has 45 minutes,
+  like the sine (runs/simulation_cost.md).
+
 ## Open
 
 - **Output movement before the switching edge (C2).** The step bench's pre_edge_lsb is 1.2 to 2.4

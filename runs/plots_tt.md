@@ -17,3 +17,26 @@ python3 -m meas.plots step build/sim_step_tt/spec/step/tt/step.txt doc/step_tt.p
 
 Both equal the tt figures of runs/signoff_ci.md. Verdict: glitch and settle met at tt. Other
 simulations shared the machine, so the CPU times are higher than in the CI record.
+
+## Spectrum and linearity plots
+
+Commit 18011de (its model/, benches/ and meas/ as run; the runs were made from the working tree just
+before that commit), after `make build`, both started together:
+
+```
+signoff sim signoff/dac.toml model --corner tt --samples 3 -j 3 --out build/sim_model_cache_tt
+signoff sim signoff/dac.toml sine --corner tt --out build/sim_sine_tt
+python3 -m meas.plots linearity build/sim_model_cache_tt/spec/model/tt_sample_1 doc/linearity_tt.png --title "model, tt sample 1"
+python3 -m meas.plots spectrum build/sim_sine_tt/spec/sine/tt/sine.txt doc/spectrum_tt.png --title "extracted array, tt"
+```
+
+| run | figures | CPU (user) |
+|---|---|---|
+| model, tt, three samples | sfdr_dbc 66.83, 67.37, 71.08; lin_yield_pct 100; unit sigma 1.267, 1.383, 1.189 % | 211 s |
+| sine, tt | sfdr_tran_dbc 67.86 (101.6 MHz), sfdr_model_dbc 69.84, sfdr_gap_db 1.98, pa_mw 11.93 | 1,585 s |
+
+The linearity plot of sample 1 reads max INL 0.30 and DNL 0.10 LSB from its own cell currents, and
+1000 draws at its unit sigma give a yield of 100 % (95th percentiles 0.53 and 0.22 LSB). The spectrum
+plot reads the same 67.86 and 69.84 dBc as the bench. Every figure equals runs/model.md (commit
+f6990f0) and runs/sine_model_tt.md (commit c60d95e). Verdict: sfdr, linearity, model_agreement,
+sine and power met at tt.

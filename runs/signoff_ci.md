@@ -66,3 +66,19 @@ same command in a fresh clone with an empty HOME: exit code 0, 1,622 s of wall t
 passed, SIGNOFF PASS on signoff/dac_array.toml and SIGNOFF OPEN on signoff/dac.toml with the same
 open rows. Every figure in spec/values.csv equals the first run's. signoff/dac.toml took 8,348 s
 of user CPU and 1,546 s of wall time.
+
+## Third whole run, failed: commit 6df60a4
+
+Commit 6df60a4 (the model, its bench and fault, the sine's model half, the datapath bench and flow),
+the same command in a fresh clone with an empty HOME. Exit code 2 after 3,794 s of wall time. 88
+tests passed, signoff/dac.toml's two planted faults were caught, and signoff/dac_array.toml ended
+SIGNOFF PASS. signoff/dac.toml ended SIGNOFF FAIL: the sine runs at three of the four corners (45
+minutes) and the ramp (30 minutes) hit their time-outs, so those rows were not measured. It took
+21,395 s of user CPU in 3,653 s of wall time. A single-thread simulation outside CI shared the machine
+for part of the run, and the model bench (twelve samples of about 180 s, each repeating the block runs
+without mismatch), its planted fault (as much again) and the sine's model half had added about 80
+CPU minutes to the 139 of the second run.
+
+The CI of the same commit on the landing machine also failed, with exit code 2 after 3,039 s. The part
+of its output on record shows `failed: spec` for signoff/dac.toml after 2,929 s of wall time and
+16,337 s of user CPU, with the two planted faults caught; it does not show which row failed.

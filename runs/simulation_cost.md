@@ -11,8 +11,9 @@ with its own record:
 | 2. extracted array with its fingers merged (2,624 to 418 MOS) | runs/array_extracted.md | array alone 8.1 s to 2.0 s; whole-DAC runs no slower than the schematic | none (ifs_ma 4.0022 both) |
 | 3. sine at a 50 ps maximum step | runs/sine_tt.md | sine 1,198 s to 1,082 s (-10 %) | SFDR 0.34 dB |
 | 4. ramp at a 50 ps maximum step | below | ramp -3 % | err_lsb 0.040 to 0.050 |
+| 5. model's runs without mismatch once per corner | below | model bench at tt 514 s to 211 s | none |
 
-Attempts 1 to 3 were kept. The cell register also went from about 36 to 24 MOS in the register
+Attempts 1 to 3 and 5 were kept. The cell register also went from about 36 to 24 MOS in the register
 rounds (runs/latch_timing.md).
 
 ## Attempt 4: ramp at a 50 ps maximum step
@@ -34,6 +35,24 @@ signoff sim signoff/dac.toml ramp --corner tt --out build/sim_ramp20   # committ
 Verdict: not kept. The longer step saves 3 % of the CPU time, because the solver's time goes into
 the clock edges where the step is short anyway, and it moves the figure by a quarter. Both runs took
 longer than in the CI record because other simulations shared the machine.
+
+## Attempt 5: the model's runs without mismatch once per corner
+
+Every sample of the model bench made the same three runs without mismatch (cell currents, admittance,
+flips, about 150 s), and the sine's model half made them again at its corner. They are now made by
+the first run that needs them, stored in build/blocks under a hash of the three decks with every
+included project file written out, and copied by the others (model/blocks.py). The plain header no
+longer carries the sample's seed or title, since no plain section reads the seed: the three tt
+samples of runs/model.md had equal block figures under seeds 1 to 3.
+
+Commit 18011de's code, `signoff sim signoff/dac.toml model --corner tt --samples 3 -j 3` (run with
+the sine beside it, runs/plots_tt.md): 211 s of user CPU and 173 s of wall time against 514 s before,
+with every figure equal to runs/model.md. Samples 2 and 3 copied the runs of sample 1.
+
+In that run the sine's model half did not find the model bench's runs and made its own (137 s),
+because signoff's array netlist names its bench in its first line. Comment lines are now left out of
+the hash; the three decks of the sine's folder and of both model samples then give the same key
+(checked by recomputing it from the decks in those run folders, not by a new run).
 
 ## Where the time goes
 

@@ -1,0 +1,184 @@
+# lesser-spur: 10-bit 500 MS/s current-steering DAC, IHP SG13G2
+
+lesser-spur is a transmit DAC for a radio baseband. It converts a 10-bit code at up to 500 MS/s into a
+differential current of 0 to 4 mA full scale, meant for a 50 ohm double-terminated load (25 ohm to
+ground on each output). It is built on the kit's sg13_lv devices at 1.2 V and has no trim.
+
+The six MSBs drive 63 unary cells of 16 LSB and the four LSBs drive binary cells of 1, 2, 4 and 8
+LSB. Each cell is a cascoded PMOS source with a PMOS switch pair. Every unary switch side is split
+into two 12 um fingers, one at L = 0.14 um and one at 0.30 um, so the halves change state at
+different gate voltages and the switching charge is spread out. A five-transistor OTA holds FSADJ at
+the reference across the external set resistor and biases the whole array through a global NMOS
+mirror and a local PMOS cascode bias. The input datapath registers the code, decodes the MSBs into
+the thermometer code and registers all 67 cell bits again on the same edge. A register in each
+cell drives its switch gates with a low crossing point.
+
+## Block diagram
+
+```
+ D[9:0], RST_N --> dac_datapath -- T[62:0], B[3:0] --> 67 x dac_latch -- gates --> dac_array --> IOUTP, IOUTN
+                   (VDDD logic)                         (cell registers)             ^ VBP, VBC
+                        ^ CKD                                ^ CK, CKB               |
+ CLK -----------> dac_clkdrv --------------------------------+                       |
+ VREF --> dac_ota --> dac_gbias --> dac_lbias ---------------------------------------+
+ FSADJ <-- R_SET 4.8 kohm to VSSA (external)
+```
+
+![drawn current-cell array](array_layout.png)
+
+The drawn array holds the 67 sources as common-centroid quarters inside a ring of dummies, with the
+cascodes and switch fingers beside the output lines.
+
+## Pins
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| D[9:0] | input | VDDD | offset-binary code, 0 to 1023 |
+| RST_N | input | VDDD | asynchronous reset, released on a CLK edge; the output holds code 512 in reset |
+| CLK | input | VDDA | sample clock, rising edge |
+| IOUTP, IOUTN | output | VDDA | differential current outputs; IOUTP carries the code's current |
+| FSADJ | analog | VDDA | set resistor to VSSA, with up to 5 pF of pin capacitance |
+| VREF | analog input | VDDA | 0.6 V reference, up to 1 kohm source impedance |
+| VDDA, VSSA | supply | | analog supply and ground of the array, bias, cell registers and clock driver |
+| VDDD, VSSD | supply | | logic supply and ground of the datapath |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.08 | 1.20 | 1.32 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Sample rate | | 500 | 500 | MS/s |
+| VREF | | 0.60 | | V |
+| R_SET | | 4.8 | | kohm |
+| Load on each output (to ground) | | 25 ohm with 2 pF | | |
+| Full-scale current, I_FS = 1023 / 32 x VREF / R_SET | | 4.0 | | mA |
+
+The output follows D three CLK periods later (input register, output register, cell register). D
+must be stable from 0.10 ns to 0.75 ns after the rising edge of CLK at the pins, which is a setup of
+-0.10 ns and a hold of 0.75 ns.
+
+The corners below are those of the specification. The process, supply and temperature of each are
+tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C). The
+slow corners use the kit's worst-case resistors and capacitors and ff_hot the best-case ones.
+
+## Performance
+
+Each figure names its source. "Extracted" is a whole-DAC transistor run with the drawn array
+extracted from its layout and the other analog blocks as schematics with junction areas and
+estimated wire loads. "Schematic" is a transistor run without layout, and "model" is the real-number
+SystemVerilog model with parameters from block runs of the extracted array at the same corner.
+
+### Transistor rows
+
+From the CI run of commit 30310d2 in a clean clone (`runs/signoff_ci.md`), repeated on commit 9d43242
+with equal figures. No circuit, bench deck or measurement has changed since.
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.148 | 0.200 | 0.165 | 0.121 | extracted |
+| | reverse, 512 to 511 (pV s) | | 0.132 | 0.174 | 0.143 | 0.113 | extracted |
+| | peak (mV) | | 1.15 | 1.24 | 1.06 | 1.08 | extracted |
+| | energy (pV s) | | 0.165 | 0.241 | 0.205 | 0.128 | extracted |
+| Full-scale settling to 0.5 LSB | settle (ns) | <= 2.0 | 1.590 | 1.620 | 1.675 | 1.597 | extracted |
+| Full-scale current | I_FS (mA) | 3.88 to 4.12 | 4.002 | 4.014 | 4.027 | 3.994 | extracted |
+| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 67.9 | 63.6 | 67.3 | 65.0 | extracted |
+| Analog power, full-scale sine | P_A (mW) | <= 14 at tt | 11.93 | 9.90 | 9.97 | 14.60 | extracted |
+| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.040 | | | | extracted |
+| Bias loop phase margin, -40 / 125 C | (deg) | >= 60 | 71.5 / 83.2 | 79.0 / 86.5 | 79.0 / 86.5 | 65.5 / 79.6 | schematic |
+| Bias start-up, -40 / 125 C | (us) | <= 10 | 2.78 / 4.00 | 4.74 / 7.16 | 4.74 / 7.16 | 1.72 / 2.49 | schematic |
+
+The specification states analog power at typical only. The 14.60 mW at ff_hot is printed for
+reference and is above the typical-corner limit. The ramp is specified at typical, and the sine is
+the every-corner function row. The largest spur of the sine is the second harmonic at tt and
+ss_cold, the fourth at ss_hot (203.1 MHz) and the third at ff_hot (152.3 MHz).
+
+### Model rows
+
+The model bench runs its block simulations on the extracted array at each corner and mismatch
+sample (the 67 cell currents with the sample's mismatch and without it, the output admittance at
+50.78 MHz, and one-cell flips of each weight through their own registers), then plays the test sine
+through the model and draws 1000 arrays at the sample's unit sigma, each centred on the corner's
+cell currents without mismatch. Figures of commit f6990f0, three fixed-seed samples at each corner
+(`runs/model.md`).
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| SFDR | sfdr (dBc), worst of three samples | >= 55 (stretch 62) | 66.83 | 61.79 | 65.73 | 70.25 | model |
+| Linearity | draws within INL 1.5 and DNL 0.5 LSB (%) | >= 95 | 100 | 100 | 100 | 100 | model |
+| | 95th percentile of max INL (LSB) | | 0.50 to 0.58 | 0.56 to 0.65 | 0.44 to 0.51 | 0.44 to 0.52 | model |
+| | 95th percentile of max DNL (LSB) | | 0.21 to 0.24 | 0.23 to 0.27 | 0.18 to 0.21 | 0.18 to 0.22 | model |
+| Unit sigma | (%) | | 1.19 to 1.38 | 1.34 to 1.55 | 1.04 to 1.21 | 1.06 to 1.23 | extracted, mismatch |
+
+The stretch goal of 62 dBc is missed at ss_cold on two of the three samples (61.79 and 61.81 dBc)
+and met elsewhere. At typical the model gives 69.84 dBc on the sine bench's codes against 67.86 dBc
+from the transistors, a gap of 1.98 dB against the limit of 3 dB, and both spectra have their
+largest spur at the second harmonic (`runs/sine_model_tt.md`).
+
+The unit-cell mismatch run of the array on its bias chain, 30 draws at tt and 10 at each other
+corner (`runs/mismatch.md`), gives a unit sigma of 1.42 % at tt, 1.53 % at ss_cold and 1.20 to 1.22 %
+at the hot corners. Every draw's own INL and DNL are within the limits, at worst 0.62 and 0.30 LSB (ss_cold).
+
+### Input datapath
+
+| Row | Figure | Limit | Value | Source |
+|---|---|---|---|---|
+| Datapath against the model | failures, 1024 codes both ways and reset | 0 | 0 | RTL in Icarus (`runs/logic.md`) |
+| Setup slack, slow and fast, 5 % derate | (ns) | >= 0 | 0.066 | routed, ORFS (`runs/flow.md`) |
+| Hold slack, slow and fast, 5 % derate | (ns) | >= 0 | 0.112 | routed, ORFS (`runs/flow.md`) |
+| Routing violations | count | 0 | 0 | routed, ORFS (`runs/flow.md`) |
+| D at the pins against CLK | failures in the gate-level runs | 0 | 0 | routed, with SDF (`runs/d_timing.md`) |
+| Logic power, typical, test sine | (mW) | reported | 4.288 | routed, ORFS (`runs/flow.md`) |
+
+The datapath is 362 standard cells. Its logic power comes from the flow's power report at the
+typical Liberty corner (1.20 V, 25 C) with the switching activity of the test sine, and it is not
+part of the analog power above.
+
+## Multi-finger and equal-finger switches
+
+The glitch bench was also run with an array whose two fingers are both 0.22 um long, drawn and
+extracted the same way. At typical the equal-finger array reads 0.111 pV s net area, 0.98 mV peak and
+0.130 pV s energy, against 0.148 pV s, 1.15 mV and 0.165 pV s for the multi-finger array
+(`runs/signoff_ci.md`). The length step moves the finger threshold by 23 to 57 mV, yet on the whole
+DAC the two fingers reach half current only 0.3 to 6 ps apart, because the register drives the gates
+much faster than the threshold step matters (`runs/switch_sizing.md`). The mid-code glitch is small
+with either array because the binary switches are scaled with their currents and every register
+drives the same gate load. In this process the staggered fingers do not lower it measurably.
+
+## Curves
+
+Mid-code transition at typical, extracted (`runs/plots_tt.md`):
+
+![mid-code glitch](glitch_tt.png)
+
+Full-scale step both ways at typical, extracted (`runs/plots_tt.md`):
+
+![full-scale step](step_tt.png)
+
+Spectrum of the test sine at typical, transistors with the extracted array and the model on the
+same codes (`runs/plots_tt.md`, commit 18011de):
+
+![spectrum](spectrum_tt.png)
+
+INL and DNL of the first mismatch sample at typical, and the worst INL and DNL of the 1000 model
+draws at its unit sigma (`runs/plots_tt.md`, commit 18011de):
+
+![linearity](linearity_tt.png)
+
+## Not met
+
+These are measured, not met and listed in `signoff/pending`. None of them is a row of the
+specification's limits, and every row of those limits is met at every corner above.
+
+| Item | Aim | Best figure | Record |
+|---|---|---|---|
+| Output movement before the switching edge | 0.5 LSB | 1.24 LSB at ff_hot, 2.41 LSB at ss_cold | `runs/latch_step.md` |
+| Cell register setup | 100 ps | 150 ps at tt, 200 ps at ss_hot | `runs/latch_timing.md` |
+| CK to switch crossing | 150 ps at ss_hot | 308 ps at ss_hot | `runs/latch_timing.md` |
+| CK to CKB skew | 10 ps | -13 ps at ss_cold, -15 ps at ss_hot | `runs/clkdrv_skew.md` |
+| Clock driver power | 0.9 mW at tt | 2.26 mW at tt | `runs/clkdrv_skew.md` |
+| CPU time of the whole sign-off | 120 minutes, no run over 15 | see `runs/simulation_cost.md` | `runs/simulation_cost.md` |
+
+The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch,
+settling and SFDR rows with them at every corner. The stretch goals are a glitch of 0.5 pV s, met at
+every corner, and a model SFDR of 62 dBc, missed at ss_cold.
