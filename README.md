@@ -55,8 +55,8 @@ which the extraction leaves out.
 
 The datasheet (`doc/datasheet.md`) gives every figure at every corner with its source and the run
 that made it, the pins and operating conditions, the curves and what is not met. In short, with the
-whole-DAC benches on the extracted array (CI run of commit 30310d2, `runs/signoff_ci.md`), the model
-from `runs/model.md` and the datapath from `runs/logic.md` and `runs/flow.md`:
+whole-DAC benches on the extracted array, every row below as printed by the CI run of commit 1f464bc
+(`runs/signoff_ci.md`), which ends SIGNOFF PASS on both configurations:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ from `runs/model.md` and the datapath from `runs/logic.md` and `runs/flow.md`:
 | ramp (LSB) | <= 0.5 at tt | 0.040 | | | | extracted |
 | bias phase margin (deg), worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 | schematic |
 | bias start-up (us), worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 | schematic |
-| SFDR, worst of three samples (dBc) | >= 55 | 66.83 | 61.79 | 65.73 | 70.25 | model |
+| SFDR, worst of two samples (dBc) | >= 55 | 66.83 | 61.79 | 65.73 | 70.25 | model |
 | linearity yield (%) | >= 95 | 100 | 100 | 100 | 100 | model |
 | model against transistors at tt (dB) | <= 3 | 1.98 | | | | model, extracted |
 | datapath failures | 0 | 0 | | | | RTL |

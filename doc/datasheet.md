@@ -71,8 +71,8 @@ SystemVerilog model with parameters from block runs of the extracted array at th
 
 ### Transistor rows
 
-From the CI run of commit 30310d2 in a clean clone (`runs/signoff_ci.md`), repeated on commit 9d43242
-with equal figures. No circuit, bench deck or measurement has changed since.
+From the CI runs of commits 30310d2 and 1f464bc in a clean clone (`runs/signoff_ci.md`), which gave
+equal figures. The reverse glitch, peak and energy are printed by the glitch bench beside its row.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -100,7 +100,8 @@ sample (the 67 cell currents with the sample's mismatch and without it, the outp
 50.78 MHz, and one-cell flips of each weight through their own registers), then plays the test sine
 through the model and draws 1000 arrays at the sample's unit sigma, each centred on the corner's
 cell currents without mismatch. Figures of commit f6990f0, three fixed-seed samples at each corner
-(`runs/model.md`).
+(`runs/model.md`). The CI run of commit 1f464bc repeats the first two samples at each corner and the
+three at tt with equal figures (`runs/signoff_ci.md`).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -113,11 +114,12 @@ cell currents without mismatch. Figures of commit f6990f0, three fixed-seed samp
 The stretch goal of 62 dBc is missed at ss_cold on two of the three samples (61.79 and 61.81 dBc)
 and met elsewhere. At typical the model gives 69.84 dBc on the sine bench's codes against 67.86 dBc
 from the transistors, a gap of 1.98 dB against the limit of 3 dB, and both spectra have their
-largest spur at the second harmonic (`runs/sine_model_tt.md`).
+largest spur at the second harmonic (`runs/sine_model_tt.md`, and the CI run of commit 1f464bc).
 
 The unit-cell mismatch run of the array on its bias chain, 30 draws at tt and 10 at each other
 corner (`runs/mismatch.md`), gives a unit sigma of 1.42 % at tt, 1.53 % at ss_cold and 1.20 to 1.22 %
-at the hot corners. Every draw's own INL and DNL are within the limits, at worst 0.62 and 0.30 LSB (ss_cold).
+at the hot corners. Every draw's own INL and DNL are within the limits, at worst 0.62 and 0.30 LSB
+(ss_cold).
 
 ### Input datapath
 
@@ -177,7 +179,7 @@ specification's limits, and every row of those limits is met at every corner abo
 | CK to switch crossing | 150 ps at ss_hot | 308 ps at ss_hot | `runs/latch_timing.md` |
 | CK to CKB skew | 10 ps | -13 ps at ss_cold, -15 ps at ss_hot | `runs/clkdrv_skew.md` |
 | Clock driver power | 0.9 mW at tt | 2.26 mW at tt | `runs/clkdrv_skew.md` |
-| CPU time of the whole sign-off | 120 minutes, no run over 15 | see `runs/simulation_cost.md` | `runs/simulation_cost.md` |
+| CPU time of the whole sign-off | 120 minutes, no run over 15, CI within 30 minutes on 8 cores | 208 minutes, sine 27 minutes, CI 38 minutes | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
 
 The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch,
 settling and SFDR rows with them at every corner. The stretch goals are a glitch of 0.5 pV s, met at

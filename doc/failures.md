@@ -193,7 +193,8 @@ showed them.
   the clock driver takes 2.26 mW at tt against 0.9 mW because each register puts 25.5 fF on CKB,
   and each register draws 36 uW with static data (runs/latch_timing.md, runs/clkdrv_skew.md). Hold
   is met. In signoff/pending.
-- **Simulation cost.** A sine run takes 18 to 20 minutes and the ramp 18.5 minutes, over the 15
-  minutes a run aimed at, and the whole sign-off 139 CPU minutes against 120 (runs/signoff_ci.md).
-  The 67 registers (24 MOS each) and their clock edges are most of it; a 50 ps maximum step saved 10 %
-  of the sine. In signoff/pending.
+- **Simulation cost.** A sine run takes 24 to 27 minutes and the ramp 25 minutes, over the 15
+  minutes a run aimed at, the whole sign-off 208 CPU minutes against 120, and CI 38 minutes on 8
+  cores against 30 (runs/signoff_ci.md, commit 1f464bc). The 67 registers (24 MOS each) and their
+  clock edges are most of it; a 50 ps maximum step saved 10 % of the sine. Five attempts are in
+  runs/simulation_cost.md. In signoff/pending.

@@ -82,3 +82,50 @@ CPU minutes to the 139 of the second run.
 The CI of the same commit on the landing machine also failed, with exit code 2 after 3,039 s. The part
 of its output on record shows `failed: spec` for signoff/dac.toml after 2,929 s of wall time and
 16,337 s of user CPU, with the two planted faults caught; it does not show which row failed.
+
+## Fourth whole run: commit 1f464bc
+
+Commit 1f464bc (the model's runs without mismatch made once per corner, the ramp with 45 minutes),
+the same command in a fresh clone with an empty HOME and nothing else running on the machine:
+
+    git clone /work/main /tmp/ci && cd /tmp/ci && HOME=$(mktemp -d) CI=true bash .ci/run
+
+Exit code 0 after 2,303 s of wall time on 8 cores. 95 tests passed. signoff/dac_array.toml ended
+SIGNOFF PASS (DRC, LVS, pex, both full-scale rows, both faults) in 48 s. signoff/dac.toml ended
+SIGNOFF PASS: 16 of 16 spec items and both planted faults (binary8_seven_units fails linearity,
+column_thermometer_off_by_one fails datapath). The lock check read N/A because the clone had no
+shared/ beside it. Figures labelled by reading spec/table.md, spec/values.csv and the run folders.
+
+Every transistor row in spec/values.csv equals the first run's table above to its printed digits. The model
+and datapath rows:
+
+| row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sfdr, samples 1 / 2 (dBc, at least 55) | 66.83 / 67.37 | 61.79 / 61.81 | 65.73 / 66.84 | 70.88 / 70.25 |
+| linearity, samples 1 to 3 (%, at least 95) | 100, 100, 100 | | | |
+| model_agreement (dB, at most 3) | 1.98 (sfdr_tran 67.86, sfdr_model 69.84) | | | |
+| datapath failures / setup / hold (ns) / route / d_timing | 0 / 0.066 / 0.1118 / 0 / 0 | | | |
+
+The sfdr figures equal runs/model.md. The stretch row sfdr_stretch is missed at ss_cold (61.79 and
+61.81 dBc against 62). Signoff runs linearity at the typical corner, where its three samples are; the
+other corners' samples print lin_yield_pct 100 too.
+
+Each sine run's model half copied the runs without mismatch of the model bench's first sample at its
+corner (corner_runs.txt in each run folder), as did the second and third model samples.
+
+### CPU time
+
+| configuration | user CPU | wall, 8 cores |
+|---|---|---|
+| signoff/dac_array.toml | 142 s | 48 s |
+| signoff/dac.toml | 12,461 s (208 min) | 2,184 s (36.4 min) |
+
+Wall time of each run from its folder's first and last file: sine 1,432 to 1,609 s a corner, ramp
+1,490 s, glitch 376 to 454 s, glitch_eqf 413 s, step 340 to 384 s, model 139 to 214 s for the first
+sample of a corner and 16 to 29 s for a later one once the first was done (the others waited for it),
+flow 133 s, startup 8 to 10 s, bias_loop and logic under 2 s. The faults took 158 s after the rows.
+
+Every run here took 25 to 50 % longer than the same run in the first whole run (glitch 267 to 337 s,
+sine 1,064 to 1,188 s then), with the same decks and netlists. CI took 38 minutes against the 30
+aimed at, the whole sign-off 208 CPU minutes against 120, and the sine and ramp runs 24 to 27 minutes
+each against 15 (signoff/pending).

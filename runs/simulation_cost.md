@@ -1,9 +1,11 @@
 # Simulation cost of the whole sign-off
 
 The aim is at most 120 CPU minutes for `signoff run signoff/dac.toml`, no run over 15 minutes, and
-CI inside 30 minutes on 8 cores. The last whole run (runs/signoff_ci.md) took 139 CPU minutes, with
-sine runs of 1,064 to 1,188 s and the ramp at 1,109 s; CI took 26 minutes. The attempts so far, each
-with its own record:
+CI inside 30 minutes on 8 cores. The whole run of commit 30310d2 (runs/signoff_ci.md) took 139 CPU
+minutes, with sine runs of 1,064 to 1,188 s and the ramp at 1,109 s, and CI 26 minutes. With the model,
+its planted fault and the datapath added, the whole run of commit 1f464bc took 208 CPU minutes, with
+sine runs of 1,432 to 1,609 s and the ramp at 1,490 s, and CI 38 minutes; every run of the same deck
+was 25 to 50 % slower there than in the first. The attempts so far, each with its own record:
 
 | attempt | record | CPU effect | figure moved |
 |---|---|---|---|
