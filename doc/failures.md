@@ -179,6 +179,10 @@ showed them.
   Those runs are now made once per corner and netlist and copied by the other samples and by the
   sine's model half, which cut the model bench at tt from 514 to 211 s. The ramp now has 45 minutes,
   like the sine (runs/simulation_cost.md).
+- **Looser charge tolerance.** chgtol 1e-13 cut a quarter to a third of every whole-DAC run and
+  kept the glitch, settling and ramp within a few thousandths, but the sine at tt read 63.96 dBc with
+  the third harmonic on top instead of 67.86 dBc, and the model gap grew to 5.89 dB. Not kept
+  (runs/simulation_cost.md).
 
 ## Open
 
@@ -196,5 +200,5 @@ showed them.
 - **Simulation cost.** A sine run takes 24 to 27 minutes and the ramp 25 minutes, over the 15
   minutes a run aimed at, the whole sign-off 208 CPU minutes against 120, and CI 38 minutes on 8
   cores against 30 (runs/signoff_ci.md, commit 1f464bc). The 67 registers (24 MOS each) and their
-  clock edges are most of it; a 50 ps maximum step saved 10 % of the sine. Five attempts are in
+  clock edges are most of it; a 50 ps maximum step saved 10 % of the sine. Six attempts are in
   runs/simulation_cost.md. In signoff/pending.

@@ -14,6 +14,7 @@ was 25 to 50 % slower there than in the first. The attempts so far, each with it
 | 3. sine at a 50 ps maximum step | runs/sine_tt.md | sine 1,198 s to 1,082 s (-10 %) | SFDR 0.34 dB |
 | 4. ramp at a 50 ps maximum step | below | ramp -3 % | err_lsb 0.040 to 0.050 |
 | 5. model's runs without mismatch once per corner | below | model bench at tt 514 s to 211 s | none |
+| 6. solver tolerances: chgtol, abstol and vntol, trap, maxord | below | glitch up to -23 %, sine -34 % with chgtol 1e-13 | sine SFDR 67.86 to 63.96 dBc with chgtol 1e-13 |
 
 Attempts 1 to 3 and 5 were kept. The cell register also went from about 36 to 24 MOS in the register
 rounds (runs/latch_timing.md).
@@ -55,6 +56,41 @@ In that run the sine's model half did not find the model bench's runs and made i
 because signoff's array netlist names its bench in its first line. Comment lines are now left out of
 the hash; the three decks of the sine's folder and of both model samples then give the same key
 (checked by recomputing it from the decks in those run folders, not by a new run).
+
+## Attempt 6: solver tolerances
+
+Commit 88a8fce, each variant a copy of signoff/dac.toml in build/exp differing only in its [spice]
+options line (method=gear reltol=1e-3 klu, plus the change), then
+`signoff sim build/exp/dac_V.toml BENCH --corner tt --out build/exp/...`. The glitch variants A to E
+ran together (five single-thread runs on 8 cores), then F and G beside the step, sine and ramp runs of
+A and C and the model bench of C (up to nine runs at once).
+
+| variant | glitch CPU (s) | glitch_pvs | reverse_glitch_pvs | t_pd_ns | crossing_v |
+|---|---|---|---|---|---|
+| A, as committed | 375 | 0.14806 | 0.13196 | 0.51204 | 0.108 |
+| B, abstol 1e-10 and vntol 1e-5 | 363 | 0.14814 | 0.13197 | 0.51204 | 0.108 |
+| C, chgtol 1e-13 | 289 | 0.14809 | 0.12997 | 0.51296 | 0.124 |
+| D, method=trap | 296 | 0.15574 | 0.13536 | 0.50877 | 0.112 |
+| E, gear maxord 3 | 382 | 0.14806 | 0.13196 | 0.51204 | 0.108 |
+| F, chgtol 1e-12 (beside other runs) | 332 | 0.14824 | 0.13013 | 0.51374 | 0.124 |
+| G, chgtol 3e-14 (beside other runs) | 353 | 0.14929 | 0.13168 | 0.51236 | 0.123 |
+
+Variant C against A on the other typical benches, run at the same time:
+
+| bench | figure | A | C | CPU A / C (s) |
+|---|---|---|---|---|
+| step | settle_ns, ifs_ma, pre_edge_lsb | 1.590, 4.002, 1.324 | 1.588, 4.0023, 1.015 | 366 / 267 |
+| ramp | err_lsb | 0.039719 | 0.039733 | 1,496 / 1,095 |
+| sine | sfdr_tran_dbc (spur) | 67.86 (101.6 MHz) | 63.96 (152.3 MHz) | transistor part 1,601 / 1,064 |
+| sine | sfdr_gap_db | 1.98 | 5.89 | |
+| model, three samples | sfdr_dbc, flip charges and delays | equal to runs/model.md | equal to A | 211 / 192 |
+
+Verdict: not kept. A charge tolerance of 1e-13 C saves about a quarter to a third of every
+whole-DAC run and leaves the glitch, settling, ramp and model figures within a few thousandths, but it
+moves the sine's largest spur from the second harmonic at -67.9 dBc to the third at -64.0 dBc, which
+would fail model_agreement (5.89 dB against 3). The sine's third harmonic depends on small charges at
+the register and switch edges that the looser tolerance no longer follows. The trap method moved the
+glitch by 0.008 pV s for a 21 % saving, and the other two changes saved under 4 %.
 
 ## Where the time goes
 
