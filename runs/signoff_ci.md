@@ -129,3 +129,14 @@ Every run here took 25 to 50 % longer than the same run in the first whole run (
 sine 1,064 to 1,188 s then), with the same decks and netlists. CI took 38 minutes against the 30
 aimed at, the whole sign-off 208 CPU minutes against 120, and the sine and ramp runs 24 to 27 minutes
 each against 15 (signoff/pending).
+
+## Fifth whole run: commit 60d2cdb
+
+Commit 60d2cdb (1f464bc with records and documents only: its CI record, the datasheet's sources
+and the sixth cost attempt), the same command in a fresh clone with an empty HOME and nothing else
+running. Exit code 0 after 2,481 s of wall time on 8 cores. 95 tests passed. signoff/dac_array.toml
+ended SIGNOFF PASS in 56 s, and signoff/dac.toml ended SIGNOFF PASS (every spec item, both planted
+faults) with 13,162 s of user CPU in 2,336 s of wall time. Every figure in spec/values.csv, and the
+sine's pa_mw and spur at each corner, equal the fourth run's. Run folders: sine 1,523 to 1,710 s a
+corner, ramp 1,594 s, glitch 373 to 485 s, step 354 to 375 s. CI took 41 minutes against the 30
+aimed at (signoff/pending, simulation_cost).
