@@ -94,6 +94,27 @@ glitch by 0.008 pV s for a 21 % saving, and the other two changes saved under 4 
 
 ## Where the time goes
 
+The glitch run at tt of the CI run of commit 60d2cdb was repeated by hand in a copy of its run folder,
+with `rusage all` added after its last write and the bench's own .spiceinit (`ngspice -b run.sp`, 359 s
+of user CPU):
+
+| figure | value |
+|---|---|
+| circuit equations | 8,416 |
+| transient timepoints | 5,644 (4,853 accepted, 791 rejected) |
+| transient iterations | 17,469 (3.1 a timepoint) |
+| transient analysis | 342.3 s |
+| device load | 303.1 s (89 %) |
+| factor / solve / truncation | 19.2 / 3.4 / 11.0 s |
+
+Device evaluation is nearly all of it, 17 ms an iteration. The deck holds about 2,400 MOS: the 67 cell
+registers 1,608 (24 each), the merged array 418, the 67 kit data buffers about 270, the bias chain 61
+and the clock driver 16. The CPU time of a whole-DAC run therefore goes with the register's device
+count times the iterations, and neither the solver nor the step limit has much to give (attempts 3,
+4 and 6). A register of 16 MOS would take about a fifth off every whole-DAC run; it is a redesign of
+the cell register, with its timing at every corner and the whole-DAC rows run again, and was not
+tried.
+
 The 67 cell registers hold most of the devices of the whole-DAC decks, and every clock edge makes
 each of them switch (S or R pulses every cycle, runs/latch_timing.md). The sine (138 periods) and the
 ramp (139 periods) are the long records. Neither can be shortened without changing what they
