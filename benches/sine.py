@@ -50,7 +50,7 @@ def main():
         folder = spicerun.simulate("sine", deck)
         figures, _, _ = spectrum.measure(os.path.join(folder, "sine.txt"), float(os.environ["SIGNOFF_VDD"]))
 
-        # model half: its own block runs, nothing taken from another bench
+        # model half: the block runs of this corner, copied where the model bench made the same decks
         parameters, _ = blocks.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         parameters_path = os.path.join(folder, "model_parameters.txt")
         run_model.write_parameters(parameters_path, parameters)

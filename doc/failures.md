@@ -179,6 +179,11 @@ showed them.
   Those runs are now made once per corner and netlist and copied by the other samples and by the
   sine's model half, which cut the model bench at tt from 514 to 211 s. The ramp now has 45 minutes,
   like the sine (runs/simulation_cost.md).
+- **The sine's model half missed the stored runs.** Its first run with the store made its own runs
+  without mismatch (137 s) in place of copying the model bench's, because signoff's array netlist
+  names its bench in its first line and that line was in the key. Comment lines are left out of the
+  key now, and in both later CI runs every sine corner copied the model bench's runs
+  (runs/simulation_cost.md, runs/signoff_ci.md).
 - **Looser charge tolerance.** chgtol 1e-13 cut a quarter to a third of every whole-DAC run and
   kept the glitch, settling and ramp within a few thousandths, but the sine at tt read 63.96 dBc with
   the third harmonic on top instead of 67.86 dBc, and the model gap grew to 5.89 dB. Not kept
