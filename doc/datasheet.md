@@ -179,7 +179,7 @@ specification's limits, and every row of those limits is met at every corner abo
 | CK to switch crossing | 150 ps at ss_hot | 308 ps at ss_hot | `runs/latch_timing.md` |
 | CK to CKB skew | 10 ps | -13 ps at ss_cold, -15 ps at ss_hot | `runs/clkdrv_skew.md` |
 | Clock driver power | 0.9 mW at tt | 2.26 mW at tt | `runs/clkdrv_skew.md` |
-| CPU time of the whole sign-off | 120 minutes, no run over 15, CI within 30 minutes on 8 cores | 208 minutes, sine 27 minutes, CI 38 minutes | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
+| CPU time of the whole sign-off | 120 minutes, no run over 15, CI within 30 minutes on 8 cores | 208 minutes, sine 27 minutes, CI 38 minutes; at least about 34 minutes of CI while the sine is one run (seven attempts) | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
 
 The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch,
 settling and SFDR rows with them at every corner. The stretch goals are a glitch of 0.5 pV s, met at

@@ -205,5 +205,7 @@ showed them.
 - **Simulation cost.** A sine run takes 24 to 27 minutes and the ramp 25 minutes, over the 15
   minutes a run aimed at, the whole sign-off 208 CPU minutes against 120, and CI 38 minutes on 8
   cores against 30 (runs/signoff_ci.md, commit 1f464bc). The 67 registers (24 MOS each) and their
-  clock edges are most of it; a 50 ps maximum step saved 10 % of the sine. Six attempts are in
-  runs/simulation_cost.md. In signoff/pending.
+  clock edges are most of it; a 50 ps maximum step saved 10 % of the sine. A draft register of 16
+  MOS cut the load time an iteration by 19 % but took 11 % more iterations, so a whole-DAC run took
+  no less time. CI cannot go below the longest sine run, the fault runs and the other CI steps,
+  about 34 minutes on this machine. Seven attempts are in runs/simulation_cost.md. In signoff/pending.

@@ -15,6 +15,7 @@ was 25 to 50 % slower there than in the first. The attempts so far, each with it
 | 4. ramp at a 50 ps maximum step | below | ramp -3 % | err_lsb 0.040 to 0.050 |
 | 5. model's runs without mismatch once per corner | below | model bench at tt 514 s to 211 s | none |
 | 6. solver tolerances: chgtol, abstol and vntol, trap, maxord | below | glitch up to -23 %, sine -34 % with chgtol 1e-13 | sine SFDR 67.86 to 63.96 dBc with chgtol 1e-13 |
+| 7. a 16-MOS cell register draft, for its cost only | below | glitch run +3 %; load per iteration -19 %, iterations +11 % | not a design: crossing 0.22 V |
 
 Attempts 1 to 3 and 5 were kept. The cell register also went from about 36 to 24 MOS in the register
 rounds (runs/latch_timing.md).
@@ -111,12 +112,96 @@ Device evaluation is nearly all of it, 17 ms an iteration. The deck holds about 
 registers 1,608 (24 each), the merged array 418, the 67 kit data buffers about 270, the bias chain 61
 and the clock driver 16. The CPU time of a whole-DAC run therefore goes with the register's device
 count times the iterations, and neither the solver nor the step limit has much to give (attempts 3,
-4 and 6). A register of 16 MOS would take about a fifth off every whole-DAC run; it is a redesign of
-the cell register, with its timing at every corner and the whole-DAC rows run again, and was not
-tried.
+4 and 6). From the device count, a register of 16 MOS was expected to take about a fifth off every
+whole-DAC run; attempt 7 below measured 19 % less load time an iteration, and no saving in its draft.
 
 The 67 cell registers hold most of the devices of the whole-DAC decks, and every clock edge makes
 each of them switch (S or R pulses every cycle, runs/latch_timing.md). The sine (138 periods) and the
 ramp (139 periods) are the long records. Neither can be shortened without changing what they
 measure: the sine needs 128 coherent periods, and the ramp holds each of its 64 codes two periods.
-The row stays open in signoff/pending with these figures.
+
+## Attempt 7: a register of 16 MOS, for its cost
+
+To measure how much of a whole-DAC run goes with the register's device count, before designing a
+leaner register, the glitch run at tt was repeated with a draft register of 16 MOS in place of 24.
+The draft keeps the master (8 MOS) and replaces the set and reset gates and the NOR pair (16 MOS)
+with two clocked NMOS stacks into a cross-coupled inverter pair. Its CK pins then carry the stacks,
+so the draft also swaps the output stages of the CK and CKB paths of dac_clkdrv. It was sized for
+nothing but switching; it is not a design, and it was not committed. Its slave, in a separate
+checkout of commit 2cdca8f:
+
+```
+XMS1 a1 x VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMS2 QB CK a1 VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMS3 a2 xb VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMS4 Q CK a2 VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMS5 QB Q VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
+XMS6 QB Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMS7 Q QB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
+XMS8 Q QB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+```
+
+Commands, one after the other on an otherwise idle machine (pytest ran beside the draft for 70 s
+of its 389 s):
+
+```
+signoff sim signoff/dac.toml glitch --corner tt --out /tmp/exp/glitch_alone   # 2cdca8f as committed
+signoff sim signoff/dac.toml glitch --corner tt --out /tmp/exp/g16            # the draft checkout
+```
+
+| register | user CPU (s) | timepoints written | glitch_pvs | t_pd_ns | crossing_v | mid_step_lsb |
+|---|---|---|---|---|---|---|
+| committed, 24 MOS | 376 | 4,853 | 0.14806 | 0.512 | 0.108 | 0.998 |
+| draft, 16 MOS | 388 | 4,963 | 0.10386 | 0.581 | 0.219 | 0.990 |
+
+The committed run's figures equal the CI records. Both run folders were then copied and run again by
+hand with `rusage all` after the last write, beside the kit's .spiceinit (`ngspice -b run.sp`, both
+at the same time; with the kit's .spiceinit both take about twice the timepoints of the signoff runs):
+
+| figure | committed, 24 MOS | draft, 16 MOS | change |
+|---|---|---|---|
+| circuit equations | 8,416 | 6,540 | -22 % |
+| transient timepoints (accepted / rejected) | 10,193 (7,752 / 2,441) | 11,193 (8,282 / 2,911) | +10 % |
+| transient iterations | 30,625 | 33,866 | +11 % |
+| transient load time (s) | 346.9 | 312.4 | -10 % |
+| load time an iteration (ms) | 11.3 | 9.2 | -19 % |
+| transient analysis time (s) | 424.0 | 406.8 | -4 % |
+
+Verdict: not kept, and no leaner register was designed from it. A third fewer register devices
+(23 % fewer MOS in the deck) saves 19 % of the load time an iteration; the rest of the load goes with what the draft did not
+change (the array's 418 MOS and 6,671 extracted capacitors, the kit buffers and the other blocks). The draft's ratioed slave
+needed 11 % more iterations and gave back all of it. A register of 16 MOS that kept today's
+timepoints would save at best about 15 % of every whole-DAC run.
+
+## Why CI cannot reach 30 minutes with the sine measured as specified
+
+The CI run of 60d2cdb (runs/signoff_ci.md), read from the first and last file of each run folder:
+the runs start in the order of the specification's rows (glitch, glitch_eqf, step, sine, ramp, the
+bias benches, model, logic, flow), eight at a time, so the four sines start at 369 to
+428 s, when the first glitch and step runs end, and end at 1,899 to 2,123 s. The two planted faults
+run after every row, from 2,124 to 2,324 s. The other CI steps (build, 95 tests in 70 s,
+signoff/dac_array.toml in 56 s, installs) add about 150 s.
+
+- With today's register, CI takes at least the longest sine (1,710 s) plus the fault runs (about
+  180 s) plus those 150 s: about 2,040 s or 34 minutes, even if the sine started at once. Shorter glitch
+  and step records, which the review's C9 names as a lever, cannot go below that.
+- With a register that saves 15 % of every whole-DAC run (attempt 7, at best), the same sum is
+  1,450 + 155 + 150 s, about 29 minutes if the sines started at once; as signoff orders the runs,
+  they start after the first glitch and step runs, and the estimate is about 0.85 x 2,123 + 170 +
+  150 s, about 35 minutes.
+- A sine record split over parallel runs and joined would take the longest run down, but the bias
+  chain settles in microseconds (start-up 1.7 to 7.2 us, runs/signoff_ci.md) where the lead-in is
+  20 ns, so the parts would not join as one continuous record, and the SFDR would be a different
+  measurement from the one the specification gives (10 lead-in and 128 measured periods).
+- The 120 CPU minutes: the transistor benches alone (four sines, the ramp, four glitch runs,
+  glitch_eqf and four step runs) took about 11,900 s, 198 minutes; 15 % off leaves 168 minutes.
+- The 15 minutes a run: the sine takes 1,523 to 1,710 s a corner; 15 % off leaves 1,290 to 1,450 s.
+
+The machine's own speed moves all of these by about a third: the same glitch deck took 267 to 337 s
+in the CI run of 30310d2 (eight runs at once), 373 to 485 s in the CI run of 60d2cdb, and 376 s alone on an idle
+machine (this record). At the speed of the 30310d2 run the sine took 1,064 to 1,188 s and CI 26
+minutes.
+
+The row stays open in signoff/pending with these figures and its seven attempts, as a row that the
+analysis above and the attempts show out of reach on this machine with the sine measured as the
+specification gives it.
