@@ -140,3 +140,18 @@ faults) with 13,162 s of user CPU in 2,336 s of wall time. Every figure in spec/
 sine's pa_mw and spur at each corner, equal the fourth run's. Run folders: sine 1,523 to 1,710 s a
 corner, ramp 1,594 s, glitch 373 to 485 s, step 354 to 375 s. CI took 41 minutes against the 30
 aimed at (signoff/pending, simulation_cost).
+
+## Sixth whole run: commit d57598f
+
+Commit d57598f (60d2cdb's design with records and documents only: the seventh cost attempt and the
+texts that cite it), in a fresh clone with an empty HOME, an otherwise empty environment and nothing
+else running:
+
+    git clone /work/main /tmp/ci && cd /tmp/ci && env -i PATH=$PATH HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk TERM=dumb bash .ci/run
+
+Exit code 0 after 2,517 s of wall time on 8 cores. 95 tests passed in 52 s. signoff/dac_array.toml
+ended SIGNOFF PASS in 45 s (130 s of user CPU). signoff/dac.toml ended SIGNOFF PASS, 16 of 16 spec
+items and both planted faults, with 13,406 s of user CPU in 2,405 s of wall time; the faults took
+210 s after the rows. Every figure in spec/values.csv equals the fourth and fifth runs', labelled by
+reading the file. Run folders: sine 1,590 to 1,787 s a corner, ramp 1,654 s, glitch 370 to 459 s,
+step 309 to 382 s. CI took 42 minutes against the 30 aimed at (signoff/pending, simulation_cost).
