@@ -84,7 +84,7 @@ one fails the datapath row.
 
 `signoff/pending` lists what is measured and not met: the output moves 1.2 to 2.4 LSB before the
 switching edge against an aim of 0.5 LSB, the cell register and clock driver miss their plan budgets,
-and the whole sign-off costs more CPU time than the 120 minutes aimed at, so CI takes 38 to 41
+and the whole sign-off costs more CPU time than the 120 minutes aimed at, so CI takes 38 to 42
 minutes on 8 cores against 30 (`runs/simulation_cost.md`). `doc/design_review.rst`
 keeps the review findings and what covers each, and `doc/failures.md` the design failures met.
 
