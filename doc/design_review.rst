@@ -302,7 +302,7 @@ its severity, what was changed and the test or run that covers it.
      - Fewer register devices and a merged extracted array (parallel fingers as one device, shorted
        dummies dropped: 418 MOS instead of 2,624).
      - The CPU time of each whole sign-off run is printed by ``make signoff`` and recorded
-       in ``runs/signoff_ci.md``: with the model and datapath added, 208 to 219 CPU minutes for ``signoff/dac.toml`` against 120, sine and ramp runs of 24 to 28 minutes against 15, and 38 to 41 minutes for the whole of CI on 8 cores against 30 (commits 1f464bc and 60d2cdb). Seven attempts, among them a 16-MOS register draft measured for its cost, are in ``runs/simulation_cost.md``; all three figures stand in ``signoff/pending`` (``simulation_cost``).
+       in ``runs/signoff_ci.md``: with the model and datapath added, 208 to 223 CPU minutes for ``signoff/dac.toml`` against 120, sine and ramp runs of 24 to 30 minutes against 15, and 38 to 42 minutes for the whole of CI on 8 cores against 30 (commits 1f464bc, 60d2cdb and d57598f). Seven attempts, among them a 16-MOS register draft measured for its cost, are in ``runs/simulation_cost.md``; all three figures stand in ``signoff/pending`` (``simulation_cost``).
    * - C10
      - Figures in the documents had no recorded run.
      - serious

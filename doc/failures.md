@@ -202,9 +202,9 @@ showed them.
   the clock driver takes 2.26 mW at tt against 0.9 mW because each register puts 25.5 fF on CKB,
   and each register draws 36 uW with static data (runs/latch_timing.md, runs/clkdrv_skew.md). Hold
   is met. In signoff/pending.
-- **Simulation cost.** A sine run takes 24 to 27 minutes and the ramp 25 minutes, over the 15
-  minutes a run aimed at, the whole sign-off 208 CPU minutes against 120, and CI 38 minutes on 8
-  cores against 30 (runs/signoff_ci.md, commit 1f464bc). The 67 registers (24 MOS each) and their
+- **Simulation cost.** A sine run takes 24 to 30 minutes and the ramp 25 to 28 minutes, over the 15
+  minutes a run aimed at, the whole sign-off 208 to 223 CPU minutes against 120, and CI 38 to 42
+  minutes on 8 cores against 30 (runs/signoff_ci.md, commits 1f464bc, 60d2cdb and d57598f). The 67 registers (24 MOS each) and their
   clock edges are most of it; a 50 ps maximum step saved 10 % of the sine. A draft register of 16
   MOS cut the load time an iteration by 19 % but took 11 % more iterations, so a whole-DAC run took
   no less time. CI cannot go below the longest sine run, the fault runs and the other CI steps,

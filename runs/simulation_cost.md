@@ -190,9 +190,10 @@ signoff/dac_array.toml in 56 s, installs) add about 150 s.
   they start after the first glitch and step runs, and the estimate is about 0.85 x 2,123 + 170 +
   150 s, about 35 minutes.
 - A sine record split over parallel runs and joined would take the longest run down, but the bias
-  chain settles in microseconds (start-up 1.7 to 7.2 us, runs/signoff_ci.md) where the lead-in is
-  20 ns, so the parts would not join as one continuous record, and the SFDR would be a different
-  measurement from the one the specification gives (10 lead-in and 128 measured periods).
+  chain settles in microseconds (start-up 1.7 to 7.2 us, runs/signoff_ci.md) where the ten periods
+  ahead of each part last 20 ns, so the parts would not join as one continuous record, and the SFDR
+  would be a different measurement from the one the specification gives (10 periods ahead of 128
+  measured ones).
 - The 120 CPU minutes: the transistor benches alone (four sines, the ramp, four glitch runs,
   glitch_eqf and four step runs) took about 11,900 s, 198 minutes; 15 % off leaves 168 minutes.
 - The 15 minutes a run: the sine takes 1,523 to 1,710 s a corner; 15 % off leaves 1,290 to 1,450 s.
