@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dac.toml
 CONFIGS := signoff/dac_array.toml signoff/dac.toml
-PATTERNS := glitch step ramp sine
+PATTERNS := glitch step ramp sine powerup
 COSIM := $(PATTERNS:%=build/cosim/%.vvp)
 EQF := build/eqf/dac_core_eqf.sp
 RTL := rtl/dac_datapath.sv benches/dac_cosim.sv

@@ -23,9 +23,9 @@ module dac_cosim (
         d = 10'd512;
     end
 
-    // baseband source, launching on the same edge as the datapath
+    // baseband source, launching on the same edge as the datapath; the last word is held
     always @(posedge clk) begin
-        d <= codes[index];
+        d <= codes[index < DEPTH ? index : DEPTH - 1];
         rst_n <= index >= 1;
         index <= index + 1;
     end

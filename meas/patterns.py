@@ -33,7 +33,11 @@ SINE_CODES = [round(511.5 + 511.5 * math.sin(2 * math.pi * SINE_CYCLES * n / SIN
               for n in range(SINE_POINTS)]
 SINE = HEAD + [SINE_CODES[n % SINE_POINTS] for n in range(-SINE_LEAD_IN, SINE_POINTS)] + [SINE_CODES[0]] * 2
 
-PATTERNS = {"glitch": GLITCH, "step": STEP, "ramp": RAMP, "sine": SINE}
+# Power-up holds full scale from the first code after reset, so the output is far from the reset code's
+# near-zero level while the bias chain starts.
+POWERUP = HEAD + [FULL_SCALE]
+
+PATTERNS = {"glitch": GLITCH, "step": STEP, "ramp": RAMP, "sine": SINE, "powerup": POWERUP}
 
 
 def switch_edge(index):
