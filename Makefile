@@ -38,18 +38,24 @@ layout: $(LAYOUT)
 $(LAYOUT) &: layout/array.py layout/gen_array_netlist.py
 	$(PYTHON_EXE) layout/array.py
 
-# The benches simulate Magic's netlists with each device's fingers merged and the switch wells' junction
-# added. -D merged= makes signoff extract write Magic's own netlist, not the merged one it would copy.
+# The benches simulate Magic's RC netlists rewritten by layout/merge_fingers.py: each drawn device's
+# fingers merged, the resistance of the supply, output and source-lane nets kept, the other nets made
+# one node each, and the switch wells' junction added. netgen then compares each merged netlist with
+# its schematic, so that a device that the merge drops or joins wrongly fails the build.
 ARRAYS := dac_array dac_array_eqf
 MERGED := $(ARRAYS:%=build/merged/%.spice)
+NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 
 extracted: $(MERGED)
 
-$(MERGED) &: $(LAYOUT) layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/dac_array.toml -D merged= -j 2 $(ARRAYS)
+$(MERGED) &: $(LAYOUT) layout/merge_fingers.py layout/compare_merged.py
+	$(SIGNOFF) extract signoff/dac_array.toml -j 2 $(ARRAYS)
 	for cell in $(ARRAYS); do \
 		$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$$cell.spice build/gds/$$cell.gds \
-			build/merged/$$cell.spice --schematic build/schematic/$$cell.sp || exit 1; \
+			build/merged/$$cell.tmp --schematic build/schematic/$$cell.sp || exit 1; \
+		$(PYTHON_EXE) layout/compare_merged.py build/merged/$$cell.tmp build/schematic/$$cell.sp $$cell \
+			--setup $(NETGEN_SETUP) --log build/merged/$$cell.netgen || exit 1; \
+		mv build/merged/$$cell.tmp build/merged/$$cell.spice; \
 	done
 
 test:

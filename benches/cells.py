@@ -1,4 +1,10 @@
-"""cells bench (command): the 67 cell currents of the array on its bias chain, one cell at a time."""
+"""cells bench (command): the 67 cell currents of the array on its bias chain, one cell at a time.
+
+Besides the static figures of the currents it simulates, it prints the systematic figures of the array,
+unary_spread_pct and sys_inl_lsb, from currents without mismatch: the same currents in a run without
+samples, and in a sample run a second run of the same deck with the kit's mismatch sections taken out of
+the header.
+"""
 
 import os
 import sys
@@ -73,11 +79,26 @@ def parse(path):
                             "vbc_v": record["v(vbc)"][0]}
 
 
+def systematic(folder, currents):
+    """unary_spread_pct and sys_inl_lsb of the array without mismatch, from this run's own folder."""
+    from model.blocks import nominal_header
+
+    nominal, has_mismatch = nominal_header(os.environ["SIGNOFF_HEADER"], folder)
+    if has_mismatch:
+        code, log = spicerun.run_deck(folder, "cells_nominal", deck(nominal, os.environ["SIGNOFF_NETLIST"]))
+        if code != 0:
+            raise MeasurementError(f"ngspice exited with {code}, see {log}")
+        os.replace(os.path.join(folder, "cells.txt"), os.path.join(folder, "cells_nominal.txt"))
+        currents, _ = parse(os.path.join(folder, "cells_nominal.txt"))
+    return static.systematic_of(currents)
+
+
 def main():
     try:
         folder = spicerun.simulate("cells", deck)
         currents, operating = parse(os.path.join(folder, "cells.txt"))
         figures = static.figures_of(currents)
+        figures.update(systematic(folder, currents))
     except MeasurementError as error:
         print(f"cells: {error}", file=sys.stderr)
         return 1

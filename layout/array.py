@@ -20,7 +20,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
@@ -634,19 +634,124 @@ def draw(name, devices, gen):
     d.vwire("Metal3", vbp_x, vbp_bottom, vbp_top, 1.0)
     d.label("Metal3", "VBP", vbp_x, vbp_bottom + 0.5, pin=True)
 
-    # VDD: a tie under every source row and along every cascode strip, joined by a Metal1 trunk
+    # VDD: a tie under every source row and along every cascode strip. The source rows carry the
+    # 4 mA of the array and take it from the supply grid above them; the ties of the switch block
+    # carry only leakage and join the grid through a Metal1 trunk and the top row's tie.
     vdd_x = max(array_right, row_right) + 1.5
+    tie_ys = []
     for row in range(ring):
         base = row_base(row)
         ntap(d, array_left + 0.35, base - 1.0, array_right - 0.35, base - 0.5)
-        d.hwire("Metal1", array_left + 0.35, vdd_x, base - 0.75, 0.6)
+        end = vdd_x if row == 0 else array_right - 0.35
+        d.hwire("Metal1", array_left + 0.35, end, base - 0.75, 0.6)
+        tie_ys.append(base - 0.75)
     for x, y in vdd_lines:
         d.hwire("Metal1", x, vdd_x, y, 0.6)
     array_top = row_base(0) + quarter.height + 1.0
     d.rect("NWell", array_left, row_base(ring - 1) - 1.3, array_right, array_top)
     d.vwire("Metal1", vdd_x, closing_tap[0], array_top, 2.0)
-    d.label("Metal1", "VDD", vdd_x, block_bottom + 1.0, pin=True)
+    supply_grid(d, tie_ys, array_left + 0.35, array_right - 0.35)
     return d
+
+
+# supply grid over the source rows, um
+GRID_M2_WIDTH = 0.8             # Metal2 over each tie, between the VBP bar below and the row tracks above
+GRID_STRAP_WIDTH = 2.0          # Metal4 and Metal5 over each tie
+GRID_TM1_WIDTH = 3.0            # TopMetal1 over each tie; TM1.b leaves 2.4 um between rows
+GRID_TM2_WIDTH = 4.8            # TopMetal2 columns, under the 5 um of TM2.bR
+GRID_TM2_COLUMNS = 9
+VIA_PITCH = 0.45                # Via1 to Via4 at V1.b and Vn.b, 0.22 um apart
+TOPVIA1 = 0.42
+TOPVIA2 = 0.9
+
+
+def supply_grid(d, tie_ys, x1, x2):
+    """Straps on Metal2, Metal4, Metal5 and TopMetal1 over every source row's VDD tie, joined by
+    TopMetal2 columns, with via arrays at every level. The VDD pin is on the centre column.
+
+    Metal3 carries the source arrival lines down through the rows, so the Via2 and Via3 stacks stand
+    only where a Metal3 pad keeps its spacing from them; Metal2 and the tie carry the current along
+    the row between those stacks. Returns nothing; raises AssertionError where a strap would touch
+    another net's wire."""
+    layout, top = d.layout, d.top
+
+    def region(layer):
+        found = pya.Region(top.begin_shapes_rec(d.index[layer]))
+        found.merge()
+        return found
+
+    def um(box):
+        return pya.Region(pya.DBox(*box).to_itype(layout.dbu))
+
+    def cut(layer, x, y, size):
+        x, y = snap(x), snap(y)
+        d.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    metal2, metal3, metal4, metal5 = (region(name) for name in ("Metal2", "Metal3", "Metal4", "Metal5"))
+    for y in tie_ys:
+        for layer, found, width, space in (("Metal2", metal2, GRID_M2_WIDTH, 0.24),
+                                           ("Metal4", metal4, GRID_STRAP_WIDTH, 0.24),
+                                           ("Metal5", metal5, GRID_STRAP_WIDTH, 0.24)):
+            keep = um((x1 - space, y - width / 2 - space, x2 + space, y + width / 2 + space))
+            assert found.interacting(keep).is_empty(), f"{layer} strap at y {y:g} meets another wire"
+            d.rect(layer, x1, y - width / 2, x2, y + width / 2)
+        d.rect("TopMetal1", x1, y - GRID_TM1_WIDTH / 2, x2, y + GRID_TM1_WIDTH / 2)
+
+        # Via1 along the tie, Via4 in two lines along the straps, TopVia1 in one line
+        count = int((x2 - x1 - 0.4) // VIA_PITCH) + 1
+        start = (x1 + x2) / 2 - VIA_PITCH * (count - 1) / 2
+        for index in range(count):
+            x = start + VIA_PITCH * index
+            cut("Via1", x, y, VIA)
+            for dy in (-0.5, 0.5):
+                cut("Via4", x, y + dy, VIA)
+        pitch = 2 * TOPVIA1
+        count = int((x2 - x1 - 1.4) // pitch) + 1
+        start = (x1 + x2) / 2 - pitch * (count - 1) / 2
+        for index in range(count):
+            x = start + pitch * index
+            cut("TopVia1", x, y, TOPVIA1)
+
+        # Via2 and Via3 stacks, two cuts high, wherever a Metal3 pad is clear of the arrival lines
+        pad_h, cut_dy = 0.84, 0.21
+        stacks, x = [], x1 + 0.3
+        while x <= x2 - 0.3:
+            x = snap(x)
+            keep = um((x - PAD / 2 - 0.3, y - pad_h / 2 - 0.3, x + PAD / 2 + 0.3, y + pad_h / 2 + 0.3))
+            if metal3.interacting(keep).is_empty():
+                stacks.append(x)
+                for dy in (-cut_dy, cut_dy):
+                    for via in ("Via2", "Via3"):
+                        cut(via, x, y + dy, VIA)
+                x += VIA_PITCH
+            else:
+                x += 0.05
+        runs = []
+        for x in stacks:
+            if runs and x - runs[-1][1] < VIA_PITCH + 0.01:
+                runs[-1][1] = x
+            else:
+                runs.append([x, x])
+        for first, last in runs:
+            d.rect("Metal3", first - PAD / 2, y - pad_h / 2, last + PAD / 2, y + pad_h / 2)
+
+    # TopMetal2 over every TopMetal1 strap, with TopVia2 along its length, and columns on both top
+    # metals across the rows, so the pin on the centre column reaches every row on thick metal
+    for y in tie_ys:
+        d.rect("TopMetal2", x1, y - GRID_TM1_WIDTH / 2, x2, y + GRID_TM1_WIDTH / 2)
+        pitch = 2 * TOPVIA2 + 0.2
+        count = int((x2 - x1 - 2.0) // pitch) + 1
+        start = (x1 + x2) / 2 - pitch * (count - 1) / 2
+        for index in range(count):
+            cut("TopVia2", start + pitch * index, y, TOPVIA2)
+    low, high = min(tie_ys) - GRID_TM1_WIDTH / 2, max(tie_ys) + GRID_TM1_WIDTH / 2
+    pitch = (x2 - x1 - GRID_TM2_WIDTH) / (GRID_TM2_COLUMNS - 1)
+    columns = [x1 + GRID_TM2_WIDTH / 2 + pitch * index for index in range(GRID_TM2_COLUMNS)]
+    for x in columns:
+        d.vwire("TopMetal1", x, low, high, GRID_TM2_WIDTH)
+        d.vwire("TopMetal2", x, low, high, GRID_TM2_WIDTH)
+    centre = columns[len(columns) // 2]
+    d.label("TopMetal2", "VDD", centre, (low + high) / 2, pin=True)
 
 
 def picture(gds, png, width=420):

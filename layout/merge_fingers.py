@@ -1,5 +1,16 @@
 #!/usr/bin/env python3
-"""Rewrite Magic's extracted array with one device per parallel group and the switch wells' junction."""
+"""Rewrite Magic's extracted array with one device per parallel group and the switch wells' junction.
+
+Magic's RC netlist splits every net into pieces named NET__labelNxtM (device terminals) and NET__labelNxnM
+(inner nodes) joined by resistors. The merged netlist keeps the resistance of the nets that carry DC
+current: the supply, the outputs and the source lanes (KEEP_RESISTANCE). Every other net (gates, bias
+lines, common nodes) becomes one node again, as in a capacitance-only extraction, and its capacitors move
+with it. Device bulks join their net's pin node, since a well carries no current.
+
+Fingers merge when they are one drawn device: same model, gate net, bulk net and L, and joined through a
+shared drain or source strip. The strips of one device become one node (they are joined by their own
+Metal1 and tie a few ohms apart), so a merged device sits where it is drawn on the supply grid.
+"""
 
 import argparse
 import re
@@ -23,6 +34,9 @@ JUNCTION_BIAS_V = 0.4
 JUNCTION_TEMP_C = 125
 AREA_F_PER_UM2 = 73.5e-18
 EDGE_F_PER_UM = 432e-18
+
+# nets whose resistance is kept: the supply, the outputs and the source lanes from the sources to their cascode
+KEEP_RESISTANCE = re.compile(r"VDD|IOUTP|IOUTN|src\d+")
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -54,8 +68,13 @@ def mos(line):
     return words[0], words[1:5], words[5], {key.lower(): text for key, text in values.items()}
 
 
+def base(node):
+    """The net a piece of Magic's RC netlist belongs to."""
+    return node.split("__label")[0]
+
+
 def group_key(nodes, model, values):
-    drain, gate, source, bulk = (node.lower() for node in nodes)
+    drain, gate, source, bulk = (base(node).lower() for node in nodes)
     return model.lower(), frozenset((drain, source)), gate, bulk, round(value(values["l"]) * 1e9)
 
 
@@ -71,39 +90,114 @@ def schematic_groups(path):
     return groups
 
 
+class Nodes:
+    """Union-find over node names, with the representative a node keeps in the written netlist."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, one, other):
+        one, other = self.find(one), self.find(other)
+        if one != other:
+            # the pin node (the plain net name) or the smaller name stands for both
+            keep, drop = sorted((one, other), key=lambda name: (str(name) != base(str(name)), str(name)))
+            self.parent[drop] = keep
+
+
 def merge(lines, schematic):
     """(merged device lines, other lines, counts) of the extracted subcircuit's body."""
-    groups, others = defaultdict(list), []
+    nodes = Nodes()
+    fingers, others = [], []
     dummies = 0
     for line in lines:
         found = mos(line)
         if not found:
             others.append(line)
             continue
-        _, nodes, model, values = found
-        if len({node.lower() for node in nodes}) == 1:
+        _, terminals, model, values = found
+        if len({base(node).lower() for node in terminals}) == 1:
             dummies += 1
             continue
-        groups[group_key(nodes, model, values)].append((nodes, model, values))
+        fingers.append((terminals, model, values))
 
-    devices = []
-    for key, fingers in groups.items():
-        nodes, model, values = fingers[0]
-        width = sum(value(one["w"]) * int(value(one.get("m", "1"))) for _, _, one in fingers)
-        count = sum(int(value(one.get("ng", "1"))) * int(value(one.get("m", "1"))) for _, _, one in fingers)
+    # nets without kept resistance, and every bulk, become their pin node
+    for line in others:
+        words = line.split()
+        if words and words[0][0] in "RrCc":
+            for node in words[1:3]:
+                if not KEEP_RESISTANCE.fullmatch(base(node)):
+                    nodes.join(base(node), node)
+    for terminals, _, _ in fingers:
+        for node in terminals:
+            if not KEEP_RESISTANCE.fullmatch(base(node)):
+                nodes.join(base(node), node)
+        nodes.join(base(terminals[3]), terminals[3])
+
+    # one drawn device: fingers of one group that share a drain or source strip
+    owner = Nodes()
+    for index, (terminals, model, values) in enumerate(fingers):
+        key = group_key(terminals, model, values)
+        for node in (terminals[0], terminals[2]):
+            owner.join(("finger", index), (key, node))
+    devices = defaultdict(list)
+    for index, finger in enumerate(fingers):
+        devices[owner.find(("finger", index))].append(finger)
+    for group in devices.values():
+        strips = defaultdict(list)
+        for terminals, _, _ in group:
+            for node in (terminals[0], terminals[2]):
+                strips[base(node)].append(node)
+        for pieces in strips.values():
+            for node in pieces[1:]:
+                nodes.join(pieces[0], node)
+
+    per_key = defaultdict(int)
+    for group in devices.values():
+        per_key[group_key(*group[0])] += 1
+    written = []
+    for group in devices.values():
+        terminals, model, values = group[0]
+        key = group_key(terminals, model, values)
+        width = sum(value(one["w"]) * int(value(one.get("m", "1"))) for _, _, one in group)
+        count = sum(int(value(one.get("ng", "1"))) * int(value(one.get("m", "1"))) for _, _, one in group)
+        node_of = {base(node): nodes.find(node) for node in (terminals[0], terminals[2])}
         if key in schematic:
             _, drain, source = schematic[key][0]
+            drain, source = node_of[base(drain)] if base(drain) in node_of else drain, \
+                node_of[base(source)] if base(source) in node_of else source
         else:
             facing = defaultdict(int)
-            for one, _, _ in fingers:
-                facing[(one[0], one[2])] += 1
+            for one, _, _ in group:
+                facing[(nodes.find(one[0]), nodes.find(one[2]))] += 1
             drain, source = max(facing, key=facing.get)
         rest = " ".join(f"{name}={text}" for name, text in values.items() if name not in SIZES)
-        name = schematic[key][0][0] if len(schematic.get(key, ())) == 1 else ""
-        devices.append((name, drain, nodes[1], source, nodes[3], model, f"w={width * 1e6:.6g}u l={values['l']} ng={count}", rest))
-    devices.sort(key=lambda one: [part.lower() for part in one[1:5]] + [one[6]])
-    text = [" ".join(part for part in (device[0] or f"X{n}", *device[1:]) if part) for n, device in enumerate(devices)]
-    return text, others, {"fingers": sum(len(one) for one in groups.values()), "dummies": dummies, "devices": len(devices)}
+        name = schematic[key][0][0] if len(schematic.get(key, ())) == 1 and per_key[key] == 1 else ""
+        written.append((name, drain, nodes.find(terminals[1]), source, nodes.find(terminals[3]), model,
+                        f"w={width * 1e6:.6g}u l={values['l']} ng={count}", rest))
+    written.sort(key=lambda one: [part.lower() for part in one[1:5]] + [one[6]])
+    text = [" ".join(part for part in (device[0] or f"X{n}", *device[1:]) if part) for n, device in enumerate(written)]
+
+    # resistors and capacitors on the joined nodes; a resistor or capacitor within one node goes
+    kept, resistors = [], 0
+    for line in others:
+        words = line.split()
+        if words and words[0][0] in "RrCc" and len(words) >= 4:
+            one, other = nodes.find(words[1]), nodes.find(words[2])
+            if one == other:
+                continue
+            resistors += words[0][0] in "Rr"
+            kept.append(" ".join([words[0], one, other, *words[3:]]))
+        else:
+            kept.append(line)
+    counts = {"fingers": len(fingers), "dummies": dummies, "devices": len(written), "resistors": resistors}
+    return text, kept, counts
 
 
 def switch_wells(gds, cell):
@@ -180,7 +274,7 @@ def main():
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text("\n".join(text))
     print(f"{cell}: {counts['fingers'] + counts['dummies']} MOS read, {counts['dummies']} shorted dropped, "
-          f"{counts['devices']} written; {len(wells)} switch wells")
+          f"{counts['devices']} written, {counts['resistors']} resistors kept; {len(wells)} switch wells")
 
 
 if __name__ == "__main__":

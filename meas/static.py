@@ -59,6 +59,19 @@ def figures_of(cells):
     return figures
 
 
+def systematic_of(cells):
+    """Figures of cell currents simulated without mismatch, whose differences the layout alone sets:
+    the RMS spread of the unary cells about their mean in % of it, and the largest INL magnitude in
+    LSB of the end-point line."""
+    cells = np.asarray(cells, dtype=float)
+    if np.any(~np.isfinite(cells)) or np.any(cells <= 0):
+        raise MeasurementError("a cell carries no current to its output")
+    unary = cells[:UNARY]
+    inl, _ = inl_dnl(code_levels(cells))
+    return {"unary_spread_pct": float(np.std(unary) / np.mean(unary) * 100),
+            "sys_inl_lsb": float(np.max(np.abs(inl)))}
+
+
 def read_cells(path):
     """Cell currents in A from a file of 'index current' lines, one for each of the 67 cells."""
     try:

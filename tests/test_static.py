@@ -39,14 +39,19 @@ def test_a_unary_cell_half_an_lsb_high_sets_the_dnl_at_its_code():
     assert static.figures_of(cells)["dnl_lsb"] == pytest.approx(dnl[511], abs=1e-9)
 
 
+def two_inl_bumps(first, second):
+    """Ideal cells with an INL bump of first LSB at unary cell 10 and of second LSB at cell 40."""
+    cells = ideal_cells()
+    cells[10] += first * UNIT
+    cells[11] -= first * UNIT
+    cells[40] += second * UNIT
+    cells[41] -= second * UNIT
+    return cells
+
+
 def test_largest_inl_magnitude_in_either_order():
     for first, second in ((0.4, -0.9), (-0.9, 0.4)):
-        cells = ideal_cells()
-        cells[10] += first * UNIT
-        cells[11] -= first * UNIT
-        cells[40] += second * UNIT
-        cells[41] -= second * UNIT
-        assert static.figures_of(cells)["inl_lsb"] == pytest.approx(0.9, abs=0.01)
+        assert static.figures_of(two_inl_bumps(first, second))["inl_lsb"] == pytest.approx(0.9, abs=0.01)
 
 
 def test_binary_cells_four_percent_low_leave_dnl_at_the_major_carries():
@@ -80,3 +85,43 @@ def test_a_short_or_garbled_cell_file_fails(tmp_path):
     garbled.write_text("".join(f"{k} 6.25e-5\n" for k in range(66)) + "66 six\n")
     with pytest.raises(MeasurementError):
         static.read_cells(str(garbled))
+
+
+def test_systematic_figures_of_a_known_gradient():
+    # unary cells alternately 0.1 % high and low: 0.1 % RMS, and the binary cells exact
+    cells = ideal_cells()
+    cells[:63] *= 1 + 0.001 * np.array([(-1) ** k for k in range(63)])
+    figures = static.systematic_of(cells)
+    mean = np.mean(cells[:63])
+    assert figures["unary_spread_pct"] == pytest.approx(np.sqrt(np.mean((cells[:63] / mean - 1) ** 2)) * 100)
+    assert figures["unary_spread_pct"] == pytest.approx(0.1, abs=0.002)
+    # the running sum of +-0.016 LSB steps stays within one step of the end-point line
+    assert figures["sys_inl_lsb"] < 0.02
+
+
+def test_systematic_inl_of_a_linear_gradient():
+    # a linear gradient of +-0.5 % across the thermometer order bows the transfer by a known amount:
+    # with cell k at 16 (1 + g (k - 31) / 31) LSB the INL at the middle is -16 g 31 32 / (2 31) LSB
+    g = 0.005
+    cells = ideal_cells()
+    cells[:63] *= 1 + g * (np.arange(63) - 31) / 31
+    figures = static.systematic_of(cells)
+    assert figures["sys_inl_lsb"] == pytest.approx(16 * g * 32 / 2, rel=0.02)
+    assert figures["unary_spread_pct"] == pytest.approx(np.std(cells[:63]) / np.mean(cells[:63]) * 100)
+
+
+def test_systematic_inl_takes_the_larger_magnitude_in_either_order():
+    for first, second in ((0.05, -0.12), (-0.12, 0.05)):
+        assert static.systematic_of(two_inl_bumps(first, second))["sys_inl_lsb"] == pytest.approx(0.12, abs=0.002)
+
+
+def test_systematic_figures_refuse_a_garbled_record():
+    cells = ideal_cells()
+    with pytest.raises(MeasurementError):
+        static.systematic_of(cells[:60])
+    cells[5] = np.nan
+    with pytest.raises(MeasurementError):
+        static.systematic_of(cells)
+    cells[5] = 0.0
+    with pytest.raises(MeasurementError):
+        static.systematic_of(cells)
