@@ -41,6 +41,10 @@ MODULE_WIDTH = 17.08
 OUTPUT_INDEX = 1                # midpoint of the upper half's drain via, right of the centre
 IOUT_WIDTH = 0.5                # carries the 0.63 mA of ten cells into the trunk
 TRUNK_MARGIN = 12.0             # from the block edge to each output trunk
+# A source lane's resistance lowers its source's V_SD by the cell current times it, about 0.02 % of
+# the cell current per mV. With 0.2 um Metal4 lanes and the channel tracks in thermometer order, the
+# lanes of the last cells were longer and the systematic INL was 0.15 LSB (runs/array_grid.md).
+SOURCE_LANE_WIDTH = 0.9
 
 
 def snap(value):
@@ -415,12 +419,14 @@ def draw(name, devices, gen):
             top = max(top, y)
         groups[key] = (parts, top)
 
-    # channel: one Metal2 track for each cell's source net
+    # channel: one Metal2 track for each cell's source net. The last cells of the thermometer order take
+    # the top tracks: their Metal3 arrivals are then the shortest, against their Metal4 lanes to the
+    # lowest module rows, which are the longest.
     channel_top = array_bottom - 1.0
     nets = {}
     for (net, _), x in arrivals.items():
         nets.setdefault(net, []).append(x)
-    order = sorted(nets, key=lambda net: int(net[3:]))
+    order = sorted(nets, key=lambda net: -int(net[3:]))
     channel_y = {net: channel_top - CHANNEL_TRACK * index for index, net in enumerate(order)}
     for key, (parts, top) in groups.items():
         net = key[0]
@@ -582,9 +588,9 @@ def draw(name, devices, gen):
     # under the rows are most of the output capacitance. The second source lane of a pair starts at
     # the block top, since only one needs to reach the channel.
     for k, (row, column) in module_of.items():
-        d.vwire("Metal4", departures[k], channel_y[f"src{k}"] + 0.15, src_bar[k] - 0.15)
+        d.vwire("Metal4", departures[k], channel_y[f"src{k}"] + 0.15, src_bar[k] - 0.15, SOURCE_LANE_WIDTH)
         for lane in src_pairs[k][1:]:
-            d.vwire("Metal4", lane, block_top, src_bar[k] - 0.15)
+            d.vwire("Metal4", lane, block_top, src_bar[k] - 0.15, SOURCE_LANE_WIDTH)
         for positive, prefix in ((True, "GP"), (False, "GN")):
             x = gate_lane(column, row, positive)
             d.vwire("Metal3", x, block_bottom, block_top - 0.3)

@@ -5,7 +5,7 @@ Magic's RC netlist splits every net into pieces named NET__labelNxtM (device ter
 (inner nodes) joined by resistors. The merged netlist keeps the resistance of the nets that carry DC
 current: the supply, the outputs and the source lanes (KEEP_RESISTANCE). Every other net (gates, bias
 lines, common nodes) becomes one node again, as in a capacitance-only extraction, and its capacitors move
-with it. Device bulks join their net's pin node, since a well carries no current.
+with it.
 
 Fingers merge when they are one drawn device: same model, gate net, bulk net and L, and joined through a
 shared drain or source strip. The strips of one device become one node (they are joined by their own
@@ -18,6 +18,7 @@ from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
 SIZES = ("w", "l", "ng", "m", "as", "ad", "ps", "pd")
@@ -37,6 +38,14 @@ EDGE_F_PER_UM = 432e-18
 
 # nets whose resistance is kept: the supply, the outputs and the source lanes from the sources to their cascode
 KEEP_RESISTANCE = re.compile(r"VDD|IOUTP|IOUTN|src\d+")
+
+# Nets whose resistor network is reduced to a star: one resistor from the net's root to each source
+# device's terminal on it. The source devices draw their current whatever the code (the switches only
+# steer it), in proportion to their width, so the star gives each terminal the DC voltage that the whole
+# network gives it at that distribution of currents; a few per cent of mismatch between the sources
+# moves a drop of 150 uV by a few uV. The networks hold nearly all of the netlist's nodes, and every
+# whole-DAC transient would solve them at every timepoint.
+STAR = re.compile(r"VDD|src\d+")
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -111,8 +120,11 @@ class Nodes:
             self.parent[drop] = keep
 
 
-def merge(lines, schematic):
-    """(merged device lines, other lines, counts) of the extracted subcircuit's body."""
+def merge(lines, schematic, star=False):
+    """(merged device lines, other lines, counts, pieces) of the extracted subcircuit's body.
+
+    With star, the strips of a STAR net are not joined: a merged device takes its first finger's piece,
+    and pieces maps that node to [(piece, width)] of all its fingers, for star_reduce."""
     nodes = Nodes()
     fingers, others = [], []
     dummies = 0
@@ -138,7 +150,6 @@ def merge(lines, schematic):
         for node in terminals:
             if not KEEP_RESISTANCE.fullmatch(base(node)):
                 nodes.join(base(node), node)
-        nodes.join(base(terminals[3]), terminals[3])
 
     # one drawn device: fingers of one group that share a drain or source strip
     owner = Nodes()
@@ -149,14 +160,18 @@ def merge(lines, schematic):
     devices = defaultdict(list)
     for index, finger in enumerate(fingers):
         devices[owner.find(("finger", index))].append(finger)
+    pieces = {}
     for group in devices.values():
         strips = defaultdict(list)
-        for terminals, _, _ in group:
+        for terminals, _, values in group:
             for node in (terminals[0], terminals[2]):
-                strips[base(node)].append(node)
-        for pieces in strips.values():
-            for node in pieces[1:]:
-                nodes.join(pieces[0], node)
+                strips[base(node)].append((node, value(values["w"]) * int(value(values.get("m", "1")))))
+        for net, found in strips.items():
+            if star and STAR.fullmatch(net):
+                pieces[found[0][0]] = found
+                continue
+            for node, _ in found[1:]:
+                nodes.join(found[0][0], node)
 
     per_key = defaultdict(int)
     for group in devices.values():
@@ -197,7 +212,105 @@ def merge(lines, schematic):
         else:
             kept.append(line)
     counts = {"fingers": len(fingers), "dummies": dummies, "devices": len(written), "resistors": resistors}
-    return text, kept, counts
+    return text, kept, counts, pieces
+
+
+
+
+def solve_grounded(count, edges, root, sinks):
+    """Node voltages of a resistor network with node root at 0 V and currents sinks[node] drawn from it
+    (conjugate gradients with a diagonal preconditioner). edges: [(node, node, ohms)] by index."""
+    one = np.array([edge[0] for edge in edges], dtype=int)
+    other = np.array([edge[1] for edge in edges], dtype=int)
+    conductance = 1.0 / np.array([edge[2] for edge in edges])
+    diagonal = np.zeros(count)
+    np.add.at(diagonal, one, conductance)
+    np.add.at(diagonal, other, conductance)
+    diagonal[root] = 1.0
+
+    def apply(voltage):
+        flow = conductance * (voltage[one] - voltage[other])
+        result = np.zeros(count)
+        np.add.at(result, one, flow)
+        np.add.at(result, other, -flow)
+        result[root] = voltage[root]
+        return result
+
+    rhs = np.zeros(count)
+    for node, current in sinks.items():
+        rhs[node] -= current
+    voltage = np.zeros(count)
+    residual = rhs - apply(voltage)
+    step = residual / diagonal
+    rz = residual @ step
+    for _ in range(20 * count + 1000):
+        if np.linalg.norm(residual) <= 1e-13 * np.linalg.norm(rhs):
+            return voltage
+        product = apply(step)
+        alpha = rz / (step @ product)
+        voltage += alpha * step
+        residual -= alpha * product
+        z = residual / diagonal
+        rz, previous = residual @ z, rz
+        step = z + rz / previous * step
+    raise SystemExit("the supply network's voltages did not converge")
+
+
+def star_reduce(devices, others, pieces):
+    """Replace the resistor network of each STAR net by a star from its root: the pin for VDD, the
+    cascode's source for a source lane. Each merged source device's terminal on the net gets the
+    width-weighted mean voltage of its fingers' pieces, since its fingers draw in parallel.
+    Returns (device lines, other lines, star resistor count)."""
+    parsed = [line.split() for line in devices]
+    networks = defaultdict(list)
+    rest = []
+    for line in others:
+        words = line.split()
+        if words and words[0][0] in "Rr" and STAR.fullmatch(base(words[1])) and base(words[1]) == base(words[2]):
+            networks[base(words[1])].append((words[1], words[2], value(words[3])))
+        else:
+            rest.append(line)
+    rename, stars = {}, []
+    for net, resistors in networks.items():
+        roots = [words[3] for words in parsed if base(words[3]) == net and base(words[2]) == "VBC"]
+        root = net if net == "VDD" else roots[0]
+        terminals = {}
+        for words in parsed:
+            if base(words[2]) == "VBP":
+                for node in (words[1], words[3]):
+                    if base(node) == net:
+                        terminals[node] = pieces.get(node, [(node, 1.0)])
+        sinks = defaultdict(float)
+        for found in terminals.values():
+            for piece, width in found:
+                sinks[piece] += width
+        names = sorted({node for resistor in resistors for node in resistor[:2]} | set(sinks) | {root})
+        index = {name: n for n, name in enumerate(names)}
+        voltage = solve_grounded(len(names), [(index[a], index[b], r) for a, b, r in resistors], index[root],
+                                 {index[node]: current for node, current in sinks.items()})
+        for name in names:
+            if name not in terminals:
+                rename[name] = root
+        for n, (node, found) in enumerate(sorted(terminals.items())):
+            width = sum(one for _, one in found)
+            drop = -sum(voltage[index[piece]] * one for piece, one in found) / width
+            if drop <= 0:
+                raise SystemExit(f"{node} has no path to {root}")
+            stars.append(f"Rstar_{net}_{n} {root} {node} {drop / width:.6g}")
+
+    def renamed(line):
+        words = line.split()
+        if words and words[0][0] in "RrCcXx":
+            count = 5 if words[0][0] in "Xx" else 3
+            words[1:count] = [rename.get(node, node) for node in words[1:count]]
+            if words[0][0] in "Cc" and words[1] == words[2]:
+                return None
+            return " ".join(words)
+        return line
+
+    devices = [renamed(line) for line in devices]
+    rest = [one for one in (renamed(line) for line in rest) if one is not None]
+    return devices, stars + rest, len(stars)
 
 
 def switch_wells(gds, cell):
@@ -254,13 +367,18 @@ def main():
     parser.add_argument("gds", help="the drawn cell, for the switch wells")
     parser.add_argument("output")
     parser.add_argument("--schematic", help="netlist whose devices give the drain and source order, and names")
+    parser.add_argument("--full", action="store_true",
+                        help="keep the whole resistor network of the supply and the source lanes")
     args = parser.parse_args()
 
     lines = cards(args.extracted)
     start = next(n for n, line in enumerate(lines) if line.lower().startswith(".subckt"))
     end = next(n for n, line in enumerate(lines) if line.lower().startswith(".ends"))
     cell = lines[start].split()[1]
-    devices, others, counts = merge(lines[start + 1:end], schematic_groups(args.schematic))
+    devices, others, counts, pieces = merge(lines[start + 1:end], schematic_groups(args.schematic), not args.full)
+    if not args.full:
+        devices, others, counts["stars"] = star_reduce(devices, others, pieces)
+        counts["resistors"] = sum(1 for line in others if line.split() and line.split()[0][0] in "Rr")
     substrate = next((line.split()[1] for line in others if line.lower().startswith("rsubstrate")), "0")
     wells = switch_wells(args.gds, cell)
     nets = {node for line in lines for node in line.split()[1:3]}
