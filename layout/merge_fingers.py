@@ -288,15 +288,16 @@ def star_reduce(devices, others, pieces):
         index = {name: n for n, name in enumerate(names)}
         voltage = solve_grounded(len(names), [(index[a], index[b], r) for a, b, r in resistors], index[root],
                                  {index[node]: current for node, current in sinks.items()})
+        # the root takes the net's own name, which the benches probe
         for name in names:
             if name not in terminals:
-                rename[name] = root
+                rename[name] = net
         for n, (node, found) in enumerate(sorted(terminals.items())):
             width = sum(one for _, one in found)
             drop = -sum(voltage[index[piece]] * one for piece, one in found) / width
             if drop <= 0:
                 raise SystemExit(f"{node} has no path to {root}")
-            stars.append(f"Rstar_{net}_{n} {root} {node} {drop / width:.6g}")
+            stars.append(f"Rstar_{net}_{n} {net} {node} {drop / width:.6g}")
 
     def renamed(line):
         words = line.split()
