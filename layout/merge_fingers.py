@@ -3,13 +3,15 @@
 
 Magic's RC netlist splits every net into pieces named NET__labelNxtM (device terminals) and NET__labelNxnM
 (inner nodes) joined by resistors. The merged netlist keeps the resistance of the nets that carry DC
-current: the supply, the outputs and the source lanes (KEEP_RESISTANCE). Every other net (gates, bias
-lines, common nodes) becomes one node again, as in a capacitance-only extraction, and its capacitors move
-with it.
+current: the supply, the outputs and the source lanes (KEEP_RESISTANCE). The outputs keep every resistor;
+the supply and the source lanes become stars of DC-equivalent resistors (STAR, star_reduce). Every other
+net (gates, bias lines, common nodes) becomes one node again, as in a capacitance-only extraction, and its
+capacitors move with it.
 
 Fingers merge when they are one drawn device: same model, gate net, bulk net and L, and joined through a
-shared drain or source strip. The strips of one device become one node (they are joined by their own
-Metal1 and tie a few ohms apart), so a merged device sits where it is drawn on the supply grid.
+shared drain or source strip, whose pieces become one node. A cell's source quarters, whose drain and
+source are both star nets, merge into one device that takes the mean drop of its fingers. With --full,
+nothing becomes a star and only the fingers of one drawn device merge.
 """
 
 import argparse
@@ -151,10 +153,15 @@ def merge(lines, schematic, star=False):
             if not KEEP_RESISTANCE.fullmatch(base(node)):
                 nodes.join(base(node), node)
 
-    # one drawn device: fingers of one group that share a drain or source strip
+    # one drawn device: fingers of one group that share a drain or source strip. With star, a device
+    # whose drain and source are both STAR nets (a cell's sources) merges with its whole group, since
+    # every piece of those nets becomes a star terminal whose drop the merged device takes as a mean.
     owner = Nodes()
     for index, (terminals, model, values) in enumerate(fingers):
         key = group_key(terminals, model, values)
+        if star and all(STAR.fullmatch(base(node)) for node in (terminals[0], terminals[2])):
+            owner.join(("finger", index), key)
+            continue
         for node in (terminals[0], terminals[2]):
             owner.join(("finger", index), (key, node))
     devices = defaultdict(list)
@@ -314,6 +321,26 @@ def star_reduce(devices, others, pieces):
     return devices, stars + rest, len(stars)
 
 
+def combine_parallel(others):
+    """Each set of capacitors, and each set of resistors, between one pair of nodes as one element, which
+    changes nothing in the circuit and saves the simulator some 15,000 elements."""
+    capacitance, conductance, names, rest = defaultdict(float), defaultdict(float), {}, []
+    for line in others:
+        words = line.split()
+        if words and words[0][0] in "RrCc" and len(words) == 4:
+            pair = (words[0][0].upper(), *sorted(words[1:3]))
+            names.setdefault(pair, words[0])
+            if pair[0] == "C":
+                capacitance[pair] += value(words[3])
+            else:
+                conductance[pair] += 1 / value(words[3])
+        else:
+            rest.append(line)
+    lines = [f"{names[pair]} {pair[1]} {pair[2]} {1 / total:.6g}" for pair, total in conductance.items()]
+    lines += [f"{names[pair]} {pair[1]} {pair[2]} {total:.6g}" for pair, total in capacitance.items()]
+    return lines + rest
+
+
 def switch_wells(gds, cell):
     """{com net: (area um^2, perimeter um)} of the NWell island that each com{k} label's wiring reaches down into."""
     layout = db.Layout()
@@ -379,7 +406,9 @@ def main():
     devices, others, counts, pieces = merge(lines[start + 1:end], schematic_groups(args.schematic), not args.full)
     if not args.full:
         devices, others, counts["stars"] = star_reduce(devices, others, pieces)
-        counts["resistors"] = sum(1 for line in others if line.split() and line.split()[0][0] in "Rr")
+    others = combine_parallel(others)
+    counts["resistors"] = sum(1 for line in others if line.split() and line.split()[0][0] in "Rr")
+    counts["capacitors"] = sum(1 for line in others if line.split() and line.split()[0][0] in "Cc")
     substrate = next((line.split()[1] for line in others if line.lower().startswith("rsubstrate")), "0")
     wells = switch_wells(args.gds, cell)
     nets = {node for line in lines for node in line.split()[1:3]}
@@ -393,7 +422,8 @@ def main():
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text("\n".join(text))
     print(f"{cell}: {counts['fingers'] + counts['dummies']} MOS read, {counts['dummies']} shorted dropped, "
-          f"{counts['devices']} written, {counts['resistors']} resistors kept; {len(wells)} switch wells")
+          f"{counts['devices']} written, {counts['resistors']} resistors and {counts['capacitors']} capacitors; "
+          f"{len(wells)} switch wells")
 
 
 if __name__ == "__main__":
