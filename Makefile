@@ -39,9 +39,10 @@ $(LAYOUT) &: layout/array.py layout/gen_array_netlist.py
 	$(PYTHON_EXE) layout/array.py
 
 # The benches simulate Magic's RC netlists rewritten by layout/merge_fingers.py: each drawn device's
-# fingers merged, the resistance of the supply, output and source-lane nets kept, the other nets made
-# one node each, and the switch wells' junction added. netgen then compares each merged netlist with
-# its schematic, so that a device that the merge drops or joins wrongly fails the build.
+# fingers merged, the outputs' resistors kept, the supply and the source lanes reduced to stars of
+# DC-equivalent resistors, the other nets made one node each, and the switch wells' junction added.
+# netgen then compares each merged netlist with its schematic, so that a device that the merge drops
+# or joins wrongly fails the build.
 ARRAYS := dac_array dac_array_eqf
 MERGED := $(ARRAYS:%=build/merged/%.spice)
 NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl

@@ -20,7 +20,8 @@ def capacitors(path):
         if not value:
             continue
         farads = float(value.group(1)) * {"": 1.0, "f": 1e-15, "p": 1e-12}[value.group(2)]
-        pairs[tuple(sorted(words[1:3]))] += farads * 1e15
+        # a piece of a net in an RC netlist (NET__labelN...) counts as its net
+        pairs[tuple(sorted(node.split("__label")[0] for node in words[1:3]))] += farads * 1e15
     return pairs
 
 

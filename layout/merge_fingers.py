@@ -3,15 +3,15 @@
 
 Magic's RC netlist splits every net into pieces named NET__labelNxtM (device terminals) and NET__labelNxnM
 (inner nodes) joined by resistors. The merged netlist keeps the resistance of the nets that carry DC
-current: the supply, the outputs and the source lanes (KEEP_RESISTANCE). The outputs keep every resistor;
-the supply and the source lanes become stars of DC-equivalent resistors (STAR, star_reduce). Every other
+current: the supply, the outputs and the source lanes (KEEP_RESISTANCE), as stars of DC-equivalent
+resistors (STAR, star_reduce), or with --full as extracted. Every other
 net (gates, bias lines, common nodes) becomes one node again, as in a capacitance-only extraction, and its
 capacitors move with it.
 
 Fingers merge when they are one drawn device: same model, gate net, bulk net and L, and joined through a
 shared drain or source strip, whose pieces become one node. A cell's source quarters, whose drain and
 source are both star nets, merge into one device that takes the mean drop of its fingers. With --full,
-nothing becomes a star and only the fingers of one drawn device merge.
+only the fingers of one drawn device merge.
 """
 
 import argparse
@@ -41,13 +41,23 @@ EDGE_F_PER_UM = 432e-18
 # nets whose resistance is kept: the supply, the outputs and the source lanes from the sources to their cascode
 KEEP_RESISTANCE = re.compile(r"VDD|IOUTP|IOUTN|src\d+")
 
-# Nets whose resistor network is reduced to a star: one resistor from the net's root to each source
-# device's terminal on it. The source devices draw their current whatever the code (the switches only
-# steer it), in proportion to their width, so the star gives each terminal the DC voltage that the whole
-# network gives it at that distribution of currents; a few per cent of mismatch between the sources
-# moves a drop of 150 uV by a few uV. The networks hold nearly all of the netlist's nodes, and every
-# whole-DAC transient would solve them at every timepoint.
-STAR = re.compile(r"VDD|src\d+")
+# Nets whose resistor network is reduced to a star: one resistor from the net's root to each terminal
+# of a device that carries the net's DC current, set so that the terminal has the DC voltage that the
+# whole network gives it when those devices draw in proportion to their width. The sources draw their
+# current whatever the code (the switches only steer it), so on the supply and the source lanes this
+# holds at every code; a few per cent of mismatch moves a drop of 150 uV by a few uV. On an output it
+# holds at full scale on that side, when every switch on it conducts; at other codes its drains are a
+# few mV apart at most, against the megaohms of a cell's output. The networks hold nearly all of the
+# netlist's nodes, and every whole-DAC transient would solve them at every timepoint.
+STAR = re.compile(r"VDD|IOUTP|IOUTN|src\d+")
+
+
+def carries(words, net):
+    """Whether the device line (split) draws the DC current of a STAR net: a source on the supply or a
+    lane, a switch on an output."""
+    if net in ("IOUTP", "IOUTN"):
+        return bool(re.fullmatch(r"G[PN]\d+", base(words[2])))
+    return base(words[2]) == "VBP"
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -264,8 +274,8 @@ def solve_grounded(count, edges, root, sinks):
 
 
 def star_reduce(devices, others, pieces):
-    """Replace the resistor network of each STAR net by a star from its root: the pin for VDD, the
-    cascode's source for a source lane. Each merged source device's terminal on the net gets the
+    """Replace the resistor network of each STAR net by a star from its root: the pin for the supply and
+    the outputs, the cascode's source for a source lane. Each merged source device's terminal on the net gets the
     width-weighted mean voltage of its fingers' pieces, since its fingers draw in parallel.
     Returns (device lines, other lines, star resistor count)."""
     parsed = [line.split() for line in devices]
@@ -280,10 +290,10 @@ def star_reduce(devices, others, pieces):
     rename, stars = {}, []
     for net, resistors in networks.items():
         roots = [words[3] for words in parsed if base(words[3]) == net and base(words[2]) == "VBC"]
-        root = net if net == "VDD" else roots[0]
+        root = roots[0] if net.startswith("src") else net
         terminals = {}
         for words in parsed:
-            if base(words[2]) == "VBP":
+            if carries(words, net):
                 for node in (words[1], words[3]):
                     if base(node) == net:
                         terminals[node] = pieces.get(node, [(node, 1.0)])
