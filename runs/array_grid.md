@@ -186,6 +186,14 @@ tests/test_static.py.
 | merged, stars, 0.9 um lanes, channel reversed (d353fed) | 0.0200 | 0.0497 | 3.9881 | met |
 | merged, all three nets as stars (b258cd7) | 0.0200 | 0.0497 | 3.9881 | met |
 
+In a sample run (`signoff sim signoff/dac.toml cells --corner tt --samples 2 -j 2`, b258cd7) the two
+samples print unit_sigma_pct 1.25 and 1.39 % and inl_lsb 0.23 and 0.33 LSB with mismatch, and both
+print unary_spread_pct 0.019971 and sys_inl_lsb 0.049658, from the run without mismatch.
+
+The model bench reads the same merged netlist: `signoff sim signoff/dac.toml model --corner tt`
+(b258cd7, three samples) met sfdr (64.92 to 70.53 dBc) and linearity (100 %), array_cout_pf 0.952,
+130.7 s of user CPU.
+
 The 35e0523 netlist joined every device bulk to the pin, which also shorted part of the grid, so its
 sum is high by about 0.1 %. The spread and INL come from the source lanes, not the supply: with every
 src resistor at 1 uohm in a scratch copy of the 35e0523 run, the spread fell from 0.036 % to 0.0015 %
