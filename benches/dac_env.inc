@@ -1,9 +1,21 @@
-* whole-DAC bench environment: supplies, reference, set resistor, clock, datapath, data drivers, load
+* whole-DAC bench environment: board supplies and package, reference, set resistor, clock, datapath, data drivers, load
 * The including deck defines .model stimulus (d_cosim on the pattern's build) and .param tper.
 
 .param rset=4.8k
-VDDA vdda 0 {vdd}
+VDDA vdda_board 0 {vdd}
 VDDD vddd 0 {vddd}
+
+* package: two bond wires for each supply and ground pin of the macro, each 1 nH and 0.1 ohm, from
+* the board's planes. Node 0 is the board ground, to which the loads, the set resistor and the
+* reference return. VDDD stays ideal because the datapath sits elsewhere on the chip.
+RWVDDA1 vdda_board wvdda1 0.1
+LWVDDA1 wvdda1 vdda 1n
+RWVDDA2 vdda_board wvdda2 0.1
+LWVDDA2 wvdda2 vdda 1n
+RWVSSA1 0 wvssa1 0.1
+LWVSSA1 wvssa1 vssa 1n
+RWVSSA2 0 wvssa2 0.1
+LWVSSA2 wvssa2 vssa 1n
 
 * bench reference and off-chip set resistor with pin and board capacitance
 VREF vref_src 0 0.6
@@ -11,9 +23,11 @@ RREF vref_src vref 1k
 RSET fsadj 0 {rset}
 CSET fsadj 0 5p
 
-* clock: 50 ps edges into a kit buffer
+* clock: 50 ps edges into a kit buffer, which stands for the driver outside the macro and has its
+* own supply on the board
+VCLKSUPPLY clk_supply 0 {vdd}
 VCLK clk_src 0 pulse(0 {vdd} 1n 50p 50p {tper/2-50p} {tper})
-XCLKBUF clk clk_src vdda 0 sg13g2_buf_4
+XCLKBUF clk clk_src clk_supply 0 sg13g2_buf_4
 
 * Switch gates at the reset code 512 (unary cells 0 to 31 on IOUTP, the rest and the binary cells on
 * IOUTN) during the operating point, released when the transient starts. The cell registers are
@@ -95,7 +109,7 @@ CLOADP ioutp 0 2p
 RLOADN ioutn 0 25
 CLOADN ioutn 0 2p
 
-XDUT vdda 0 clk vref fsadj ioutp ioutn ckd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
+XDUT vdda vssa clk vref fsadj ioutp ioutn ckd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 + t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45
 + t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 b0 b1 b2 b3
 + dac_top
