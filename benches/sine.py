@@ -26,7 +26,7 @@ DECK = """* sine: whole DAC with its datapath, 10 lead-in and 128 measured perio
 .include {root}/benches/dac_env.inc
 .include {root}/cells/dac_core.sp
 .include {root}/cells/dac_top.sp
-.model stimulus d_cosim simulation="ivlng" sim_args=["{root}/build/cosim/sine.vvp"] delay={{tcq}}
+.model stimulus d_cosim simulation="ivlng" sim_args=["{cosim}"] delay={{tcq}}
 
 .control
 save v(ioutp) v(ioutn) v(clk) i(vdda)
@@ -44,9 +44,11 @@ wrdata sine.txt v_diff v_clk i_vdda
 
 def main():
     def deck(header, netlist):
-        return DECK.format(header=header, netlist=netlist, leaves=spicerun.includes(LEAVES), root=ROOT, stop=STOP)
+        return DECK.format(header=header, netlist=netlist, leaves=spicerun.includes(LEAVES), root=ROOT, stop=STOP,
+                           cosim=cosim)
 
     try:
+        cosim = spicerun.link_cosim(os.path.join(ROOT, "build", "cosim", "sine.vvp"))
         folder = spicerun.simulate("sine", deck)
         figures, _, _ = spectrum.measure(os.path.join(folder, "sine.txt"), float(os.environ["SIGNOFF_VDD"]))
 

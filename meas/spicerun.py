@@ -36,6 +36,25 @@ def simulate(name, make_deck):
     return folder
 
 
+def link_cosim(build):
+    """Link a cosimulation build into signoff's run folder and return the path for a d_cosim sim_args.
+
+    ngspice lowercases the strings of a .model line, so an absolute path breaks in a checkout whose path
+    holds capitals. The link has a lowercase name and is given relative to the run folder, where
+    ngspice runs."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    if not os.path.isfile(build):
+        raise MeasurementError(f"{build}: no cosimulation build, run make build")
+    name = os.path.basename(build).lower()
+    link = os.path.join(folder, name)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(os.path.abspath(build), link)
+    return f"./{name}"
+
+
 def includes(names):
     return "\n".join(f".include {ROOT}/cells/{name}.sp" for name in names)
 
