@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from meas import patterns
+from meas import patterns, supply
 from meas.records import MeasurementError, clock_edges, mean_over, read_record, record_path, run_post
 
 WINDOW = 2e-9
@@ -104,8 +104,25 @@ def peak_and_energy(time, v_diff, edge, period, t_pd):
 FINGERS = ("i_pa", "i_pb", "i_na", "i_nb")
 
 
+def least_current(fingers, edge_up, edge_down, period):
+    """Least summed finger current through both mid-code transitions, in % of the steady current."""
+    time = fingers["time"]
+    total = sum(fingers[name] for name in FINGERS)
+    steady = mean_over(time, total, edge_up + 2 * period, edge_up + 4 * period)
+    if abs(steady) < 1e-9:
+        raise MeasurementError("the switching cell carries no current")
+    least = []
+    for edge in (edge_up, edge_down):
+        inside = (time >= edge) & (time <= edge + period)
+        if not np.any(inside):
+            raise MeasurementError("the finger record does not hold the transitions")
+        least.append(float(np.min(total[inside] / steady)))
+    return 100 * min(least)
+
+
 def measure(path, fingers_path=None):
-    record = read_record(path, ["v_diff", "v_clk"], PROBES + GATES)
+    rails = tuple(f"v_{rail}" for rail in supply.RAILS)
+    record = read_record(path, ["v_diff", "v_clk"], PROBES + GATES + rails)
     time, v_diff = record["time"], record["v_diff"]
     edges, period = clock_edges(record, path)
     pattern = patterns.GLITCH
@@ -159,6 +176,14 @@ def measure(path, fingers_path=None):
         figures["cascode_vsd_v"] = figures["src_v"] - figures["com_v"]
     if "v_src" in record and "v_vdda" in record:
         figures["source_vsd_v"] = figures["vdda_v"] - figures["src_v"]
+
+    # least cascode V_SD over the whole pattern, and the supplies
+    run = (edge_of(0), time[-1])
+    if "v_com" in record and "v_src" in record:
+        inside = (time >= run[0]) & (time <= run[1])
+        figures["cascode_vsd_min_v"] = float(np.min(record["v_src"][inside] - record["v_com"][inside]))
+    if all(name in record for name in rails):
+        figures.update(supply.ripple(record, *run))
     if all(name in record for name in GATES):
         figures["crossing_v"] = crossing_voltage(time, record["v_gp"], record["v_gn"], edge_of(mid_up), period)
     if fingers_path:
@@ -168,6 +193,7 @@ def measure(path, fingers_path=None):
             figures[f"{name}_half_ps"] = value * 1e12
         figures["stagger_on_ps"] = (times[1] - times[0]) * 1e12
         figures["stagger_off_ps"] = (times[3] - times[2]) * 1e12
+        figures["cell_current_min_pct"] = least_current(fingers, edge_of(mid_up), edge_of(mid_down), period)
     return figures
 
 

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from meas import patterns
+from meas import patterns, supply
 from meas.records import MeasurementError, clock_edges, mean_over, read_record, run_post
 
 LOAD_OHM = 25.0
@@ -50,7 +50,8 @@ def settling(time, v_diff, edge, period, codes=patterns.FULL_SCALE, band_lsb=0.5
 
 
 def measure(path):
-    record = read_record(path, ["v_diff", "v_clk", "v_outp", "v_outn"])
+    rails = [f"v_{rail}" for rail in supply.RAILS]
+    record = read_record(path, ["v_diff", "v_clk", "v_outp", "v_outn", *rails])
     time, v_diff = record["time"], record["v_diff"]
     edges, period = clock_edges(record, path)
     pattern = patterns.STEP
@@ -77,6 +78,9 @@ def measure(path):
     current_n = mean_over(time, record["v_outn"], *window) / LOAD_OHM
     figures["ifs_ma"] = (current_p + current_n) * 1e3
     figures["ioutn_at_fs_ua"] = current_n * 1e6
+
+    # ripple from the first switching edge of the pattern to the end of the record
+    figures.update(supply.ripple(record, edges[patterns.switch_edge(0)], time[-1]))
     return figures
 
 

@@ -5,10 +5,13 @@ import sys
 
 import numpy as np
 
-from meas import patterns
+from meas import patterns, supply
 from meas.records import MeasurementError, clock_edges, mean_over, read_record, run_post
 
 POINTS_PER_PERIOD = 32
+
+# board supplies of the macro that the analog power counts, VDDD apart
+SUPPLY_CURRENTS = ("i_vdda", "i_vdds")
 SPUR_BAND_HZ = (1e6, 250e6)
 
 
@@ -46,8 +49,17 @@ def polarity(samples, points=POINTS_PER_PERIOD):
     return float(np.corrcoef(held, codes)[0, 1])
 
 
+def drift_pct(time, v_fsadj, start, period, periods=patterns.SINE_POINTS):
+    """Full-scale drift over the measured periods: the spread of FSADJ's mean in each period, in % of
+    its mean, since the full scale follows FSADJ over the set resistor."""
+    means = np.array([mean_over(time, v_fsadj, start + k * period, start + (k + 1) * period)
+                      for k in range(periods)])
+    return float((means.max() - means.min()) / means.mean() * 100)
+
+
 def measure(path, vdd):
-    record = read_record(path, ["v_diff", "v_clk", "i_vdda"])
+    rails = [f"v_{rail}" for rail in supply.RAILS]
+    record = read_record(path, ["v_diff", "v_clk", *SUPPLY_CURRENTS, *rails], ["v_fsadj"])
     time = record["time"]
     edges, period = clock_edges(record, path)
     number = patterns.switch_edge(len(patterns.HEAD) + patterns.SINE_LEAD_IN)
@@ -61,15 +73,19 @@ def measure(path, vdd):
         raise MeasurementError(f"{path}: the output does not follow the codes (correlation {match:.3f}); "
                                "reversed polarity or a wrong latency")
     stop = start + patterns.SINE_POINTS * period
-    power = -vdd * mean_over(time, record["i_vdda"], start, stop)
+    power = -vdd * sum(mean_over(time, record[name], start, stop) for name in SUPPLY_CURRENTS)
     spectrum = np.abs(np.fft.rfft(samples))
-    return {
+    figures = {
         "sfdr_tran_dbc": sfdr,
         "spur_mhz": spur / (patterns.SINE_POINTS * period) / 1e6,
         "fundamental_mv": 2 * spectrum[patterns.SINE_CYCLES] / len(samples) * 1e3,
         "pa_mw": power * 1e3,
         "code_correlation": match,
-    }, samples, period
+    }
+    figures.update(supply.ripple(record, start, stop))
+    if "v_fsadj" in record:
+        figures["fs_drift_pct"] = drift_pct(time, record["v_fsadj"], start, period)
+    return figures, samples, period
 
 
 def main(argv=None):

@@ -42,9 +42,14 @@ def counter_build(folder):
 
 
 def last_code(folder, cosim):
+    """The counter's code near the end of the run, or None when ngspice hangs."""
     with open(os.path.join(folder, "counter.sp"), "w") as handle:
         handle.write(DECK.format(cosim=cosim))
-    run = subprocess.run(["ngspice", "-b", "counter.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        run = subprocess.run(["ngspice", "-b", "counter.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=30)
+    except subprocess.TimeoutExpired:
+        return None
     found = re.search(r"^last\s*=\s*(\S+)", run.stdout, re.MULTILINE)
     assert found, run.stdout[-2000:] + run.stderr[-2000:]
     return float(found.group(1))
@@ -63,12 +68,13 @@ def test_linked_build_runs_from_a_path_with_capitals(tmp_path, monkeypatch):
 
 
 def test_absolute_path_with_capitals_fails_in_ngspice(tmp_path):
-    # the case the link avoids: ngspice lowercases the path and the counter never starts
+    # The case the link avoids: ngspice lowercases the path and the counter never starts. ngspice
+    # then either reads a code of 0 or waits for Icarus until the timeout.
     build = counter_build(str(tmp_path / "PkgC" / "Build"))
     folder = tmp_path / "PkgC" / "Run"
     folder.mkdir()
 
-    assert last_code(str(folder), build) == 0
+    assert last_code(str(folder), build) in (0, None)
 
 
 def test_link_replaces_an_old_one(tmp_path, monkeypatch):

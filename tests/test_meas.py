@@ -57,6 +57,10 @@ def write_record(path, columns):
     return str(path)
 
 
+def quiet_rails(time):
+    return {"v_vdda": 1.2 + 0 * time, "v_vssa": 0 * time, "v_vdds": 1.2 + 0 * time, "v_vsss": 0 * time}
+
+
 def span(pattern):
     return np.arange(0.0, CLOCK_START + (len(pattern) + LATENCY + 1) * PERIOD, STEP)
 
@@ -74,7 +78,8 @@ def step_record(path, sign=1.0, early_lsb=0.0, **options):
             v = v + np.where((time >= edge - PERIOD) & (time < edge - 20e-12), early_lsb * LSB, 0.0)
     outp = 0.5 * FS_VOLT * 1.0 + 0.5 * v
     outn = 0.5 * FS_VOLT * 1.0 - 0.5 * v
-    return write_record(path, {"time": time, "v_diff": v, "v_clk": clock(time), "v_outp": outp, "v_outn": outn})
+    return write_record(path, {"time": time, "v_diff": v, "v_clk": clock(time), "v_outp": outp, "v_outn": outn,
+                               **quiet_rails(time)})
 
 
 def test_rc_step_with_feedthrough_settles_in_0p48_ns(tmp_path):
@@ -298,7 +303,8 @@ def test_sine_record_with_reversed_polarity_fails(tmp_path):
     time = span(patterns.SINE)
     v = -dac_output(time, patterns.SINE, tau=40e-12) + feedthrough(time)
     path = write_record(tmp_path / "sine.txt", {"time": time, "v_diff": v, "v_clk": clock(time),
-                                                "i_vdda": -3.5e-3 + 0 * time})
+                                                "i_vdda": -3.5e-3 + 0 * time,
+                                                "i_vdds": -1e-3 + 0 * time, **quiet_rails(time)})
     with pytest.raises(MeasurementError, match="does not follow the codes"):
         spectrum.measure(path, 1.2)
 
@@ -306,12 +312,18 @@ def test_sine_record_with_reversed_polarity_fails(tmp_path):
 def test_sine_record_through_the_bench_schedule(tmp_path):
     time = span(patterns.SINE)
     v = dac_output(time, patterns.SINE, tau=40e-12) + feedthrough(time)
-    current = -3.5e-3 + 0 * time
+    rails = quiet_rails(time)
+    rails["v_vdds"] = 1.2 + 0.01 * np.sin(2 * np.pi * 500e6 * time)
     path = write_record(tmp_path / "sine.txt", {"time": time, "v_diff": v, "v_clk": clock(time),
-                                                "i_vdda": current})
+                                                "i_vdda": -3.5e-3 + 0 * time, "i_vdds": -1e-3 + 0 * time,
+                                                **rails})
     figures, _, _ = spectrum.measure(path, 1.2)
     assert figures["sfdr_tran_dbc"] > 65
-    assert figures["pa_mw"] == pytest.approx(4.2, rel=1e-6)
+    assert figures["pa_mw"] == pytest.approx(5.4, rel=1e-6)
+    assert figures["vdds_pp_mv"] == pytest.approx(20, rel=1e-3)
+    assert figures["vdds_vsss_pp_mv"] == pytest.approx(20, rel=1e-3)
+    assert figures["vdda_pp_mv"] == 0
+    assert "fs_drift_pct" not in figures
     assert figures["fundamental_mv"] == pytest.approx(100, rel=0.03)
 
 
@@ -392,7 +404,8 @@ def test_spectrum_plot_is_written(tmp_path):
     time = span(patterns.SINE)
     v = dac_output(time, patterns.SINE, tau=40e-12)
     path = write_record(tmp_path / "sine.txt", {"time": time, "v_diff": v, "v_clk": clock(time),
-                                                "i_vdda": -3.5e-3 + 0 * time})
+                                                "i_vdda": -3.5e-3 + 0 * time,
+                                                "i_vdds": -1e-3 + 0 * time, **quiet_rails(time)})
     png = tmp_path / "spectrum.png"
     assert plots.main(["spectrum", path, str(png)]) == 0
     assert png.read_bytes()[:4] == b"\x89PNG"
@@ -419,7 +432,8 @@ def test_spectrum_plot_reads_the_model_samples_beside_the_record(tmp_path, capsy
     time = span(patterns.SINE)
     v = dac_output(time, patterns.SINE, tau=40e-12)
     path = write_record(tmp_path / "sine.txt", {"time": time, "v_diff": v, "v_clk": clock(time),
-                                                "i_vdda": -3.5e-3 + 0 * time})
+                                                "i_vdda": -3.5e-3 + 0 * time,
+                                                "i_vdds": -1e-3 + 0 * time, **quiet_rails(time)})
     # the ideal codes as a zero-order hold at 32 points a period
     held = np.repeat([code - 511.5 for code in patterns.SINE_CODES], spectrum.POINTS_PER_PERIOD)
     np.savetxt(tmp_path / "model_samples.txt", held)
@@ -448,3 +462,68 @@ def test_linearity_plot_reads_a_model_run_folder(tmp_path, capsys):
     assert "dnl_lsb = 0.99" in out
     (tmp_path / "model_levels.txt").unlink()
     assert plots.main(["linearity", str(tmp_path), str(tmp_path / "linearity.png")]) == 1
+
+
+def two_edge_fingers(path, gap_up, gap_down):
+    """Cell 31 turning on at 511 to 512 and off again at 512 to 511; the side turning on lags the side
+    turning off by the given gap, so the summed current dips half way."""
+    time = span(patterns.GLITCH)
+    up = mid_code_edge()
+    up_index = patterns.first_index(patterns.GLITCH, 512, patterns.first_index(patterns.GLITCH, 1023))
+    down = edge_time(patterns.first_index(patterns.GLITCH, 511, up_index))
+
+    def sigmoid(at):
+        return 1 / (1 + np.exp(np.clip(-(time - at) / 10e-12, -50, 50)))
+
+    on_p = sigmoid(up + 0.3e-9 + gap_up) * (1 - sigmoid(down + 0.3e-9))
+    on_n = (1 - sigmoid(up + 0.3e-9)) + sigmoid(down + 0.3e-9 + gap_down)
+    columns = {"time": time, "i_pa": 31e-6 * on_p, "i_pb": 31e-6 * on_p, "i_na": 31e-6 * on_n,
+               "i_nb": 31e-6 * on_n}
+    return write_record(path, columns)
+
+
+def test_least_cell_current_is_the_deeper_dip_in_either_order(tmp_path):
+    # a 100 ps gap leaves 2 x 1 / (1 + e^5) = 1.34 % half way, a 40 ps gap 2 / (1 + e^2) = 23.8 %
+    for gaps in ((100e-12, 40e-12), (40e-12, 100e-12)):
+        fingers = two_edge_fingers(tmp_path / "f.txt", *gaps)
+        figures = glitch.measure(glitch_record(tmp_path / "g.txt"), fingers)
+        assert figures["cell_current_min_pct"] == pytest.approx(1.34, abs=0.02)
+
+
+def test_overlapping_fingers_keep_the_cell_current(tmp_path):
+    fingers = two_edge_fingers(tmp_path / "f.txt", 0.0, 0.0)
+    figures = glitch.measure(glitch_record(tmp_path / "g.txt"), fingers)
+    assert figures["cell_current_min_pct"] == pytest.approx(100, abs=0.5)
+
+
+def test_glitch_record_prints_the_supply_ripple(tmp_path):
+    time = span(patterns.GLITCH)
+    bounce = 0.006 * np.sin(2 * np.pi * 1e9 * time)
+    path = glitch_record(tmp_path / "g.txt")
+    columns = read_record(path, ["v_diff", "v_clk"])
+    columns.update({"v_vdda": 1.2 + 0 * time, "v_vssa": 0 * time, "v_vdds": 1.2 + bounce, "v_vsss": 0 * time})
+    figures = glitch.measure(write_record(tmp_path / "r.txt", columns))
+    assert figures["vdds_pp_mv"] == pytest.approx(12, abs=0.05)
+    assert figures["vdda_vsss_pp_mv"] == 0
+
+
+def test_full_scale_drift_over_the_sine_record(tmp_path):
+    # FSADJ rises 0.6 mV across the record with a fast ripple that each period's mean removes
+    time = span(patterns.SINE)
+    v = dac_output(time, patterns.SINE, tau=40e-12)
+    slope = 0.6e-3 / (patterns.SINE_POINTS * PERIOD)
+    fsadj = 0.6 + slope * time + 5e-3 * np.sin(2 * np.pi * 1e9 * time)
+    path = write_record(tmp_path / "sine.txt", {"time": time, "v_diff": v, "v_clk": clock(time),
+                                                "i_vdda": -3.5e-3 + 0 * time, "i_vdds": -1e-3 + 0 * time,
+                                                "v_fsadj": fsadj, **quiet_rails(time)})
+    figures, _, _ = spectrum.measure(path, 1.2)
+    assert figures["fs_drift_pct"] == pytest.approx(0.1 * 127 / 128, rel=0.02)
+
+
+def test_sine_record_without_the_vdds_current_fails(tmp_path):
+    time = span(patterns.SINE)
+    v = dac_output(time, patterns.SINE, tau=40e-12)
+    path = write_record(tmp_path / "sine.txt", {"time": time, "v_diff": v, "v_clk": clock(time),
+                                                "i_vdda": -3.5e-3 + 0 * time, **quiet_rails(time)})
+    with pytest.raises(MeasurementError, match="i_vdds"):
+        spectrum.measure(path, 1.2)
