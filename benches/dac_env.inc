@@ -7,9 +7,8 @@ VDDS vdds_board 0 {vdd}
 VDDD vddd 0 {vddd}
 
 * package: two bond wires for each supply and ground pin of the macro, each 1 nH and 0.1 ohm, from
-* the board's planes, and one for each signal pin. Node 0 is the board ground, to which the loads,
-* the set resistor and the reference return. VDDD stays ideal because the datapath sits elsewhere on
-* the chip.
+* the board's planes. Node 0 is the board ground, to which the loads, the set resistor and the
+* reference return. VDDD stays ideal because the datapath sits elsewhere on the chip.
 RWVDDA1 vdda_board wvdda1 0.1
 LWVDDA1 wvdda1 vdda 1n
 RWVDDA2 vdda_board wvdda2 0.1
@@ -26,22 +25,6 @@ RWVSSS1 0 wvsss1 0.1
 LWVSSS1 wvsss1 vsss 1n
 RWVSSS2 0 wvsss2 0.1
 LWVSSS2 wvsss2 vsss 1n
-RWOUTP ioutp wioutp 0.1
-LWOUTP wioutp ioutp_pin 1n
-RWOUTN ioutn wioutn 0.1
-LWOUTN wioutn ioutn_pin 1n
-RWCLK clk wclk 0.1
-LWCLK wclk clk_pin 1n
-RWVREF vref wvref 0.1
-LWVREF wvref vref_pin 1n
-RWFSADJ fsadj wfsadj 0.1
-LWFSADJ wfsadj fsadj_pin 1n
-
-* pad and ESD capacitance of the outputs on the die; the rest of the old 2 pF a side is package and
-* board. The kit buffer on CLK takes 750 ps to charge 0.5 pF, so the CLK pad's capacitance is left to
-* the driver it stands for.
-CPADP ioutp_pin vssa 1p
-CPADN ioutn_pin vssa 1p
 
 * bench reference and off-chip set resistor with pin and board capacitance
 VREF vref_src 0 0.6
@@ -129,13 +112,13 @@ XCLKBUF clk clk_src clk_supply 0 sg13g2_buf_4
 + v(xdut.xcore.gp65)={vdd} v(xdut.xcore.gn65)=0
 + v(xdut.xcore.gp66)={vdd} v(xdut.xcore.gn66)=0
 
-* load on the board: 50 ohm double termination and 1 pF of package and board per side
+* load: 50 ohm double termination and 2 pF of pad, ESD and package per side
 RLOADP ioutp 0 25
-CLOADP ioutp 0 1p
+CLOADP ioutp 0 2p
 RLOADN ioutn 0 25
-CLOADN ioutn 0 1p
+CLOADN ioutn 0 2p
 
-XDUT vdda vssa vdds vsss clk_pin vref_pin fsadj_pin ioutp_pin ioutn_pin ckd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
+XDUT vdda vssa vdds vsss clk vref fsadj ioutp ioutn ckd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 + t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45
 + t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 b0 b1 b2 b3
 + dac_top
