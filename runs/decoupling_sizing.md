@@ -111,3 +111,31 @@ but starts higher, so size alone does not close the gap.
 
 The glitch at tt stays near its ideal-supply value in these copies: 0.1516 pV s for w1 (with the
 slow CLK edge, 434 s CPU) and 0.1485 pV s for y2 (468 s CPU).
+
+## Which pair's package costs the settling
+
+Step bench at tt on copies of commit fbca932 (the circuit of 8c9e077), with one pair's four bond
+wires replaced by 1 mohm so that pair is ideal:
+
+| run | behind the package | settle_ns (up / down) | pre_edge_lsb | VDDA, VSSA to board (mV) | VDDS, VSSS to board (mV) | VDDA-VSSS (mV) | CPU |
+|---|---|---|---|---|---|---|---|
+| 8c9e077 | both pairs | 3.81 / 3.97 | 66.4 | 420, 425 | 406, 411 | 12.2 | 292 s |
+| da | VDDA/VSSA only | 1.61 / 2.13 | 1.32 | 6.7, 7.2 | 0.1, 0.1 | 6.8 | 242 s |
+| ds | VDDS/VSSS only | 4.0 / 4.0 | 7.47 | 0.04, 0.00 | 30.3, 16.3 | 16.3 | 299 s |
+
+The register and clock driver pair is what breaks the settling: with VDDA on an ideal supply the
+bounce of VDDS and VSSS alone (30 and 16 mV) leaves the output outside its 0.5 LSB band through the
+whole window, while the VDDA pair behind its package costs only 0.5 ns on the down step. Both pairs
+behind the package add the 7 GHz motion of the whole die.
+
+Two more copies of fbca932 with both pairs behind the package show the direction, not a fix:
+
+| run | change | settle_ns (up / down) | VDDS-VSSS (mV) | VDDA-VSSS (mV) | CPU |
+|---|---|---|---|---|---|
+| e1 | bare VDDS bank doubled to 1.21 nF (another 48,000 um^2 of gate) | 3.27 / 3.40 | 14.6 | 12.5 | 312 s |
+| e2 | three VDDA-VSSS banks in place of one | 3.29 / 3.44 | 24.5 | 6.6 | 309 s |
+
+Halving either ripple takes about 0.55 ns off the settling, far from the 2.0 ns limit, and every
+further step in capacitance costs area at 12.6 fF/um^2. The register pair's edge currents, the
+full-scale cycle's extra charge or the switch gates' coupling to the outputs will have to come down
+as well.
