@@ -66,7 +66,7 @@ def spice_number(text):
     return float(match.group(1)) * scale
 
 
-def bench_load(path=os.path.join(ROOT, "benches", "dac_env.inc")):
+def bench_load(path=os.path.join(ROOT, "benches", "dac_package.inc")):
     load = {}
     with open(path) as handle:
         for line in handle:

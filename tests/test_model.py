@@ -275,7 +275,7 @@ def test_a_failed_corner_run_leaves_nothing_to_copy(tmp_path, monkeypatch):
 def test_the_bench_load_is_read_from_the_whole_dac_environment(tmp_path):
     conductance, capacitance = blocks.bench_load()
     assert conductance == pytest.approx(1 / 25)
-    assert capacitance == pytest.approx(2e-12)
+    assert capacitance == pytest.approx(2e-12, rel=1e-9)
     env = tmp_path / "env.inc"
     env.write_text("RLOADP ioutp 0 25\n")
     with pytest.raises(MeasurementError):

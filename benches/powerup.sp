@@ -1,0 +1,28 @@
+* powerup: the whole macro behind its package from supplies ramping over 1 us, clock running, no .ic
+.param tper=2n
+
+* board supplies and reference, 0 to their final value in 1 us, so every supply reaches 90 % at 0.9 us
+VDDA vdda_board 0 pwl(0 0 1u {vdd})
+VDDS vdds_board 0 pwl(0 0 1u {vdd})
+VDDD vddd 0 pwl(0 0 1u {vddd})
+VREF vref_src 0 pwl(0 0 1u 0.6)
+VCLKSUPPLY clk_supply 0 pwl(0 0 1u {vdd})
+
+.include benches/dac_package.inc
+.include cells/dac_core.sp
+.include cells/dac_top.sp
+.model stimulus d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/powerup.vvp"] delay={tcq}
+
+* The bias chain takes up to 7.2 us to start at the slow corner (startup bench), and the measure wants
+* the output settled over the last 0.5 us of the record.
+.control
+save v(ioutp) v(ioutn) v(clk) v(fsadj)
+tran 50p 10u 0 200p
+let v_diff = v(ioutp) - v(ioutn)
+let v_clk = v(clk)
+let v_fsadj = v(fsadj)
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt v_diff v_clk v_fsadj
+.endc
+.end
