@@ -336,3 +336,140 @@ its severity, what was changed and the test or run that covers it.
      - minor
      - The topology stays the five-transistor OTA; the documents say how it is built.
      - README.md, block table.
+
+Review of the signed-off macro
+------------------------------
+
+The macro that passed its sign-off with ideal supplies was read again as it will sit on a chip, with
+copies run behind a package and on an array extracted with resistance. The rows below are the
+findings that concern the supplies, the array's wiring, the merge step and the start-up. D3 to D8 and
+d10, d12 and d13 concern the switch drive, the model and the simulation cost, and are not covered
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The array's VDD was one 2 um Metal1 trunk with 0.6 um ties. Extracted with resistance, the array
+       gave 2.77 mA of full scale at tt against 3.88 mA, and the trunk carried twice the kit's Metal1
+       current density.
+     - serious
+     - A supply grid over the source rows on Metal2, Metal4, Metal5, TopMetal1 and TopMetal2 with via
+       arrays into every row, nine TopMetal columns and the pin at the centre; Metal4 source lanes
+       widened to 0.9 um and the channel tracks in reverse thermometer order. The pin-to-source drop is
+       0.14 to 0.16 mV, so the bias replica stays on the pin.
+     - ``signoff/dac_array.toml`` on Magic's RC extraction: 3.990, 4.000, 4.016 and 3.983 mA at tt,
+       ss_cold, ss_hot and ff_hot. The cells bench prints the systematic spread of the unary cells
+       (0.020 % RMS) and the systematic INL (0.050 LSB) at tt. The planted fault
+       ``layout_vdd_one_strap`` (the grid removed) fails ``array_full_scale`` with 2.770 mA at tt. The
+       current-density table is in ``runs/array_grid.md``.
+   * - D2
+     - Behind 1 nH and 0.1 ohm per pin with no decoupling, VDDA swung 0.88 to 1.56 V and the glitch
+       could not be measured; with 1 nF behind 0.5 ohm the settling read 4.0 ns and the registers and
+       clock driver drew their switching charge from the sources' supply.
+     - serious
+     - Every whole-DAC bench has the package (``benches/dac_package.inc``): two bond wires on each of
+       VDDA, VSSA, VDDS and VSSS, the loads and references on the board's ground. The registers and
+       clock driver are on their own pair VDDS/VSSS. Three damped MOS banks (``dac_decap_vdds``,
+       two ``dac_decap_vdda``) hold 3.2 nF in about 0.31 mm^2. The power row counts VDDA and VDDS.
+     - Every whole-DAC row at every corner behind the package (``runs/package_corners.md`` and the CI
+       record). Glitch, full scale, sine, power, ramp and model agreement are met. Settling is missed
+       at every corner (3.6 to 4.0 ns) and stands in ``signoff/pending`` with its attempts
+       (``runs/decoupling_sizing.md``).
+   * - d8
+     - The extracted devices run with pre_layout=0, which removes part of the PMOS overlap.
+     - minor
+     - None. The kit's convention for extracted netlists is kept, because forcing pre_layout=1 lowered
+       the glitch at tt (0.127 against 0.148 pV s), so the convention does not flatter it.
+     - The review's own run on a copy. It was not repeated on the netlist with the grid.
+   * - d9
+     - The merge step dropped every device whose terminals share a net and was never compared with
+       the schematic.
+     - minor
+     - ``make extracted`` compares each merged netlist with its schematic in netgen
+       (``layout/compare_merged.py``) and fails on a mismatch or a property error.
+     - Two merges broken by hand on scratch copies fail the comparison: devices dropped (which also
+       stops ``make extracted``) and fingers merged across lengths (``runs/array_grid.md``).
+   * - d11
+     - No run showed the whole macro powering up with the clock running and no .ic.
+     - minor
+     - ``benches/powerup.sp`` ramps every supply in 1 us behind the package with the clock running,
+       and ``meas/powerup.py`` gives the time to the first output within 0.5 LSB.
+     - Not run: at about 4 CPU s a simulated ns the 10 us record takes about 11 hours a corner
+       (``runs/powerup.md``). It stands in ``signoff/pending`` (powerup).
+   * - d14
+     - The sine bench wrote the absolute path of its cosimulation build into its deck, and ngspice
+       lowercased it, so ``make sine`` failed in a checkout whose path holds capitals.
+     - minor
+     - The sine bench links the build into its run folder and names it there.
+     - ``tests/test_cosim_path.py`` runs d_cosim from a folder named with capitals.
+
+Review of the supply change
+---------------------------
+
+The split supplies, the decoupling and the supply grid were reviewed before design work by one
+reader who had only the specification, the plan and a description of the change, and who worked the
+cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The ON switch's gate sits on VSSS while its source stack hangs from VDDA. A VSSS rise of 21 to
+       37 mV in a full-scale cycle, and up to 99 mV with one pin and 300 pF, takes most of the
+       cascode's 50 mV margin at ss_cold.
+     - serious
+     - A damped bank between VDDA and VSSS (``XDECX``) holds the two domains together, with separate
+       ground pins kept. Joining VSSS to VSSA on the die did the same in a copy.
+     - VDDA-VSSS ripple 13 to 14 mV on the full-scale steps at every corner, and the glitch bench's
+       least cascode V_SD over the run (``runs/package_corners.md``).
+   * - P2
+     - A series resistor on a whole bank sets the ripple above resonance, so sizing from charge alone
+       underestimates it four to seven times.
+     - serious
+     - Each bank is a bare part sized from the measured charge and a damped part of about three times
+       its value behind about sqrt(L/C). The MOS density was measured (12.6 fF/um^2 at tt).
+     - The decap_z bench prints each pair's impedance peak and Q (VDDS-VSSS 1.22 ohm at 151 MHz, Q
+       0.81); area in ``runs/decoupling_sizing.md``.
+   * - P3
+     - The ring that motivated the change did not fit one VDD-VSS mode, and the sine spur beside the
+       tone looked like a slow full-scale drift.
+     - serious
+     - The copies were repeated with each rail and each pair printed. They show a 4.8 GHz mode
+       between the pairs (removed by ``XDECX``) and the whole die moving against the board near
+       7 GHz. The sine prints its full-scale drift.
+     - ``fs_drift_pct`` 0.003 to 0.040 % at the four corners, and no spur beside the tone: the largest
+       is at 101.6 MHz, or 105.5 MHz at ff_hot (``runs/package_corners.md``).
+   * - P4
+     - With 1 nH also on each output, part of the 2 pF on the die makes each output a tank, which
+       could break settling.
+     - serious
+     - None in the benches: the package is on the supply pins, and the specified load stays 25 ohm
+       and 2 pF a side. Copies with wires on the signal pins were run and recorded.
+     - ``runs/decoupling_sizing.md`` (runs w1 to y3): settling stays at 4.0 ns with them too.
+   * - P5
+     - A strap fed from one end and sized for current density only leaves a drop whose curvature
+       spreads the cell currents, and a replica at the feed end hides it from the full-scale row.
+     - serious
+     - The grid is fed at its centre and sized for drop. The pin-to-source drop is 0.14 to 0.16 mV,
+       of which 25 to 60 uV lies in the top metals.
+     - Cell spread 0.020 % RMS and systematic INL 0.050 LSB at tt; the full scale on the RC netlist at
+       every corner (``runs/array_grid.md``). The kit states its current-density limits at 105 C,
+       and the table compares the 125 C currents with them.
+   * - P6
+     - CLK is received on VDDS, and with the clock running before VDDS is up the pad back-feeds VDDS.
+     - minor
+     - The datasheet lists CLK as a VDDS input and asks for VDDS up before the clock starts.
+     - Not run: no bench ramps VDDS apart from VDDA (``signoff/pending``, supply_order).

@@ -7,11 +7,16 @@ switch side is split into two 12 um fingers, one at L = 0.14 um and one at L + d
 steep part of the kit's Vth(L), so the two halves change state at different gate voltages and the
 switching charge is spread out. A five-transistor OTA holds FSADJ at the 0.6 V reference across the
 off-chip set resistor and sets the bias of the whole array through a global NMOS mirror and a local
-PMOS cascode bias.
+PMOS cascode bias. The 67 cell registers and the clock driver have their own supply pair (VDDS,
+VSSS), so the array's VDDA carries only steady current, and the macro holds its own damped MOS
+decoupling on each pair (about 0.31 mm^2 to be drawn).
 
-The current-cell array is drawn (`layout/array.py`, kit PCells, common-centroid sources) and passes
-DRC and LVS. Every whole-DAC bench simulates its extracted netlist; the other blocks are schematics
-with kit junction areas and estimated wire loads. A real-number SystemVerilog model
+The current-cell array is drawn (`layout/array.py`, kit PCells, common-centroid sources, a supply
+grid on the upper metals fed at its centre) and passes DRC and LVS. Its own rows run on Magic's
+extraction with the resistance of every wire. Every whole-DAC bench puts the macro behind its package
+(two bond wires of 1 nH and 0.1 ohm on each supply and ground pin, the loads on the board's ground)
+and simulates the extracted array with the resistance of its supply, output and source lanes; the
+other blocks are schematics with kit junction areas and estimated wire loads. A real-number SystemVerilog model
 (`model/dac_model.sv`) carries the SFDR and the linearity yield over corners and mismatch. Its
 parameters come from block runs of the extracted array that the model bench makes at the same corner
 and sample. The datapath goes through the kit's stock OpenROAD flow (`flow/`).
@@ -26,7 +31,7 @@ and sample. The datapath goes through the kit's stock OpenROAD flow (`flow/`).
                         ^ CKD                                                |                         |
  CLK -------------> dac_clkdrv ----------------------------------------------+                         |
  VREF --> dac_ota --> VBN --> dac_gbias -- IBL0, IBL1 --> dac_lbias -----------------------------------+
- FSADJ <------------------------+  (R_SET = 4.8 kohm to VSSA, off chip)
+ FSADJ <------------------------+  (R_SET = 4.8 kohm to the board's ground, off chip)
 ```
 
 | Block | File | Contents |
@@ -36,6 +41,8 @@ and sample. The datapath goes through the kit's stock OpenROAD flow (`flow/`).
 | dac_lbias | cells/dac_lbias.sp | source and cascode replica setting VBP, VBC from an rppd drop with 4.8 pF to VDD, follower sink for IBL1 |
 | dac_latch | cells/dac_latch.sp | cell register of 24 MOS: pass-gate master, set and reset gated by CKB, NOR pair driving both switch gates in both clock phases |
 | dac_clkdrv | cells/dac_clkdrv.sp | CK and CKB for the 67 registers, CKD for the datapath |
+| dac_decap_vdds | cells/dac_decap_vdds.sp | 605 pF of MOS capacitance and 1.81 nF behind 1.28 ohm, VDDS to VSSS |
+| dac_decap_vdda | cells/dac_decap_vdda.sp | 101 pF and 302 pF behind 2.2 ohm; one from VDDA to VSSA, one from VDDA to VSSS |
 | dac_array | cells/dac_array.sp | 63 unary and 4 binary cells, fingered switches, dummy gate load |
 | dac_array_eqf | cells/dac_array_eqf.sp | the array with both fingers at 0.22 um, for comparison |
 | dac_core, dac_top | cells/dac_core.sp, cells/dac_top.sp | the analog macro |
@@ -45,48 +52,56 @@ The two array netlists are written by `layout/gen_array_netlist.py`. `layout/arr
 arrays from the same sizes: each unary source is four quarters mirrored about the array centre
 inside a ring of dummies, the binary sources are built from the same 3.5 um finger, and each switch
 module is point-symmetric so that GPk couples to IOUTP exactly as GNk couples to IOUTN.
-`layout/merge_fingers.py` turns Magic's extraction into the simulated netlist: parallel fingers become
-one device, shorted dummies are dropped, and each switch well gets its junction to the substrate,
-which the extraction leaves out.
+`layout/merge_fingers.py` turns Magic's RC extraction into the simulated netlist: parallel fingers become
+one device, shorted dummies are dropped, the resistance of the supply, output and source-lane nets is
+reduced to DC-equivalent stars (one resistor for each device that carries the current), and each
+switch well gets its junction to the substrate, which the extraction leaves out. `make extracted`
+then compares the merged netlist with the schematic in netgen and stops on any mismatch.
 
 ![drawn array](doc/array_layout.png)
 
 ## Results
 
 The datasheet (`doc/datasheet.md`) gives every figure at every corner with its source and the run
-that made it, the pins and operating conditions, the curves and what is not met. In short, with the
-whole-DAC benches on the extracted array, every row below as printed by the CI run of commit 1f464bc
-(`runs/signoff_ci.md`), which ends SIGNOFF PASS on both configurations:
+that made it, the pins and operating conditions, the curves and what is not met. In short, every row
+below as printed by the CI run of commit 3addf4e (`runs/signoff_ci.md`). Every whole-DAC figure is
+behind the package, on the extracted array with the resistance of its supply, output and source
+lanes. `signoff/dac_array.toml` ends SIGNOFF PASS. `signoff/dac.toml` ends SIGNOFF OPEN, because
+settling is missed at every corner behind the package, so the macro is not signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| glitch (pV s) | <= 1.0 | 0.148 | 0.200 | 0.165 | 0.121 | extracted |
-| glitch, equal fingers (pV s) | reported | 0.111 | | | | extracted |
-| settle (ns) | <= 2.0 | 1.590 | 1.620 | 1.675 | 1.597 | extracted |
-| full scale (mA) | 3.88 to 4.12 | 4.002 | 4.014 | 4.027 | 3.994 | extracted |
-| sine, transistors (dBc) | >= 55 | 67.9 | 63.6 | 67.3 | 65.0 | extracted |
-| power (mW) | <= 14 at tt | 11.93 | | | | extracted |
-| ramp (LSB) | <= 0.5 at tt | 0.040 | | | | extracted |
+| glitch (pV s) | <= 1.0 | 0.147 | 0.199 | 0.166 | 0.121 | extracted |
+| glitch, equal fingers (pV s) | reported | 0.143 | | | | extracted |
+| settle (ns) | <= 2.0 | 4.000, missed | 3.625, missed | 4.000, missed | 4.000, missed | extracted |
+| full scale (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.982 | extracted |
+| full scale of the array alone, RC extraction (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted |
+| sine, transistors (dBc) | >= 55 | 68.5 | 60.9 | 67.0 | 70.1 | extracted |
+| power, VDDA and VDDS (mW) | <= 14 at tt | 12.04 | | | | extracted |
+| ramp (LSB) | <= 0.5 at tt | 0.062 | | | | extracted |
 | bias phase margin (deg), worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 | schematic |
 | bias start-up (us), worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 | schematic |
-| SFDR, worst of two samples (dBc) | >= 55 | 66.83 | 61.79 | 65.73 | 70.25 | model |
-| linearity yield (%) | >= 95 | 100 | 100 | 100 | 100 | model |
-| model against transistors at tt (dB) | <= 3 | 1.98 | | | | model, extracted |
+| SFDR, worst of two samples (dBc) | >= 55 | 66.30 | 60.50 | 65.41 | 71.03 | model |
+| linearity yield (%), three samples | >= 95 | 100 | | | | model |
+| model against transistors at tt (dB) | <= 3 | 1.59 | | | | model, extracted |
 | datapath failures | 0 | 0 | | | | RTL |
 | setup / hold slack, slow and fast (ns) | >= 0 | 0.066 / 0.112 | | | | routed |
-| logic power (mW) | reported | 4.288 | | | | routed |
 
-`signoff/dac_array.toml` passes DRC and LVS on both drawn arrays (608 devices, 139 ports), and its
-two planted faults are caught: a switch finger drawn onto the wrong output line fails LVS, and a
-PMOS turn-around of 1:1.05 fails the array's full-scale row. In `signoff/dac.toml` a binary source
-of seven units in place of eight fails the model's linearity row, and a column thermometer off by
-one fails the datapath row.
+`signoff/dac_array.toml` runs on Magic's extraction with the resistance of every wire. It passes DRC
+and LVS on both drawn arrays (608 devices, 139 ports), and its three planted faults are caught: a
+switch finger drawn onto the wrong output line fails LVS, and the supply grid removed (one Metal1
+strap, 2.770 mA) and a PMOS turn-around of 1:1.05 fail the array's full-scale row. In
+`signoff/dac.toml` a binary source of seven units in place of eight fails the model's linearity row,
+and a column thermometer off by one fails the datapath row.
 
-`signoff/pending` lists what is measured and not met: the output moves 1.2 to 2.4 LSB before the
-switching edge against an aim of 0.5 LSB, the cell register and clock driver miss their plan budgets,
-and the whole sign-off costs more CPU time than the 120 minutes aimed at, so CI takes 38 to 42
-minutes on 8 cores against 30 (`runs/simulation_cost.md`). `doc/design_review.rst`
-keeps the review findings and what covers each, and `doc/failures.md` the design failures met.
+`signoff/pending` lists what is measured and not met. Behind the package the bounce of the
+registers' and clock driver's supply reaches the outputs through the switch gates, and settling reads
+3.6 to 4.0 ns against 2.0 ns; the output also moves 30 to 68 LSB before the switching edge. The cell
+register and clock driver miss their plan budgets, the power-up run of the whole macro is built but
+not run (about 11 CPU hours a corner), the supply order is not shown by a run, and the whole
+sign-off costs 169 CPU minutes against 120, 21.5 % more than with ideal supplies
+(`runs/simulation_cost.md`). `doc/design_review.rst` keeps the review findings and what covers
+each, and `doc/failures.md` the design failures met.
 
 ## Commands
 

@@ -11,17 +11,19 @@ different gate voltages and the switching charge is spread out. A five-transisto
 the reference across the external set resistor and biases the whole array through a global NMOS
 mirror and a local PMOS cascode bias. The input datapath registers the code, decodes the MSBs into
 the thermometer code and registers all 67 cell bits again on the same edge. A register in each
-cell drives its switch gates with a low crossing point.
+cell drives its switch gates with a low crossing point. The registers and the clock driver have their
+own supply pair (VDDS, VSSS), so the array's supply carries only steady current, and the macro holds
+its own decoupling.
 
 ## Block diagram
 
 ```
  D[9:0], RST_N --> dac_datapath -- T[62:0], B[3:0] --> 67 x dac_latch -- gates --> dac_array --> IOUTP, IOUTN
-                   (VDDD logic)                         (cell registers)             ^ VBP, VBC
+                   (VDDD logic)                         (cell registers, VDDS)       ^ VBP, VBC
                         ^ CKD                                ^ CK, CKB               |
  CLK -----------> dac_clkdrv --------------------------------+                       |
  VREF --> dac_ota --> dac_gbias --> dac_lbias ---------------------------------------+
- FSADJ <-- R_SET 4.8 kohm to VSSA (external)
+ FSADJ <-- R_SET 4.8 kohm to the board's ground (external)
 ```
 
 ![drawn current-cell array](array_layout.png)
@@ -31,27 +33,34 @@ cascodes and switch fingers beside the output lines.
 
 ## Pins
 
-| Pin | Direction | Supply | Function |
-|---|---|---|---|
-| D[9:0] | input | VDDD | offset-binary code, 0 to 1023 |
-| RST_N | input | VDDD | asynchronous reset, released on a CLK edge; the output holds code 512 in reset |
-| CLK | input | VDDA | sample clock, rising edge |
-| IOUTP, IOUTN | output | VDDA | differential current outputs; IOUTP carries the code's current |
-| FSADJ | analog | VDDA | set resistor to VSSA, with up to 5 pF of pin capacitance |
-| VREF | analog input | VDDA | 0.6 V reference, up to 1 kohm source impedance |
-| VDDA, VSSA | supply | | analog supply and ground of the array, bias, cell registers and clock driver |
-| VDDD, VSSD | supply | | logic supply and ground of the datapath |
+| Pin | Direction | Supply | Bond wires | Function |
+|---|---|---|---|---|
+| D[9:0] | input | VDDD | | offset-binary code, 0 to 1023 |
+| RST_N | input | VDDD | | asynchronous reset, released on a CLK edge; the output holds code 512 in reset |
+| CLK | input | VDDS | 1 | sample clock, rising edge |
+| IOUTP, IOUTN | output | VDDA | 1 each | differential current outputs; IOUTP carries the code's current |
+| FSADJ | analog | VDDA | 1 | set resistor to the board's ground, with up to 5 pF of pin capacitance |
+| VREF | analog input | VDDA | 1 | 0.6 V reference, up to 1 kohm source impedance |
+| VDDA, VSSA | supply | | 2 each | supply and ground of the array and the bias chain |
+| VDDS, VSSS | supply | | 2 each | supply and ground of the 67 cell registers and the clock driver |
+| VDDD, VSSD | supply | | | logic supply and ground of the datapath |
+
+The macro holds its own decoupling in three banks of MOS capacitors (VDDS-VSSS, VDDA-VSSA and
+VDDA-VSSS), 807 pF bare and 2.41 nF behind damping resistors, about 0.31 mm^2 to be drawn beside the
+array (`runs/decoupling_sizing.md`). VDDS must be up before the clock starts, because CLK is received on
+VDDS. That order is stated, not yet shown by a run.
 
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| VDDA, VDDD | 1.08 | 1.20 | 1.32 | V |
+| VDDA, VDDS, VDDD | 1.08 | 1.20 | 1.32 | V |
 | Junction temperature | -40 | 27 | 125 | C |
 | Sample rate | | 500 | 500 | MS/s |
 | VREF | | 0.60 | | V |
 | R_SET | | 4.8 | | kohm |
-| Load on each output (to ground) | | 25 ohm with 2 pF | | |
+| Load on each output (to the board's ground) | | 25 ohm with 2 pF | | |
+| Package, each supply and ground bond wire | | 1 nH, 0.1 ohm | | |
 | Full-scale current, I_FS = 1023 / 32 x VREF / R_SET | | 4.0 | | mA |
 
 The output follows D three CLK periods later (input register, output register, cell register). D
@@ -71,27 +80,48 @@ SystemVerilog model with parameters from block runs of the extracted array at th
 
 ### Transistor rows
 
-From the CI runs of commits 30310d2 and 1f464bc in a clean clone (`runs/signoff_ci.md`), which gave
-equal figures. The reverse glitch, peak and energy are printed by the glitch bench beside its row.
+From the CI run of commit 3addf4e in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
+behind the package: two bond wires of 1 nH and 0.1 ohm on each of VDDA, VSSA, VDDS and VSSS, with the
+loads, the set resistor and the reference on the board's ground, and the macro's own decoupling. The
+array is extracted with the resistance of its supply, output and source lanes. The reverse glitch,
+peak and energy are printed by the glitch bench beside its row.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.148 | 0.200 | 0.165 | 0.121 | extracted |
-| | reverse, 512 to 511 (pV s) | | 0.132 | 0.174 | 0.143 | 0.113 | extracted |
-| | peak (mV) | | 1.15 | 1.24 | 1.06 | 1.08 | extracted |
-| | energy (pV s) | | 0.165 | 0.241 | 0.205 | 0.128 | extracted |
-| Full-scale settling to 0.5 LSB | settle (ns) | <= 2.0 | 1.590 | 1.620 | 1.675 | 1.597 | extracted |
-| Full-scale current | I_FS (mA) | 3.88 to 4.12 | 4.002 | 4.014 | 4.027 | 3.994 | extracted |
-| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 67.9 | 63.6 | 67.3 | 65.0 | extracted |
-| Analog power, full-scale sine | P_A (mW) | <= 14 at tt | 11.93 | 9.90 | 9.97 | 14.60 | extracted |
-| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.040 | | | | extracted |
+| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.147 | 0.199 | 0.166 | 0.121 | extracted |
+| | reverse, 512 to 511 (pV s) | | 0.133 | 0.177 | 0.146 | 0.115 | extracted |
+| | peak (mV) | | 1.53 | 1.69 | 1.37 | 1.38 | extracted |
+| | energy (pV s) | | 0.198 | 0.300 | 0.260 | 0.159 | extracted |
+| Full-scale settling to 0.5 LSB | settle (ns) | <= 2.0 | 4.000 | 3.625 | 4.000 | 4.000 | extracted, missed |
+| Full-scale current | I_FS (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.982 | extracted |
+| Full-scale current, array alone | I_FS (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted with resistance |
+| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 68.5 | 60.9 | 67.0 | 70.1 | extracted |
+| Analog power (VDDA and VDDS), full-scale sine | P_A (mW) | <= 14 at tt | 12.04 | 9.89 | 9.97 | 16.49 | extracted |
+| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.062 | | | | extracted |
 | Bias loop phase margin, -40 / 125 C | (deg) | >= 60 | 71.5 / 83.2 | 79.0 / 86.5 | 79.0 / 86.5 | 65.5 / 79.6 | schematic |
 | Bias start-up, -40 / 125 C | (us) | <= 10 | 2.78 / 4.00 | 4.74 / 7.16 | 4.74 / 7.16 | 1.72 / 2.49 | schematic |
 
-The specification states analog power at typical only. The 14.60 mW at ff_hot is printed for
-reference and is above the typical-corner limit. The ramp is specified at typical, and the sine is
-the every-corner function row. The largest spur of the sine is the second harmonic at tt and
-ss_cold, the fourth at ss_hot (203.1 MHz) and the third at ff_hot (152.3 MHz).
+Settling is missed at every corner. The bounce of VDDS and VSSS after a full-scale code reaches the
+outputs through the switch gates, and the output stays 1 to 3 LSB off its final waveform for two
+periods; with VDDS and VSSS on ideal supplies it settles in 1.61 ns up and 2.13 ns down
+(`runs/decoupling_sizing.md`). It stands in `signoff/pending`.
+
+The specification states analog power at typical only. The 16.49 mW at ff_hot includes about 1.8 mW
+of gate leakage in the decoupling banks at 1.32 V and 125 C. The ramp is specified at typical, and
+the sine is the every-corner function row. The largest spur of the sine is the second harmonic
+(101.6 MHz) at tt, ss_cold and ss_hot, and the third (152.3 MHz) at ff_hot.
+
+With the macro behind the package, each die rail moves against the board by 158 to 544 mV peak to
+peak on the full-scale steps, almost all of it common to every rail. The supply pairs stay closer:
+
+| Ripple, peak to peak (mV) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| VDDS-VSSS, full-scale steps / sine | 25.5 / 10.5 | 20.6 / 8.0 | 24.1 / 8.6 | 31.7 / 13.2 |
+| VDDA-VSSA, full-scale steps / sine | 5.5 / 2.7 | 4.7 / 2.0 | 6.4 / 2.5 | 6.9 / 3.0 |
+| VDDA-VSSS, full-scale steps / sine | 13.3 / 5.2 | 13.0 / 4.8 | 14.1 / 4.5 | 14.4 / 5.6 |
+
+With ideal supplies and the capacitance-only array (commit 5172157) the same rows read 0.148 pV s,
+1.590 ns, 4.002 mA, 67.9 dBc, 11.93 mW and 0.040 LSB at tt (`runs/package_tt.md`).
 
 ### Model rows
 
@@ -99,22 +129,25 @@ The model bench runs its block simulations on the extracted array at each corner
 sample (the 67 cell currents with the sample's mismatch and without it, the output admittance at
 50.78 MHz, and one-cell flips of each weight through their own registers), then plays the test sine
 through the model and draws 1000 arrays at the sample's unit sigma, each centred on the corner's
-cell currents without mismatch. Figures of commit f6990f0, three fixed-seed samples at each corner
-(`runs/model.md`). The CI run of commit 1f464bc repeats the first two samples at each corner and the
-three at tt with equal figures (`runs/signoff_ci.md`).
+cell currents without mismatch. The block runs use the merged array with the resistance of its
+supply, output and source lanes. SFDR, yield and unit sigma are from the CI run of commit 3addf4e,
+two fixed-seed samples at each corner and three at tt (`runs/signoff_ci.md`). The INL and DNL
+percentiles are from the three samples a corner of commit f6990f0, on the capacitance-only array
+(`runs/model.md`), and were not rerun.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| SFDR | sfdr (dBc), worst of three samples | >= 55 (stretch 62) | 66.83 | 61.79 | 65.73 | 70.25 | model |
+| SFDR | sfdr (dBc), worst of the samples | >= 55 (stretch 62) | 66.30 | 60.50 | 65.41 | 71.03 | model |
 | Linearity | draws within INL 1.5 and DNL 0.5 LSB (%) | >= 95 | 100 | 100 | 100 | 100 | model |
 | | 95th percentile of max INL (LSB) | | 0.50 to 0.58 | 0.56 to 0.65 | 0.44 to 0.51 | 0.44 to 0.52 | model |
 | | 95th percentile of max DNL (LSB) | | 0.21 to 0.24 | 0.23 to 0.27 | 0.18 to 0.21 | 0.18 to 0.22 | model |
-| Unit sigma | (%) | | 1.19 to 1.38 | 1.34 to 1.55 | 1.04 to 1.21 | 1.06 to 1.23 | extracted, mismatch |
+| Unit sigma | (%) | | 1.19 to 1.39 | 1.39 to 1.56 | 1.10 to 1.22 | 1.12 to 1.24 | extracted, mismatch |
 
-The stretch goal of 62 dBc is missed at ss_cold on two of the three samples (61.79 and 61.81 dBc)
-and met elsewhere. At typical the model gives 69.84 dBc on the sine bench's codes against 67.86 dBc
-from the transistors, a gap of 1.98 dB against the limit of 3 dB, and both spectra have their
-largest spur at the second harmonic (`runs/sine_model_tt.md`, and the CI run of commit 1f464bc).
+The stretch goal of 62 dBc is missed at ss_cold on both samples (60.50 and 60.98 dBc) and met
+elsewhere. At typical the model gives 66.89 dBc on the sine bench's codes against 68.47 dBc from the
+transistors behind the package, a gap of 1.59 dB against the limit of 3 dB, and both spectra have
+their largest spur at the second harmonic. The gap is 0.08, 1.16 and 1.01 dB at the other corners
+(`runs/signoff_ci.md`).
 
 The unit-cell mismatch run of the array on its bias chain, 30 draws at tt and 10 at each other
 corner (`runs/mismatch.md`), gives a unit sigma of 1.42 % at tt, 1.53 % at ss_cold and 1.20 to 1.22 %
@@ -139,15 +172,19 @@ part of the analog power above.
 ## Multi-finger and equal-finger switches
 
 The glitch bench was also run with an array whose two fingers are both 0.22 um long, drawn and
-extracted the same way. At typical the equal-finger array reads 0.111 pV s net area, 0.98 mV peak and
-0.130 pV s energy, against 0.148 pV s, 1.15 mV and 0.165 pV s for the multi-finger array
-(`runs/signoff_ci.md`). The length step moves the finger threshold by 23 to 57 mV, yet on the whole
+extracted the same way. At typical, behind the package, the equal-finger array reads 0.143 pV s net
+area, 1.47 mV peak and 0.194 pV s energy, against 0.147 pV s, 1.53 mV and 0.198 pV s for the
+multi-finger array (`runs/signoff_ci.md`, commit 3addf4e). With ideal supplies and the earlier
+array wiring they read 0.111 and 0.148 pV s. The length step moves the finger threshold by 23 to 57 mV, yet on the whole
 DAC the two fingers reach half current only 0.3 to 6 ps apart, because the register drives the gates
 much faster than the threshold step matters (`runs/switch_sizing.md`). The mid-code glitch is small
 with either array because the binary switches are scaled with their currents and every register
 drives the same gate load. In this process the staggered fingers do not lower it measurably.
 
 ## Curves
+
+The curves below come from runs with ideal supplies and the capacitance-only array (commit 18011de
+or earlier). They were not redrawn behind the package.
 
 Mid-code transition at typical, extracted (`runs/plots_tt.md`):
 
@@ -169,18 +206,22 @@ draws at its unit sigma (`runs/plots_tt.md`, commit 18011de):
 
 ## Not met
 
-These are measured, not met and listed in `signoff/pending`. None of them is a row of the
-specification's limits, and every row of those limits is met at every corner above.
+These are measured, not met and listed in `signoff/pending`. Settling is a row of the
+specification's limits, and it is missed at every corner behind the package. The other items are
+aims of the plan.
 
 | Item | Aim | Best figure | Record |
 |---|---|---|---|
-| Output movement before the switching edge | 0.5 LSB | 1.24 LSB at ff_hot, 2.41 LSB at ss_cold | `runs/latch_step.md` |
+| Full-scale settling behind the package | 2.0 ns | 3.625 ns at ss_cold | `runs/signoff_ci.md`, `runs/decoupling_sizing.md` |
+| Output movement before the switching edge | 0.5 LSB | 29.7 LSB at ss_hot behind the package (1.24 LSB with ideal supplies) | `runs/signoff_ci.md`, `runs/latch_step.md` |
 | Cell register setup | 100 ps | 150 ps at tt, 200 ps at ss_hot | `runs/latch_timing.md` |
 | CK to switch crossing | 150 ps at ss_hot | 308 ps at ss_hot | `runs/latch_timing.md` |
 | CK to CKB skew | 10 ps | -13 ps at ss_cold, -15 ps at ss_hot | `runs/clkdrv_skew.md` |
 | Clock driver power | 0.9 mW at tt | 2.26 mW at tt | `runs/clkdrv_skew.md` |
-| CPU time of the whole sign-off | 120 minutes, no run over 15, CI within 30 minutes on 8 cores | 208 minutes, sine 27 minutes, CI 38 minutes; at least about 34 minutes of CI while the sine is one run (seven attempts) | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
+| Power-up of the whole macro | a recorded run at tt and ss_cold | not run, about 11 CPU hours a corner | `runs/powerup.md` |
+| Supply order (VDDS before the clock) | a recorded run | not run | `doc/design_review.rst`, P6 |
+| CPU time of the whole sign-off | 120 minutes, at most 15 % over the ideal-supply sign-off, CI within 30 minutes on 8 cores | 169 minutes, 21.5 % over, CI 37 minutes | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
 
-The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch,
-settling and SFDR rows with them at every corner. The stretch goals are a glitch of 0.5 pV s, met at
+The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch and
+SFDR rows with them at every corner. The stretch goals are a glitch of 0.5 pV s, met at
 every corner, and a model SFDR of 62 dBc, missed at ss_cold.

@@ -189,10 +189,40 @@ showed them.
   the third harmonic on top instead of 67.86 dBc, and the model gap grew to 5.89 dB. Not kept
   (runs/simulation_cost.md).
 
+## Supply grid and package
+
+- **One Metal1 supply strap.** Extracted with resistance, the array gave 2.77 mA of full scale at tt,
+  because VDD reached the 16 source rows through one 2 um Metal1 trunk. A grid on the upper metals,
+  fed at its centre, brought it to 3.990 mA (runs/array_grid.md).
+- **Source-lane resistance.** The first grid left a systematic INL of 0.150 LSB at tt against 0.1
+  LSB. The 0.2 um Metal4 lanes to the last cells of the thermometer order were the longest; with the
+  lane resistors shorted it read 0.004 LSB. Lanes of 0.9 um and the channel in reverse thermometer
+  order give 0.050 LSB (runs/array_grid.md).
+- **Merged netlist and bulks.** The first merge with the supply resistance tied every device bulk
+  to the VDD pin, which hid part of the grid drop (about 0.1 % of full scale). It was mended in the
+  merge before any figure of runs/array_grid.md was taken.
+- **Full resistor network in the whole-DAC benches.** Keeping every supply, output and lane resistor
+  made the glitch run at tt take 716 s against 266 s. The merge reduces those nets to DC-equivalent
+  stars, exact at DC for the supply and lanes, and the run takes 270 s (runs/array_grid.md).
+- **Supply pairs ringing against each other.** With VDDS/VSSS split off and no capacitance between
+  the domains, the two pairs rang near 4.8 GHz and VDDA-VSSS swung 1.1 V. A damped bank from VDDA to
+  VSSS holds it to 12 to 14 mV (runs/decoupling_sizing.md).
+- **Settling behind the package.** Every whole-DAC row but settling holds behind the package. The
+  step reads 3.6 to 4.0 ns against 2.0 ns at every corner, because the bounce of the registers' and
+  clock driver's supply after the full-scale cycle's extra 13 pC reaches the outputs through the
+  switch gates. A larger VDDS bank (3.40 ns), more VDDA-VSSS capacitance (3.44 ns), bond wires on the
+  signal pins (4.0 ns) and the datapath's returns on the die (3.92 ns) do not close it. In
+  signoff/pending.
+- **Cost of the package.** The package's modes add timepoints: glitch, step and sine at tt take 23,
+  30 and 32 % more CPU than with ideal supplies (runs/package_corners.md).
+- **Power-up run.** The whole macro from ramping supplies needs a 10 us record, about 11 hours of
+  CPU a corner at the cost of the other whole-DAC runs, so it was not run (runs/powerup.md).
+
 ## Open
 
-- **Output movement before the switching edge (C2).** The step bench's pre_edge_lsb is 1.2 to 2.4
-  LSB at the four corners against 0.5 LSB, with the first register 3.1 to 5.4 LSB. The register alone
+- **Output movement before the switching edge (C2).** The step bench's pre_edge_lsb was 1.2 to 2.4
+  LSB at the four corners against 0.5 LSB with ideal supplies, and is 29 to 66 LSB behind the
+  package, with the first register 3.1 to 5.4 LSB. The register alone
   moves its switch gates by 0.12 to 0.38 mV on a new code, so the deviation comes from all 67
   registers together, most likely a data-dependent shift of the clock edges and of the feedthrough
   that every register makes as set or reset falls. Three attempts are recorded in

@@ -139,3 +139,21 @@ Halving either ripple takes about 0.55 ns off the settling, far from the 2.0 ns 
 further step in capacitance costs area at 12.6 fF/um^2. The register pair's edge currents, the
 full-scale cycle's extra charge or the switch gates' coupling to the outputs will have to come down
 as well.
+
+## Return path of the data and clock edges
+
+The datapath's 67 output cells and the clock buffer are on the board's ideal supplies, so the charge
+of every data and clock edge into the macro returns through the macro's bond wires. Two copies of
+commit ec90670 (the circuit of 8c9e077) put their returns on the die instead, each with an ideal
+source from VSSS to their own supply, as a datapath sharing the die's ground would have:
+
+    signoff sim signoff/dac.toml step --corner tt    # in each copy
+
+| run | change | settle_ns (up / down) | pre_edge_lsb | VDDA, VSSA to board (mV) | VDDS-VSSS (mV) | CPU |
+|---|---|---|---|---|---|---|
+| d1 | the 67 output cells between VSSS and VSSS + vddd | 3.86 / 3.94 | 20.9 | 470, 474 | 25.1 | 334 s |
+| d2 | d1, and the clock buffer between VSSS and VSSS + vdd | 3.86 / 3.92 | 20.2 | 475, 478 | 25.1 | 320 s |
+
+The pre-edge deviation falls from 66 to 20 LSB, so about two thirds of it is the data edges' return
+current through the wires, but the whole die still moves by 0.47 V against the board and the
+settling is unchanged. Verdict: missed; the benches keep the datapath on the board's supply.

@@ -155,3 +155,79 @@ items and both planted faults, with 13,406 s of user CPU in 2,405 s of wall time
 210 s after the rows. Every figure in spec/values.csv equals the fourth and fifth runs', labelled by
 reading the file. Run folders: sine 1,590 to 1,787 s a corner, ramp 1,654 s, glitch 370 to 459 s,
 step 309 to 382 s. CI took 42 minutes against the 30 aimed at (signoff/pending, simulation_cost).
+
+## CI of 3addf4e: the macro behind its package, the array with its wire resistance
+
+Commit 3addf4e, cloned into an empty folder and run as CI runs it, with an empty HOME and nothing else
+running on the machine (8 cores):
+
+    git clone . /tmp/ci && cd /tmp/ci && HOME=$(mktemp -d) CI=true bash .ci/run
+
+Exit code 0 in 37.0 minutes of wall time (2,221 s). It built the patterns, drew both arrays,
+extracted them with resistance, merged them and compared the merged netlists with their schematics
+in netgen (both "Circuits match uniquely"), passed 132 tests, and ran both configurations. The lock
+check read N/A because the clone had no shared/ beside it. Figures labelled by reading
+spec/table.md, spec/values.csv and each run's log in build/signoff of that clone.
+
+### signoff/dac_array.toml: SIGNOFF PASS
+
+DRC and LVS pass on both arrays, pex on Magic's RC extraction, and the three planted faults are
+caught (finger swap by lvs, the grid removed and the 1:1.05 turn-around by array_full_scale).
+542.7 s user CPU, 174 s wall.
+
+| array | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| dac_array, ifs_ma | 3.9895 | 3.9999 | 4.0164 | 3.9827 |
+| dac_array_eqf, ifs_ma | 3.9895 | 4.0001 | 4.0164 | 3.9826 |
+
+### signoff/dac.toml: SIGNOFF OPEN
+
+15 of 16 spec items met, both faults caught. The settle row is missed at every corner and stands in
+signoff/pending (dac:spec:settle). Every whole-DAC bench has the package: two bond wires of 1 nH and
+0.1 ohm on each of VDDA, VSSA, VDDS and VSSS, the loads and references on the board's ground.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| glitch | glitch_pvs (pV s) | <= 1.0 | 0.147 | 0.199 | 0.166 | 0.121 |
+| | reverse glitch (pV s) | | 0.133 | 0.177 | 0.146 | 0.115 |
+| | peak_mv / energy_pvs | | 1.53 / 0.198 | 1.69 / 0.300 | 1.37 / 0.260 | 1.38 / 0.159 |
+| | crossing_v / cell_current_min_pct | | 0.103 / 0.34 | 0.055 / 1.57 | 0.078 / 3.38 | 0.190 / 0.19 |
+| | least cascode V_SD over the run (V) | | 0.395 | 0.202 | 0.262 | 0.617 |
+| glitch_equal_fingers | glitch_pvs, peak_mv, energy_pvs | reported | 0.143, 1.47, 0.194 | | | |
+| settle | settle_ns | <= 2.0 | 4.000 (missed) | 3.625 (missed) | 4.000 (missed) | 4.000 (missed) |
+| | pre_edge_lsb | | 68.1 | 40.7 | 29.7 | 66.5 |
+| full_scale | ifs_ma | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.982 |
+| sine | sfdr_tran_dbc (largest spur, MHz) | >= 55 | 68.47 (101.6) | 60.91 (101.6) | 66.98 (101.6) | 70.08 (152.3) |
+| | fs_drift_pct | | 0.028 | 0.004 | 0.002 | 0.028 |
+| power | pa_mw (VDDA and VDDS) | <= 14, tt | 12.04 | 9.89 | 9.97 | 16.49 |
+| model_agreement | sfdr_gap_db (model dBc) | <= 3, tt | 1.59 (66.89) | 0.08 (60.83) | 1.16 (65.83) | 1.01 (71.09) |
+| ramp | err_lsb | <= 0.5, tt | 0.062 | | | |
+| bias_stability | pm_deg, worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 |
+| bias_startup | t_on_us, worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 |
+| sfdr | model sfdr_dbc, samples 1 and 2 | >= 55 (stretch 62) | 66.30, 67.53 | 60.50, 60.98 | 65.41, 66.82 | 71.71, 71.03 |
+| linearity | lin_yield_pct, three samples | >= 95 | 100 | | | |
+| datapath, setup, hold, route, D timing | | | 0, 0.066, 0.112, 0, 0 | | | |
+
+Supply ripple, peak to peak in mV (step bench, full-scale steps / sine bench, 128 measured periods):
+
+| corner | VDDA to board | VDDS-VSSS | VDDA-VSSA | VDDA-VSSS |
+|---|---|---|---|---|
+| tt | 397 / 126 | 25.5 / 10.5 | 5.5 / 2.7 | 13.3 / 5.2 |
+| ss_cold | 215 / 65 | 20.6 / 8.0 | 4.7 / 2.0 | 13.0 / 4.8 |
+| ss_hot | 158 / 51 | 24.1 / 8.6 | 6.4 / 2.5 | 14.1 / 4.5 |
+| ff_hot | 544 / 170 | 31.7 / 13.2 | 6.9 / 3.0 | 14.4 / 5.6 |
+
+Run times from each run folder's first and last file: sine 1,186 to 1,462 s a corner, ramp 1,207 s,
+glitch 261 to 371 s, glitch_eqf 358 s, step 211 to 311 s.
+
+### CPU time
+
+| configuration | user CPU | wall, 8 cores |
+|---|---|---|
+| signoff/dac_array.toml | 543 s | 174 s |
+| signoff/dac.toml | 10,151 s (169 min) | 1,902 s |
+| whole CI (`time bash .ci/run`) | 10,842 s (181 min) | 2,221 s |
+
+The same sign-off of signoff/dac.toml at commit 5172157 (ideal supplies, capacitance-only array) took
+8,355 s of user CPU on this machine (runs/simulation_cost.md). The package and the RC array add
+21.5 %, over the 15 % allowed; in signoff/pending (simulation_cost).

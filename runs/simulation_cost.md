@@ -206,3 +206,22 @@ minutes.
 The row stays open in signoff/pending with these figures and its seven attempts, as a row that the
 analysis above and the attempts show out of reach on this machine with the sine measured as the
 specification gives it.
+
+## The package and the resistance of the array (commit 3addf4e)
+
+Baseline: commit 5172157 in a clean clone, `make build` and then
+
+    /usr/bin/time signoff run signoff/dac.toml
+
+on this machine at nice 19 while other simulations shared it: SIGNOFF PASS, 8,355 s user CPU (139
+minutes), 2,033 s wall.
+
+The CI run of 3addf4e on the same machine, alone (runs/signoff_ci.md): 10,151 s user CPU for
+signoff/dac.toml (169 minutes), 21.5 % more, against the 15 % allowed. Where it goes, from the
+bench runs at tt of commit 8c9e077 (runs/package_corners.md): the package's modes add timepoints,
+so glitch, step and sine take 23, 30 and 32 % more CPU than with ideal supplies. The merged array
+with its resistance reduced to DC-equivalent stars costs 1.6 % on the glitch run; with every resistor
+kept it cost 132 % (runs/array_grid.md), which is why the stars were made.
+
+Verdict: missed. The wall time of CI fell to 37 minutes (from 38 to 42), because this run had the
+machine to itself. The row stays in signoff/pending (simulation_cost).
