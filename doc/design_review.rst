@@ -385,9 +385,10 @@ here.
    * - d8
      - The extracted devices run with pre_layout=0, which removes part of the PMOS overlap.
      - minor
-     - None. The kit's convention for extracted netlists is kept, because forcing pre_layout=1 lowered
-       the glitch at tt (0.127 against 0.148 pV s), so the convention does not flatter it.
-     - The review's own run on a copy. It was not repeated on the netlist with the grid.
+     - None. The kit's convention for extracted netlists is kept, because forcing pre_layout=1 lowers
+       the glitch, so the convention does not flatter it.
+     - A glitch run at tt behind the package with pre_layout=1 forced on the merged array: 0.127
+       against 0.147 pV s (``runs/pre_layout_glitch_tt.md``).
    * - d9
      - The merge step dropped every device whose terminals share a net and was never compared with
        the schematic.
