@@ -211,8 +211,11 @@ showed them.
   step reads 3.6 to 4.0 ns against 2.0 ns at every corner, because the bounce of the registers' and
   clock driver's supply after the full-scale cycle's extra 13 pC reaches the outputs through the
   switch gates. A larger VDDS bank (3.40 ns), more VDDA-VSSS capacitance (3.44 ns), bond wires on the
-  signal pins (4.0 ns) and the datapath's returns on the die (3.92 ns) do not close it. In
-  signoff/pending.
+  signal pins (4.0 ns) and the datapath's returns on the die (3.92 ns) do not close it. Resistive
+  feeds of the register supply turn its 150 MHz ring into a slow recovery and, with a doubled bank,
+  reach 1.68 and 2.14 ns at tt, but the step's charge still shifts the register supply and with it
+  the CK delay under a feedthrough of 25 LSB (runs/settle_package.md). No feed was taken into the
+  design. In signoff/pending.
 - **Cost of the package.** The package's modes add timepoints: glitch, step and sine at tt take 23,
   30 and 32 % more CPU than with ideal supplies (runs/package_corners.md).
 - **Power-up run.** The whole macro from ramping supplies needs a 10 us record, about 11 hours of
