@@ -24,8 +24,9 @@ Serious findings
        would have passed.
      - serious
      - Every whole-DAC bench instantiates ``dac_top`` through ``benches/dac_env.inc``: VREF through
-       1 kohm, R_SET 4.8 kohm with 5 pF, a kit clock buffer from a 50 ps edge, kit buffers on the cell
-       data, 25 ohm and 2 pF on each output.
+       1 kohm, R_SET 4.8 kohm with 5 pF, a kit clock buffer from a 50 ps edge, the cell data through
+       a stand-in for the datapath's kit output cells with their delay, edge and output resistance
+       (``runs/data_source.md``), 25 ohm and 2 pF on each output.
      - The step bench at every corner (``step.ifs_ma``). R_SET at 4.9 kohm moves I_REF and the lbias
        and unary currents by -2.04 to -2.05 % at typical (``benches/bias_rset.sp``, hand run) and
        ``step.ifs_ma`` by -2.06 % (``runs/rset_4k9.md``). The planted fault
