@@ -49,8 +49,25 @@ NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 
 extracted: $(MERGED)
 
+# Magic's RC netlist of one GDS changes from run to run with the process's address layout, and the
+# whole-DAC figures move with it (runs/extraction_repeat.md). So the arrays are extracted in a fixed
+# folder, with a fixed environment and address randomisation off, and dac_array is extracted twice
+# there to show that the netlist repeats.
+EXTRACT_DIR := /tmp/lesser-spur-extract
+EXTRACT := cd $(EXTRACT_DIR) && env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(EXTRACT_DIR) PDK_ROOT=$(PDK_ROOT) \
+	setarch $(shell uname -m) -R signoff extract signoff/dac_array.toml
+
 $(MERGED) &: $(LAYOUT) layout/merge_fingers.py layout/compare_merged.py
-	$(SIGNOFF) extract signoff/dac_array.toml -j 2 $(ARRAYS)
+	rm -rf $(EXTRACT_DIR)
+	mkdir -p $(EXTRACT_DIR)/signoff $(EXTRACT_DIR)/build/gds $(EXTRACT_DIR)/build/schematic build/extracted
+	cp signoff/dac_array.toml signoff/dac_array.limits.toml $(EXTRACT_DIR)/signoff/
+	cp $(LAYOUT) $(EXTRACT_DIR)/build/gds/
+	cp $(ARRAYS:%=build/schematic/%.sp) $(EXTRACT_DIR)/build/schematic/
+	$(EXTRACT) -j 1 --to build/repeat dac_array
+	$(EXTRACT) -j 2 $(ARRAYS)
+	cmp $(EXTRACT_DIR)/build/repeat/dac_array.spice $(EXTRACT_DIR)/build/extracted/dac_array.spice || \
+		{ echo "extraction of dac_array does not repeat"; exit 1; }
+	cp $(ARRAYS:%=$(EXTRACT_DIR)/build/extracted/%.spice) build/extracted/
 	for cell in $(ARRAYS); do \
 		$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$$cell.spice build/gds/$$cell.gds \
 			build/merged/$$cell.tmp --schematic build/schematic/$$cell.sp || exit 1; \

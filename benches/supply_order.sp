@@ -1,0 +1,27 @@
+* supply_order: VDDS last, with the clock running and the array and bias chain already up
+.param tper=2n
+
+* VDDA, VDDD, the reference and the clock's board supply are up from the start, so the bias chain
+* starts in the operating point. VDDS ramps from 0 over 1 us after 100 ns and is at 90 % at 1.0 us.
+VDDA vdda_board 0 {vdd}
+VDDS vdds_board 0 pwl(0 0 100n 0 1.1u {vdd})
+VDDD vddd 0 {vddd}
+VREF vref_src 0 0.6
+VCLKSUPPLY clk_supply 0 {vdd}
+
+.include benches/dac_package.inc
+.include cells/dac_core.sp
+.include cells/dac_top.sp
+.model stimulus d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/powerup.vvp"] delay={tcq}
+
+.control
+save v(ioutp) v(ioutn) v(clk) v(vdds) v(vsss)
+tran 50p 2u 0 200p
+let v_diff = v(ioutp) - v(ioutn)
+let v_clk = v(clk)
+let v_vdds = v(vdds) - v(vsss)
+set wr_singlescale
+set wr_vecnames
+wrdata supply_order.txt v_diff v_clk v_vdds
+.endc
+.end

@@ -153,3 +153,6 @@ The stand-in holds the glitch, delay and settling. It does not hold pre_edge_lsb
 16 % with the ideal package (7 % behind the package). The resistor fitted to the held level brings
 it within 1.2 %, though pre_edge_up_lsb then reads 9 % high. The stand-in's high level is the vddd
 parameter, so in benches/powerup.sp, where VDDD ramps, the data pins do not follow the supply.
+The block benches of benches/blocks.toml, from which the model takes its parameters, still drive
+their registers through the kit cell, so the model's sine and the transistor sine now differ in
+their data source as well.
