@@ -475,3 +475,35 @@ cases by hand.
      - minor
      - The datasheet lists CLK as a VDDS input and asks for VDDS up before the clock starts.
      - Not run: no bench ramps VDDS apart from VDDA (``signoff/pending``, supply_order).
+
+Findings of the package runs
+----------------------------
+
+Found while the settling behind the package was traced, not by a reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - Two builds of one commit wrote different RC netlists of the same GDS, and the whole-DAC
+       figures moved with them (glitch 0.147 and 0.158 pV s, model 64.87 and 65.96 dBc at tt).
+     - serious
+     - ``make extracted`` extracts the arrays in a fixed folder and environment with address
+       randomisation off. signoff's own extraction is unchanged (``signoff/pending``,
+       extraction_repeat).
+     - ``make extracted`` extracts dac_array twice and fails unless the files are equal; the CI run
+       of de964be wrote the same netlists as /work/main (``runs/extraction_repeat.md``).
+   * - X2
+     - After the full-scale step the register supply sits about a millivolt off its held level, which
+       delays CK by about 0.25 ps under a 25 LSB clock feedthrough and leaves 0.5 to 1 LSB of error
+       in the next periods, even where the package ring has died.
+     - serious
+     - None taken: resistive feeds and a doubled bank reach 1.68 and 2.14 ns at tt. The step's
+       switch-gate charge, or the feedthrough, must come down in the register.
+     - ``runs/settle_package.md`` (23 copies); settle in ``signoff/pending``.

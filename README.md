@@ -64,26 +64,26 @@ then compares the merged netlist with the schematic in netgen and stops on any m
 
 The datasheet (`doc/datasheet.md`) gives every figure at every corner with its source and the run
 that made it, the pins and operating conditions, the curves and what is not met. In short, every row
-below as printed by the CI run of commit 3addf4e (`runs/signoff_ci.md`). Every whole-DAC figure is
+below as printed by the CI run of commit de964be (`runs/signoff_ci.md`). Every whole-DAC figure is
 behind the package, on the extracted array with the resistance of its supply, output and source
 lanes. `signoff/dac_array.toml` ends SIGNOFF PASS. `signoff/dac.toml` ends SIGNOFF OPEN, because
 settling is missed at every corner behind the package, so the macro is not signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| glitch (pV s) | <= 1.0 | 0.147 | 0.199 | 0.166 | 0.121 | extracted |
-| glitch, equal fingers (pV s) | reported | 0.143 | | | | extracted |
-| settle (ns) | <= 2.0 | 4.000, missed | 3.625, missed | 4.000, missed | 4.000, missed | extracted |
+| glitch (pV s) | <= 1.0 | 0.145 | 0.198 | 0.166 | 0.121 | extracted |
+| glitch, equal fingers (pV s) | reported | 0.154 | | | | extracted |
+| settle (ns) | <= 2.0 | 3.952, missed | 3.625, missed | 4.000, missed | 4.000, missed | extracted |
 | full scale (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.982 | extracted |
 | full scale of the array alone, RC extraction (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted |
-| sine, transistors (dBc) | >= 55 | 68.5 | 60.9 | 67.0 | 70.1 | extracted |
+| sine, transistors (dBc) | >= 55 | 68.8 | 63.9 | 67.8 | 69.7 | extracted |
 | power, VDDA and VDDS (mW) | <= 14 at tt | 12.04 | | | | extracted |
-| ramp (LSB) | <= 0.5 at tt | 0.062 | | | | extracted |
+| ramp (LSB) | <= 0.5 at tt | 0.055 | | | | extracted |
 | bias phase margin (deg), worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 | schematic |
 | bias start-up (us), worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 | schematic |
-| SFDR, worst of two samples (dBc) | >= 55 | 66.30 | 60.50 | 65.41 | 71.03 | model |
+| SFDR, worst of two samples (dBc) | >= 55 | 65.67 | 60.16 | 65.14 | 71.03 | model |
 | linearity yield (%), three samples | >= 95 | 100 | | | | model |
-| model against transistors at tt (dB) | <= 3 | 1.59 | | | | model, extracted |
+| model against transistors at tt (dB) | <= 3 | 2.59 | | | | model, extracted |
 | datapath failures | 0 | 0 | | | | RTL |
 | setup / hold slack, slow and fast (ns) | >= 0 | 0.066 / 0.112 | | | | routed |
 

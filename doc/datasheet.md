@@ -80,7 +80,7 @@ SystemVerilog model with parameters from block runs of the extracted array at th
 
 ### Transistor rows
 
-From the CI run of commit 3addf4e in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
+From the CI run of commit de964be in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
 behind the package: two bond wires of 1 nH and 0.1 ohm on each of VDDA, VSSA, VDDS and VSSS, with the
 loads, the set resistor and the reference on the board's ground, and the macro's own decoupling. The
 array is extracted with the resistance of its supply, output and source lanes. The reverse glitch,
@@ -88,28 +88,32 @@ peak and energy are printed by the glitch bench beside its row.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.147 | 0.199 | 0.166 | 0.121 | extracted |
-| | reverse, 512 to 511 (pV s) | | 0.133 | 0.177 | 0.146 | 0.115 | extracted |
-| | peak (mV) | | 1.53 | 1.69 | 1.37 | 1.38 | extracted |
-| | energy (pV s) | | 0.198 | 0.300 | 0.260 | 0.159 | extracted |
-| Full-scale settling to 0.5 LSB | settle (ns) | <= 2.0 | 4.000 | 3.625 | 4.000 | 4.000 | extracted, missed |
+| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.145 | 0.198 | 0.166 | 0.121 | extracted |
+| | reverse, 512 to 511 (pV s) | | 0.133 | 0.177 | 0.146 | 0.114 | extracted |
+| | peak (mV) | | 1.43 | 1.68 | 1.36 | 1.20 | extracted |
+| | energy (pV s) | | 0.207 | 0.302 | 0.256 | 0.159 | extracted |
+| Full-scale settling to 0.5 LSB | settle (ns) | <= 2.0 | 3.952 | 3.625 | 4.000 | 4.000 | extracted, missed |
 | Full-scale current | I_FS (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.982 | extracted |
 | Full-scale current, array alone | I_FS (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted with resistance |
-| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 68.5 | 60.9 | 67.0 | 70.1 | extracted |
+| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 68.8 | 63.9 | 67.8 | 69.7 | extracted |
 | Analog power (VDDA and VDDS), full-scale sine | P_A (mW) | <= 14 at tt | 12.04 | 9.89 | 9.97 | 16.49 | extracted |
-| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.062 | | | | extracted |
+| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.055 | | | | extracted |
 | Bias loop phase margin, -40 / 125 C | (deg) | >= 60 | 71.5 / 83.2 | 79.0 / 86.5 | 79.0 / 86.5 | 65.5 / 79.6 | schematic |
 | Bias start-up, -40 / 125 C | (us) | <= 10 | 2.78 / 4.00 | 4.74 / 7.16 | 4.74 / 7.16 | 1.72 / 2.49 | schematic |
 
-Settling is missed at every corner. The bounce of VDDS and VSSS after a full-scale code reaches the
-outputs through the switch gates, and the output stays 1 to 3 LSB off its final waveform for two
-periods; with VDDS and VSSS on ideal supplies it settles in 1.61 ns up and 2.13 ns down
-(`runs/decoupling_sizing.md`). It stands in `signoff/pending`.
+Settling is missed at every corner. The full-scale step draws about 13 pC of switch-gate charge
+from VDDS more than a held cycle, and the register supply's shift moves the ON switches' gates and
+common nodes and the CK delay under a clock feedthrough of about 25 LSB. The switching transition
+also rings the whole die against the board. The output stays 1 to 5 LSB off its final waveform
+for a period and about 1 LSB in the next; with every bond wire made ideal it settles in 1.53 ns
+(`runs/settle_package.md`). Resistive feeds of VDDS and a doubled bank came to 1.68 and 2.14 ns at
+tt in hand runs and were not taken into the design. It stands in `signoff/pending`.
 
 The specification states analog power at typical only. The 16.49 mW at ff_hot includes about 1.8 mW
 of gate leakage in the decoupling banks at 1.32 V and 125 C. The ramp is specified at typical, and
-the sine is the every-corner function row. The largest spur of the sine is the second harmonic
-(101.6 MHz) at tt, ss_cold and ss_hot, and the third (152.3 MHz) at ff_hot.
+the sine is the every-corner function row. The largest spur of the sine is the fourth harmonic
+(203.1 MHz) at tt and ss_hot, the second (101.6 MHz) at ss_cold and the third (152.3 MHz) at
+ff_hot.
 
 With the macro behind the package, each die rail moves against the board by 158 to 544 mV peak to
 peak on the full-scale steps, almost all of it common to every rail. The supply pairs stay closer:
@@ -117,8 +121,8 @@ peak on the full-scale steps, almost all of it common to every rail. The supply 
 | Ripple, peak to peak (mV) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | VDDS-VSSS, full-scale steps / sine | 25.5 / 10.5 | 20.6 / 8.0 | 24.1 / 8.6 | 31.7 / 13.2 |
-| VDDA-VSSA, full-scale steps / sine | 5.5 / 2.7 | 4.7 / 2.0 | 6.4 / 2.5 | 6.9 / 3.0 |
-| VDDA-VSSS, full-scale steps / sine | 13.3 / 5.2 | 13.0 / 4.8 | 14.1 / 4.5 | 14.4 / 5.6 |
+| VDDA-VSSA, full-scale steps / sine | 5.5 / 2.6 | 4.8 / 1.9 | 6.4 / 2.4 | 6.9 / 2.9 |
+| VDDA-VSSS, full-scale steps / sine | 13.2 / 5.1 | 12.7 / 4.7 | 14.0 / 4.5 | 14.5 / 5.6 |
 
 With ideal supplies and the capacitance-only array (commit 5172157) the same rows read 0.148 pV s,
 1.590 ns, 4.002 mA, 67.9 dBc, 11.93 mW and 0.040 LSB at tt (`runs/package_tt.md`).
@@ -130,24 +134,26 @@ sample (the 67 cell currents with the sample's mismatch and without it, the outp
 50.78 MHz, and one-cell flips of each weight through their own registers), then plays the test sine
 through the model and draws 1000 arrays at the sample's unit sigma, each centred on the corner's
 cell currents without mismatch. The block runs use the merged array with the resistance of its
-supply, output and source lanes. SFDR, yield and unit sigma are from the CI run of commit 3addf4e,
+supply, output and source lanes. SFDR, yield and unit sigma are from the CI run of commit de964be,
 two fixed-seed samples at each corner and three at tt (`runs/signoff_ci.md`). The INL and DNL
 percentiles are from the three samples a corner of commit f6990f0, on the capacitance-only array
 (`runs/model.md`), and were not rerun.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| SFDR | sfdr (dBc), worst of the samples | >= 55 (stretch 62) | 66.30 | 60.50 | 65.41 | 71.03 | model |
+| SFDR | sfdr (dBc), worst of the samples | >= 55 (stretch 62) | 65.67 | 60.16 | 65.14 | 71.03 | model |
 | Linearity | draws within INL 1.5 and DNL 0.5 LSB (%) | >= 95 | 100 | 100 | 100 | 100 | model |
 | | 95th percentile of max INL (LSB) | | 0.50 to 0.58 | 0.56 to 0.65 | 0.44 to 0.51 | 0.44 to 0.52 | model |
 | | 95th percentile of max DNL (LSB) | | 0.21 to 0.24 | 0.23 to 0.27 | 0.18 to 0.21 | 0.18 to 0.22 | model |
-| Unit sigma | (%) | | 1.19 to 1.39 | 1.39 to 1.56 | 1.10 to 1.22 | 1.12 to 1.24 | extracted, mismatch |
+| Unit sigma | (%) | | 1.19 to 1.39 | 1.40 to 1.56 | 1.10 to 1.22 | 1.12 to 1.24 | extracted, mismatch |
 
-The stretch goal of 62 dBc is missed at ss_cold on both samples (60.50 and 60.98 dBc) and met
-elsewhere. At typical the model gives 66.89 dBc on the sine bench's codes against 68.47 dBc from the
-transistors behind the package, a gap of 1.59 dB against the limit of 3 dB, and both spectra have
-their largest spur at the second harmonic. The gap is 0.08, 1.16 and 1.01 dB at the other corners
-(`runs/signoff_ci.md`).
+The stretch goal of 62 dBc is missed at ss_cold on both samples (60.16 and 60.62 dBc) and met
+elsewhere. At typical the model gives 66.21 dBc on the sine bench's codes against 68.80 dBc from the
+transistors behind the package, a gap of 2.59 dB against the limit of 3 dB. The model's largest spur
+is the second harmonic and the transistors' the fourth. The gap is 3.43, 2.25 and 1.38 dB at
+ss_cold, ss_hot and ff_hot, where no row judges it (`runs/signoff_ci.md`). Two builds of one commit
+gave model SFDRs 1.1 dB apart at tt before the arrays' extraction was made repeatable
+(`runs/extraction_repeat.md`).
 
 The unit-cell mismatch run of the array on its bias chain, 30 draws at tt and 10 at each other
 corner (`runs/mismatch.md`), gives a unit sigma of 1.42 % at tt, 1.53 % at ss_cold and 1.20 to 1.22 %
@@ -172,10 +178,13 @@ part of the analog power above.
 ## Multi-finger and equal-finger switches
 
 The glitch bench was also run with an array whose two fingers are both 0.22 um long, drawn and
-extracted the same way. At typical, behind the package, the equal-finger array reads 0.143 pV s net
-area, 1.47 mV peak and 0.194 pV s energy, against 0.147 pV s, 1.53 mV and 0.198 pV s for the
-multi-finger array (`runs/signoff_ci.md`, commit 3addf4e). With ideal supplies and the earlier
-array wiring they read 0.111 and 0.148 pV s. The length step moves the finger threshold by 23 to 57 mV, yet on the whole
+extracted the same way. At typical, behind the package, the equal-finger array reads 0.154 pV s net
+area, 1.42 mV peak and 0.205 pV s energy, against 0.145 pV s, 1.43 mV and 0.207 pV s for the
+multi-finger array (`runs/signoff_ci.md`, commit de964be). The build of commit 3addf4e read them
+the other way round (0.143 against 0.147 pV s), and two builds of one commit differed by 7 % in the
+glitch before the extraction was made repeatable (`runs/extraction_repeat.md`), so these runs do not
+tell the two arrays apart. With ideal supplies and the earlier array wiring they read 0.111 and
+0.148 pV s. The length step moves the finger threshold by 23 to 57 mV, yet on the whole
 DAC the two fingers reach half current only 0.3 to 6 ps apart, because the register drives the gates
 much faster than the threshold step matters (`runs/switch_sizing.md`). The mid-code glitch is small
 with either array because the binary switches are scaled with their currents and every register
@@ -183,8 +192,8 @@ drives the same gate load. In this process the staggered fingers do not lower it
 
 ## Curves
 
-The curves below come from runs with ideal supplies and the capacitance-only array (commit 18011de
-or earlier). They were not redrawn behind the package.
+The curves below are drawn from the records of the CI run of commit de964be at typical, behind the
+package, with the extracted array and its wire resistance (`runs/plots_tt.md`).
 
 Mid-code transition at typical, extracted (`runs/plots_tt.md`):
 
@@ -195,12 +204,12 @@ Full-scale step both ways at typical, extracted (`runs/plots_tt.md`):
 ![full-scale step](step_tt.png)
 
 Spectrum of the test sine at typical, transistors with the extracted array and the model on the
-same codes (`runs/plots_tt.md`, commit 18011de):
+same codes (`runs/plots_tt.md`):
 
 ![spectrum](spectrum_tt.png)
 
 INL and DNL of the first mismatch sample at typical, and the worst INL and DNL of the 1000 model
-draws at its unit sigma (`runs/plots_tt.md`, commit 18011de):
+draws at its unit sigma (`runs/plots_tt.md`):
 
 ![linearity](linearity_tt.png)
 

@@ -220,6 +220,11 @@ showed them.
   30 and 32 % more CPU than with ideal supplies (runs/package_corners.md).
 - **Power-up run.** The whole macro from ramping supplies needs a 10 us record, about 11 hours of
   CPU a corner at the cost of the other whole-DAC runs, so it was not run (runs/powerup.md).
+- **Array netlist changed between builds.** Two builds of one commit gave a glitch of 0.147 and
+  0.158 pV s and a model SFDR of 64.87 and 65.96 dBc at tt, because Magic's RC netlist of one GDS
+  followed the process's address layout. The arrays are now extracted in a fixed folder and
+  environment with address randomisation off, and a second extraction must give the same file
+  (runs/extraction_repeat.md). signoff's own extraction keeps the spread; in signoff/pending.
 
 ## Open
 

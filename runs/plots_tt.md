@@ -40,3 +40,21 @@ The linearity plot of sample 1 reads max INL 0.30 and DNL 0.10 LSB from its own 
 plot reads the same 67.86 and 69.84 dBc as the bench. Every figure equals runs/model.md (commit
 f6990f0) and runs/sine_model_tt.md (commit c60d95e). Verdict: sfdr, linearity, model_agreement,
 sine and power met at tt.
+
+## Plots behind the package (commit de964be)
+
+Every plot in doc/ but the layout was redrawn from the records that the CI run of commit de964be left
+in its clone (runs/signoff_ci.md), at tt, behind the package:
+
+```
+R=/tmp/ci/build/signoff/dac/spec
+python3 -m meas.plots glitch $R/glitch/tt/glitch.txt doc/glitch_tt.png --title "extracted array behind the package, tt"
+python3 -m meas.plots step $R/step/tt/step.txt doc/step_tt.png --title "extracted array behind the package, tt"
+python3 -m meas.plots spectrum $R/sine/tt/sine.txt doc/spectrum_tt.png --title "extracted array behind the package, tt"
+python3 -m meas.plots linearity $R/model/tt_sample_1 doc/linearity_tt.png --title "model, tt sample 1"
+```
+
+The plot scripts printed the same figures as the CI run: glitch_pvs 0.1454, settle 3.79 / 3.95 ns,
+sfdr_tran_dbc 68.80 with the model at 66.21 dBc, and for sample 1 max INL 0.33 and DNL 0.15 LSB with
+a yield of 100 % (95th percentiles 0.54 and 0.23 LSB). The step plot shows the error staying outside
+the 0.5 LSB band into the second period after either step.

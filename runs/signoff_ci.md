@@ -231,3 +231,69 @@ glitch 261 to 371 s, glitch_eqf 358 s, step 211 to 311 s.
 The same sign-off of signoff/dac.toml at commit 5172157 (ideal supplies, capacitance-only array) took
 8,355 s of user CPU on this machine (runs/simulation_cost.md). The package and the RC array add
 21.5 %, over the 15 % allowed; in signoff/pending (simulation_cost).
+
+## CI of de964be: stand-in output cells, repeatable array extraction
+
+Commit de964be, cloned into an empty folder and run as CI runs it, with an empty HOME (8 cores). One
+single-thread hand simulation (the supply-order run, runs/supply_order.md) shared the machine
+throughout.
+
+    git clone . /tmp/ci && cd /tmp/ci && HOME=$(mktemp -d) CI=true bash .ci/run
+
+Exit code 0 in 43.1 minutes of wall time (2,587 s, 12,224 s of user CPU). `make extracted` wrote the
+arrays' RC netlists in the fixed folder, its second extraction of dac_array matched the first, and
+the merged netlists were the same files as in /work/main (md5 75142feb extracted, d7a9731e merged).
+132 tests passed. Figures labelled by reading spec/table.md, spec/values.csv and each run's log in
+build/signoff of that clone.
+
+### signoff/dac_array.toml: SIGNOFF PASS
+
+DRC, LVS, pex and the three planted faults as before. 662.5 s user CPU, 206 s wall. The full-scale
+currents equal those of 3addf4e to 0.1 uA (dac_array 3.9895, 3.9999, 4.0164 and 3.9827 mA).
+
+### signoff/dac.toml: SIGNOFF OPEN
+
+15 of 16 spec items met, both faults caught; settle is missed at every corner and stands in
+signoff/pending. 11,298.8 s user CPU (188 minutes), 2,138 s wall.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| glitch | glitch_pvs (pV s) | <= 1.0 | 0.145 | 0.198 | 0.166 | 0.121 |
+| | reverse glitch (pV s) | | 0.133 | 0.177 | 0.146 | 0.114 |
+| | peak_mv / energy_pvs | | 1.43 / 0.207 | 1.68 / 0.302 | 1.36 / 0.256 | 1.20 / 0.159 |
+| | crossing_v / cell_current_min_pct | | 0.111 / 0.61 | 0.055 / 1.14 | 0.083 / 4.35 | 0.187 / 0.15 |
+| glitch_equal_fingers | glitch_pvs, peak_mv, energy_pvs | reported | 0.154, 1.42, 0.205 | | | |
+| settle | settle_ns (up / down) | <= 2.0 | 3.791 / 3.952 (missed) | 3.310 / 3.625 (missed) | 3.922 / 4.000 (missed) | 3.851 / 4.000 (missed) |
+| | pre_edge_lsb | | 66.6 | 48.4 | 37.6 | 58.5 |
+| full_scale | ifs_ma | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.982 |
+| sine | sfdr_tran_dbc (largest spur, MHz) | >= 55 | 68.80 (203.1) | 63.91 (101.6) | 67.80 (203.1) | 69.71 (152.3) |
+| | fs_drift_pct | | 0.028 | 0.002 | 0.002 | 0.027 |
+| power | pa_mw (VDDA and VDDS) | <= 14, tt | 12.04 | 9.89 | 9.97 | 16.49 |
+| model_agreement | sfdr_gap_db (model dBc) | <= 3, tt | 2.59 (66.21) | 3.43 (60.48) | 2.25 (65.55) | 1.38 (71.09) |
+| ramp | err_lsb | <= 0.5, tt | 0.055 | | | |
+| bias_stability | pm_deg, worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 |
+| bias_startup | t_on_us, worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 |
+| sfdr | model sfdr_dbc, samples 1 and 2 | >= 55 (stretch 62) | 65.67, 66.80 | 60.16, 60.62 | 65.14, 66.52 | 71.71, 71.03 |
+| linearity | lin_yield_pct, three samples | >= 95 | 100 | | | |
+| datapath, setup, hold, route, D timing | | | 0, 0.066, 0.112, 0, 0 | | | |
+
+The third model sample at tt read 70.54 dBc; unit sigma 1.19 to 1.39 % at tt, 1.40 to 1.56 % at
+ss_cold, 1.10 to 1.22 % at ss_hot and 1.12 to 1.24 % at ff_hot.
+
+Supply ripple, peak to peak in mV (step bench, full-scale steps / sine bench):
+
+| corner | VDDA to board | VDDS-VSSS | VDDA-VSSA | VDDA-VSSS |
+|---|---|---|---|---|
+| tt | 392 / 121 | 25.5 / 10.5 | 5.5 / 2.6 | 13.2 / 5.1 |
+| ss_cold | 213 / 65 | 20.6 / 8.0 | 4.8 / 1.9 | 12.7 / 4.7 |
+| ss_hot | 163 / 50 | 24.1 / 8.6 | 6.4 / 2.4 | 14.0 / 4.5 |
+| ff_hot | 540 / 170 | 31.7 / 13.2 | 6.9 / 2.9 | 14.5 / 5.6 |
+
+Against 3addf4e, the figures moved by the array's netlist (a new, now repeatable extraction,
+runs/extraction_repeat.md) and by the stand-in output cells (runs/data_source.md). The model gap at
+tt went from 1.59 to 2.59 dB, within its 3 dB; at ss_cold, which no row judges, it is 3.43 dB. The
+equal-finger glitch now reads higher than the multi-finger one (0.154 against 0.145 pV s), the
+reverse of 3addf4e's 0.143 against 0.147. The spread between builds in runs/extraction_repeat.md is
+of the same size as either difference.
+
+Verdict: CI green. signoff/dac_array.toml signed off; signoff/dac.toml open on settling.
