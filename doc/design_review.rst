@@ -474,7 +474,9 @@ cases by hand.
      - CLK is received on VDDS, and with the clock running before VDDS is up the pad back-feeds VDDS.
      - minor
      - The datasheet lists CLK as a VDDS input and asks for VDDS up before the clock starts.
-     - Not run: no bench ramps VDDS apart from VDDA (``signoff/pending``, supply_order).
+     - ``benches/supply_order.sp`` at tt, VDDS after VDDA with the clock running: the output holds its
+       code from VDDS at 0.84 V, but the 0.5 LSB time is not read (``runs/supply_order.md``); the
+       other order and the back-feed are not run (``signoff/pending``, supply_order).
 
 Findings of the package runs
 ----------------------------

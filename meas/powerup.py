@@ -32,10 +32,13 @@ def valid_time(time, v_diff, edges, period, supply_90, band_lsb=0.5, code=FULL_S
     points = 400
     phase = np.arange(points) * period / points
     steady = np.interp(edges[-1] + phase, time, v_diff)
-    lsb = steady.mean() / code
+
+    # v_diff moves by two unit currents a code, from -1023 units at code 0 to +1023 at full scale
+    units = 2 * code - FULL_SCALE
+    lsb = 2 * steady.mean() / units
     if lsb <= 0:
         raise MeasurementError("reversed output polarity: the steady output has the wrong sign")
-    if abs(steady.mean() / (NOMINAL_FS_V * code / FULL_SCALE) - 1) > FS_WINDOW:
+    if abs(steady.mean() / (NOMINAL_FS_V * units / FULL_SCALE) - 1) > FS_WINDOW:
         raise MeasurementError(f"steady output {steady.mean() * 1e3:.2f} mV is not the code's level")
     outside = [k for k, edge in enumerate(edges)
                if np.max(np.abs(np.interp(edge + phase, time, v_diff) - steady)) > band_lsb * lsb]

@@ -7,7 +7,7 @@ from meas.records import MeasurementError
 PERIOD = 2e-9
 STEP = 5e-12
 FS_VOLT = 3.996e-3 * 25.0
-LSB = FS_VOLT / 1023
+LSB = 2 * FS_VOLT / 1023
 SUPPLY_90 = 0.9e-6
 
 
@@ -43,9 +43,9 @@ def valid(time, v_diff):
 def test_exponential_rise_is_valid_where_its_error_reaches_half_an_lsb():
     time = np.arange(0, 3e-6, STEP)
     t_valid, lsb = valid(time, output(time, 1.0e-6, 0.1e-6))
-    # error 1023 e^(-x/tau) falls under 0.5 at x = tau ln(2046) = 0.7624 us, so the first whole
-    # period after 1.7624 us starts at 1.764 us
-    assert t_valid == pytest.approx(1.764e-6 - SUPPLY_90, abs=2.1e-9)
+    # error 511.5 e^(-x/tau) LSB falls under 0.5 at x = tau ln(1023) = 0.6930 us, so the first whole
+    # period after 1.6930 us starts at 1.694 us
+    assert t_valid == pytest.approx(1.694e-6 - SUPPLY_90, abs=2.1e-9)
     assert lsb == pytest.approx(LSB, rel=1e-3)
 
 
@@ -53,7 +53,7 @@ def test_a_slower_rise_reads_later_in_either_order():
     time = np.arange(0, 4e-6, STEP)
     fast, _ = valid(time, output(time, 1.0e-6, 0.1e-6))
     slow, _ = valid(time, output(time, 1.0e-6, 0.2e-6))
-    assert slow - fast == pytest.approx(0.1e-6 * np.log(2046), abs=4.2e-9)
+    assert slow - fast == pytest.approx(0.1e-6 * np.log(1023), abs=4.2e-9)
     assert slow > fast
 
 
@@ -95,7 +95,7 @@ def test_measure_reads_a_record_from_the_supply_edge(tmp_path):
     time = np.arange(0, 3e-6, STEP)
     path = write(tmp_path / "powerup.txt", time, output(time, 1.0e-6, 0.1e-6))
     figures = powerup.measure(path)
-    assert figures["t_valid_us"] == pytest.approx(1.764 - 0.9, abs=2.1e-3)
+    assert figures["t_valid_us"] == pytest.approx(1.694 - 0.9, abs=2.1e-3)
     assert figures["lsb_uv"] == pytest.approx(LSB * 1e6, rel=1e-3)
 
 

@@ -225,6 +225,10 @@ showed them.
   followed the process's address layout. The arrays are now extracted in a fixed folder and
   environment with address randomisation off, and a second extraction must give the same file
   (runs/extraction_repeat.md). signoff's own extraction keeps the spread; in signoff/pending.
+- **Power-up measure's LSB.** meas/powerup.py took the LSB as the full-scale v_diff over 1023, half
+  the 195 uV of one code on the differential output, so its band of 0.5 LSB was 0.25 LSB. Its tests shared
+  the mistake. The first record it read, the supply-order run, showed it; the LSB is now two unit
+  currents across the load and the tests expect the times of that LSB (runs/supply_order.md).
 
 ## Open
 

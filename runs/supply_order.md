@@ -1,0 +1,36 @@
+# Supply order: VDDS after VDDA with the clock running
+
+benches/supply_order.sp holds VDDA, VDDD, the reference and the clock's board supply up from the
+start, so the bias chain is up in the operating point, and ramps VDDS from 0 over 1 us after 100 ns
+(90 % at 1.0 us) while CLK runs, behind the package, with no .ic. The datapath leaves reset into code
+1023. One run at tt on a copy of the tree between commits 2925018 and de964be (the circuit of both,
+the array netlist of /work/main's own build before the extraction was made repeatable):
+
+    signoff sim signoff/dac.toml supply_order --corner tt
+
+6,516 s of user CPU for the 2 us record. The output against its last period at the same clock phase,
+in LSB of 195 uV, largest over each period:
+
+| time | VDDS - VSSS | v_diff, mean | largest deviation |
+|---|---|---|---|
+| 0.05 us | 0.00 V | -0.06 mV | 540 |
+| 0.40 us | 0.36 V | 12.6 mV | 473 |
+| 0.60 us | 0.60 V | 0.10 mV | 539 |
+| 0.80 us | 0.84 V | 99.73 mV | 27.5 |
+| 1.00 us | 1.08 V | 99.73 mV | 27.5 |
+| 1.10 us | 1.20 V | 99.74 mV | 0.73 |
+| 1.20 to 2.0 us | 1.20 V | 99.69 mV | 0.0 to 0.86 |
+
+The registers take the code once VDDS passes about 0.8 V, and the output holds the full-scale level
+from then on, so VDDS coming last does no harm to the array or the bias chain. Nothing back-feeds
+VDDS from CLK here, because the netlist has no pad or ESD diodes and CLK meets only gates.
+
+meas/powerup.py (with its LSB corrected, doc/failures.md) fails the record: "the output does not
+stay within the band before the record ends". After 1.2 us single periods still read 0.51 to 0.86
+LSB off the last one, scattered up to 1.855 us, with no trend. The deck's 200 ps maximum step, taken
+from the power-up deck for its cost, samples the 25 LSB clock feedthrough too coarsely to compare
+periods to half an LSB; the step bench uses 20 ps.
+
+Verdict: missed as a measured figure. The output is at its code within about 0.1 us of VDDS reaching
+90 %, read from the table, but the 0.5 LSB time is not measured. It stays in signoff/pending
+(supply_order); the other order, VDDS before VDDA, needs the bias chain's start-up and was not run.
