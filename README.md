@@ -94,13 +94,16 @@ strap, 2.770 mA) and a PMOS turn-around of 1:1.05 fail the array's full-scale ro
 `signoff/dac.toml` a binary source of seven units in place of eight fails the model's linearity row,
 and a column thermometer off by one fails the datapath row.
 
-`signoff/pending` lists what is measured and not met. Behind the package the bounce of the
-registers' and clock driver's supply reaches the outputs through the switch gates, and settling reads
-3.6 to 4.0 ns against 2.0 ns; the output also moves 30 to 68 LSB before the switching edge. The cell
-register and clock driver miss their plan budgets, the power-up run of the whole macro is built but
-not run (about 11 CPU hours a corner), the supply order is not shown by a run, and the whole
-sign-off costs 169 CPU minutes against 120, 21.5 % more than with ideal supplies
-(`runs/simulation_cost.md`). `doc/design_review.rst` keeps the review findings and what covers
+`signoff/pending` lists what is measured and not met. Behind the package the full-scale step's
+switch-gate charge shifts the registers' supply, and with it the switch gates and the CK delay under
+the clock feedthrough, and the switching rings the die against the board, so settling reads 3.6 to
+4.0 ns against 2.0 ns (`runs/settle_package.md`); the output also moves 38 to 67 LSB before the
+switching edge. The cell register and clock driver miss their plan budgets, the power-up run of the
+whole macro is built but not run (about 11 CPU hours a corner), the supply-order run (VDDS last) is
+recorded but its 0.5 LSB time is not readable at its time step, signoff's own extraction does not
+repeat from run to run (`runs/extraction_repeat.md`), and the whole sign-off costs 188 CPU minutes
+against 120, 23.0 % more than commit 5172157 on the same machine (`runs/simulation_cost.md`).
+`doc/design_review.rst` keeps the review findings and what covers
 each, and `doc/failures.md` the design failures met.
 
 ## Commands

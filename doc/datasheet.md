@@ -48,7 +48,7 @@ cascodes and switch fingers beside the output lines.
 The macro holds its own decoupling in three banks of MOS capacitors (VDDS-VSSS, VDDA-VSSA and
 VDDA-VSSS), 807 pF bare and 2.41 nF behind damping resistors, about 0.31 mm^2 to be drawn beside the
 array (`runs/decoupling_sizing.md`). VDDS must be up before the clock starts, because CLK is received on
-VDDS. That order is stated, not yet shown by a run.
+VDDS. That order is stated; a run with VDDS last is recorded (`runs/supply_order.md`).
 
 ## Operating conditions
 
@@ -221,15 +221,15 @@ aims of the plan.
 
 | Item | Aim | Best figure | Record |
 |---|---|---|---|
-| Full-scale settling behind the package | 2.0 ns | 3.625 ns at ss_cold | `runs/signoff_ci.md`, `runs/decoupling_sizing.md` |
-| Output movement before the switching edge | 0.5 LSB | 29.7 LSB at ss_hot behind the package (1.24 LSB with ideal supplies) | `runs/signoff_ci.md`, `runs/latch_step.md` |
+| Full-scale settling behind the package | 2.0 ns | 3.625 ns at ss_cold; 1.68 / 2.14 ns at tt in a hand run with resistive VDDS feeds | `runs/signoff_ci.md`, `runs/settle_package.md` |
+| Output movement before the switching edge | 0.5 LSB | 37.6 LSB at ss_hot behind the package (1.13 LSB at tt with ideal supplies) | `runs/signoff_ci.md`, `runs/data_source.md` |
 | Cell register setup | 100 ps | 150 ps at tt, 200 ps at ss_hot | `runs/latch_timing.md` |
 | CK to switch crossing | 150 ps at ss_hot | 308 ps at ss_hot | `runs/latch_timing.md` |
 | CK to CKB skew | 10 ps | -13 ps at ss_cold, -15 ps at ss_hot | `runs/clkdrv_skew.md` |
 | Clock driver power | 0.9 mW at tt | 2.26 mW at tt | `runs/clkdrv_skew.md` |
 | Power-up of the whole macro | a recorded run at tt and ss_cold | not run, about 11 CPU hours a corner | `runs/powerup.md` |
-| Supply order (VDDS before the clock) | a recorded run | not run | `doc/design_review.rst`, P6 |
-| CPU time of the whole sign-off | 120 minutes, at most 15 % over the ideal-supply sign-off, CI within 30 minutes on 8 cores | 169 minutes, 21.5 % over, CI 37 minutes | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
+| Supply order (VDDS before the clock) | a recorded run | VDDS last at tt: at its code from VDDS at 0.84 V, 0.5 LSB time not read | `runs/supply_order.md` |
+| CPU time of the whole sign-off | 120 minutes, at most 15 % over the ideal-supply sign-off, CI within 30 minutes on 8 cores | 188 minutes, 23.0 % over, CI 43 minutes | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
 
 The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch and
 SFDR rows with them at every corner. The stretch goals are a glitch of 0.5 pV s, met at

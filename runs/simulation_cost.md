@@ -225,3 +225,24 @@ kept it cost 132 % (runs/array_grid.md), which is why the stars were made.
 
 Verdict: missed. The wall time of CI fell to 37 minutes (from 38 to 42), because this run had the
 machine to itself. The row stays in signoff/pending (simulation_cost).
+
+## Stand-in output cells and the repeatable extraction (commit de964be)
+
+Baseline measured again on this machine: commit 5172157 in a clean clone, `make build`, then
+
+    /usr/bin/time signoff run signoff/dac.toml
+
+SIGNOFF PASS, 9,184 s of user CPU (153 minutes), 1,710 s wall. The supply-order hand run
+(runs/supply_order.md) shared the machine for all but the last few minutes, as it did for the CI run
+of de964be.
+
+The CI run of de964be (runs/signoff_ci.md): 11,299 s of user CPU for signoff/dac.toml (188 minutes),
+23.0 % more than the baseline against the 15 % allowed, and 43.1 minutes of wall time for the whole
+CI. The stand-in for the datapath's output cells takes 15 to 21 % off a glitch or step run at tt in
+pairs run side by side (runs/data_source.md), but the whole sign-off did not fall with it: against
+3addf4e's 10,151 s on the machine of that record, with its own baseline of 8,355 s, the growth is
+about the same (21.5 % then). The runs of this section were not repeated alone, and the array
+netlist differs from that of 3addf4e (runs/extraction_repeat.md), so which part of the whole run
+took the saving back is not known.
+
+Verdict: missed. It stays in signoff/pending (simulation_cost).
