@@ -250,4 +250,6 @@ showed them.
   clock edges are most of it; a 50 ps maximum step saved 10 % of the sine. A draft register of 16
   MOS cut the load time an iteration by 19 % but took 11 % more iterations, so a whole-DAC run took
   no less time. CI cannot go below the longest sine run, the fault runs and the other CI steps,
-  about 34 minutes on this machine. Seven attempts are in runs/simulation_cost.md. In signoff/pending.
+  about 34 minutes on this machine. Seven attempts are in runs/simulation_cost.md. Behind the
+  package the whole sign-off of de964be took 188 CPU minutes, 23.0 % more than 5172157 on the same machine, although the stand-in for the datapath's output cells takes 15 to 21 %
+  off a glitch or step run (runs/simulation_cost.md, runs/data_source.md). In signoff/pending.
