@@ -297,3 +297,11 @@ reverse of 3addf4e's 0.143 against 0.147. The spread between builds in runs/extr
 of the same size as either difference.
 
 Verdict: CI green. signoff/dac_array.toml signed off; signoff/dac.toml open on settling.
+
+## CI of cb6c320
+
+Commit cb6c320 (the power-up measure's LSB fixed), cloned and run as above with the machine to
+itself: exit code 0, 2259.58 wall for the whole CI, 132 tests passed. signoff/dac_array.toml SIGNOFF PASS
+(504.0 s user CPU); signoff/dac.toml SIGNOFF OPEN on settle alone, as for de964be, with 10,125.6 s
+of user CPU (169 minutes) in 1,937 s wall. No bench or cell changed from de964be, so its figures are
+those above. Verdict: CI green.

@@ -246,3 +246,8 @@ netlist differs from that of 3addf4e (runs/extraction_repeat.md), so which part 
 took the saving back is not known.
 
 Verdict: missed. It stays in signoff/pending (simulation_cost).
+
+The CI run of cb6c320 (the same benches and cells as de964be), alone on the machine, took 10,126 s of
+user CPU for signoff/dac.toml, 10.3 % more than the baseline's 9,184 s, but the baseline shared the
+machine with one hand simulation and this run did not, so the two are not measured alike; the
+comparison of equal conditions is de964be's 23.0 %. The row stays in signoff/pending.
