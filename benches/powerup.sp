@@ -14,15 +14,34 @@ VCLKSUPPLY clk_supply 0 pwl(0 0 1u {vdd})
 .model stimulus d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/powerup.vvp"] delay={tcq}
 
 * The bias chain takes up to 7.2 us to start at the slow corner (startup bench), and the measure wants
-* the output settled over the last 0.5 us of the record.
+* the output settled over the last 0.5 us of the record. The 20 ps maximum step is the step bench's:
+* at 200 ps single periods of a settled output read up to 0.86 LSB apart (runs/supply_order.md). The
+* record is written every 0.5 us as well as at the end, so that a run stopped before its end
+* leaves what it reached.
 .control
 save v(ioutp) v(ioutn) v(clk) v(fsadj)
-tran 50p 10u 0 200p
+set wr_singlescale
+set wr_vecnames
+let part = 1
+let part_end = 0.5u
+stop when time > $&part_end
+tran 5p 10u 0 20p
+while part < 20
+  let v_diff = v(ioutp) - v(ioutn)
+  let v_clk = v(clk)
+  let v_fsadj = v(fsadj)
+  wrdata powerup.txt v_diff v_clk v_fsadj
+  delete all
+  let part = part + 1
+  if part < 20
+    let part_end = part * 0.5u
+    stop when time > $&part_end
+  end
+  resume
+end
 let v_diff = v(ioutp) - v(ioutn)
 let v_clk = v(clk)
 let v_fsadj = v(fsadj)
-set wr_singlescale
-set wr_vecnames
 wrdata powerup.txt v_diff v_clk v_fsadj
 .endc
 .end

@@ -14,14 +14,32 @@ VCLKSUPPLY clk_supply 0 {vdd}
 .include cells/dac_top.sp
 .model stimulus d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/powerup.vvp"] delay={tcq}
 
+* The 20 ps maximum step is the step bench's: at 200 ps single periods of the settled output read up
+* to 0.86 LSB apart (runs/supply_order.md). The record is also written every 0.5 us.
 .control
 save v(ioutp) v(ioutn) v(clk) v(vdds) v(vsss)
-tran 50p 2u 0 200p
+set wr_singlescale
+set wr_vecnames
+let part = 1
+let part_end = 0.5u
+stop when time > $&part_end
+tran 5p 2u 0 20p
+while part < 4
+  let v_diff = v(ioutp) - v(ioutn)
+  let v_clk = v(clk)
+  let v_vdds = v(vdds) - v(vsss)
+  wrdata supply_order.txt v_diff v_clk v_vdds
+  delete all
+  let part = part + 1
+  if part < 4
+    let part_end = part * 0.5u
+    stop when time > $&part_end
+  end
+  resume
+end
 let v_diff = v(ioutp) - v(ioutn)
 let v_clk = v(clk)
 let v_vdds = v(vdds) - v(vsss)
-set wr_singlescale
-set wr_vecnames
 wrdata supply_order.txt v_diff v_clk v_vdds
 .endc
 .end
