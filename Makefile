@@ -9,7 +9,7 @@ COSIM := $(PATTERNS:%=build/cosim/%.vvp)
 EQF := build/eqf/dac_core_eqf.sp
 RTL := rtl/dac_datapath.sv benches/dac_cosim.sv
 
-.PHONY: all build layout extracted test check signoff sine logic flow clean
+.PHONY: all build layout extracted extract-in-fixed-folder test check signoff sine logic flow clean
 .SECONDARY: $(PATTERNS:%=build/cosim/%.hex)
 
 all: build
@@ -57,7 +57,18 @@ EXTRACT_DIR := /tmp/lesser-spur-extract
 EXTRACT := cd $(EXTRACT_DIR) && env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(EXTRACT_DIR) PDK_ROOT=$(PDK_ROOT) \
 	setarch $(shell uname -m) -R signoff extract signoff/dac_array.toml
 
+# The folder is one for the whole machine, so two checkouts that build at once take turns at it.
 $(MERGED) &: $(LAYOUT) layout/merge_fingers.py layout/compare_merged.py
+	flock $(EXTRACT_DIR).lock $(MAKE) --no-print-directory extract-in-fixed-folder
+	for cell in $(ARRAYS); do \
+		$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$$cell.spice build/gds/$$cell.gds \
+			build/merged/$$cell.tmp --schematic build/schematic/$$cell.sp || exit 1; \
+		$(PYTHON_EXE) layout/compare_merged.py build/merged/$$cell.tmp build/schematic/$$cell.sp $$cell \
+			--setup $(NETGEN_SETUP) --log build/merged/$$cell.netgen || exit 1; \
+		mv build/merged/$$cell.tmp build/merged/$$cell.spice; \
+	done
+
+extract-in-fixed-folder: $(LAYOUT)
 	rm -rf $(EXTRACT_DIR)
 	mkdir -p $(EXTRACT_DIR)/signoff $(EXTRACT_DIR)/build/gds $(EXTRACT_DIR)/build/schematic build/extracted
 	cp signoff/dac_array.toml signoff/dac_array.limits.toml $(EXTRACT_DIR)/signoff/
@@ -68,13 +79,6 @@ $(MERGED) &: $(LAYOUT) layout/merge_fingers.py layout/compare_merged.py
 	cmp $(EXTRACT_DIR)/build/repeat/dac_array.spice $(EXTRACT_DIR)/build/extracted/dac_array.spice || \
 		{ echo "extraction of dac_array does not repeat"; exit 1; }
 	cp $(ARRAYS:%=$(EXTRACT_DIR)/build/extracted/%.spice) build/extracted/
-	for cell in $(ARRAYS); do \
-		$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$$cell.spice build/gds/$$cell.gds \
-			build/merged/$$cell.tmp --schematic build/schematic/$$cell.sp || exit 1; \
-		$(PYTHON_EXE) layout/compare_merged.py build/merged/$$cell.tmp build/schematic/$$cell.sp $$cell \
-			--setup $(NETGEN_SETUP) --log build/merged/$$cell.netgen || exit 1; \
-		mv build/merged/$$cell.tmp build/merged/$$cell.spice; \
-	done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,12 +1,17 @@
 * powerup: the whole macro behind its package from supplies ramping over 1 us, clock running, no .ic
 .param tper=2n
 
-* board supplies and reference, 0 to their final value in 1 us, so every supply reaches 90 % at 0.9 us
+* the macro's board supplies and the reference, 0 to their final value in 1 us, so every supply reaches
+* 90 % at 0.9 us
 VDDA vdda_board 0 pwl(0 0 1u {vdd})
 VDDS vdds_board 0 pwl(0 0 1u {vdd})
 VDDD vddd 0 pwl(0 0 1u {vddd})
 VREF vref_src 0 pwl(0 0 1u 0.6)
-VCLKSUPPLY clk_supply 0 pwl(0 0 1u {vdd})
+
+* The clock runs from the start: its driver on the board, the kit buffer of the package file, is
+* already supplied. With that supply ramping too, the buffer's full-swing input at 0.13 V of supply
+* stopped the run at 131 ns (timestep too small on its supply's branch).
+VCLKSUPPLY clk_supply 0 {vdd}
 
 .include benches/dac_package.inc
 .include cells/dac_core.sp
