@@ -100,14 +100,19 @@ def peak_and_energy(time, v_diff, edge, period, t_pd):
     return height, 0.5 * height * impulse, impulse
 
 
-# finger currents of unary cell 31: P side turning on, N side turning off, short finger first
+# finger currents of unary cell 31, which turns on at 511 to 512: P side turning on, N side turning
+# off, short finger first; and of the 1 LSB cell (binary cell 63), which turns off there
 FINGERS = ("i_pa", "i_pb", "i_na", "i_nb")
+LSB_FINGERS = ("i_lsb_pa", "i_lsb_pb", "i_lsb_na", "i_lsb_nb")
 
 
-def least_current(fingers, edge_up, edge_down, period):
-    """Least summed finger current through both mid-code transitions, in % of the steady current."""
+def least_current(fingers, names, edge_up, edge_down, period):
+    """Least summed switch current of one cell through both mid-code transitions, in % of its steady
+    current. Each transition must move the P side's share by more than half the cell's current within
+    the period after its edge, and have finished by the end of that period, or there is no figure."""
     time = fingers["time"]
-    total = sum(fingers[name] for name in FINGERS)
+    p_side = fingers[names[0]] + fingers[names[1]]
+    total = p_side + fingers[names[2]] + fingers[names[3]]
     steady = mean_over(time, total, edge_up + 2 * period, edge_up + 4 * period)
     if abs(steady) < 1e-9:
         raise MeasurementError("the switching cell carries no current")
@@ -116,8 +121,30 @@ def least_current(fingers, edge_up, edge_down, period):
         inside = (time >= edge) & (time <= edge + period)
         if not np.any(inside):
             raise MeasurementError("the finger record does not hold the transitions")
+        before = mean_over(time, p_side, edge - 0.5 * period, edge)
+        end = mean_over(time, p_side, edge + 0.75 * period, edge + period)
+        later = mean_over(time, p_side, edge + 2 * period, edge + 3 * period)
+        if abs(end - before) < 0.5 * abs(steady):
+            raise MeasurementError(f"the cell does not switch in the period after the edge at "
+                                   f"{edge * 1e9:.3f} ns")
+        if abs(later - end) > 0.1 * abs(steady):
+            raise MeasurementError(f"the cell's switching after the edge at {edge * 1e9:.3f} ns has not "
+                                   f"finished within the period")
         least.append(float(np.min(total[inside] / steady)))
     return 100 * min(least)
+
+
+def common_node_dip(time, v_com, edges, period):
+    """Largest fall of a cell's common node below its level in the period before each edge, within the
+    period after it, in V."""
+    dips = []
+    for edge in edges:
+        inside = (time >= edge) & (time <= edge + period)
+        if not np.any(inside):
+            raise MeasurementError("the record does not hold the transitions of the common node")
+        level = mean_over(time, v_com, edge - period, edge)
+        dips.append(level - float(np.min(v_com[inside])))
+    return max(dips)
 
 
 def measure(path, fingers_path=None):
@@ -184,16 +211,23 @@ def measure(path, fingers_path=None):
         figures["cascode_vsd_min_v"] = float(np.min(record["v_src"][inside] - record["v_com"][inside]))
     if all(name in record for name in rails):
         figures.update(supply.ripple(record, *run))
+    if "v_com" in record:
+        figures["com_dip_mv"] = 1e3 * common_node_dip(time, record["v_com"], (edge_of(mid_up), edge_of(mid_down)),
+                                                      period)
     if all(name in record for name in GATES):
         figures["crossing_v"] = crossing_voltage(time, record["v_gp"], record["v_gn"], edge_of(mid_up), period)
     if fingers_path:
-        fingers = read_record(fingers_path, list(FINGERS))
+        fingers = read_record(fingers_path, [*FINGERS, *LSB_FINGERS, "v_com_lsb"])
         times = finger_times(fingers["time"], [fingers[name] for name in FINGERS], edge_of(mid_up), period)
         for name, value in zip(FINGERS, times):
             figures[f"{name}_half_ps"] = value * 1e12
         figures["stagger_on_ps"] = (times[1] - times[0]) * 1e12
         figures["stagger_off_ps"] = (times[3] - times[2]) * 1e12
-        figures["cell_current_min_pct"] = least_current(fingers, edge_of(mid_up), edge_of(mid_down), period)
+        transitions = (edge_of(mid_up), edge_of(mid_down))
+        figures["cell_current_min_pct"] = least_current(fingers, FINGERS, *transitions, period)
+        figures["lsb_cell_current_min_pct"] = least_current(fingers, LSB_FINGERS, *transitions, period)
+        figures["lsb_com_dip_mv"] = 1e3 * common_node_dip(fingers["time"], fingers["v_com_lsb"], transitions,
+                                                          period)
     return figures
 
 

@@ -135,7 +135,7 @@ def plot_step(record_path, title):
     down = patterns.first_index(patterns.STEP, 0, up)
     for axis, index, name in ((axes[0], up, "up"), (axes[1], down, "down")):
         edge = edges[patterns.switch_edge(index)]
-        start, end, lsb, _ = settle.settling(time, v_diff, edge, period)
+        start, end, lsb, _, _ = settle.settling(time, v_diff, edge, period)
         window = (time >= edge - 0.5e-9) & (time <= edge + 3 * period)
         final = np.interp(edge + (settle.HOLD - 1) * period + (time[window] - edge) % period, time, v_diff)
         axis.plot((time[window] - edge) * 1e9, (v_diff[window] - final) / abs(lsb), linewidth=1)

@@ -15,8 +15,9 @@ HOLD = patterns.HOLD
 
 
 def settling(time, v_diff, edge, period, codes=patterns.FULL_SCALE, band_lsb=0.5):
-    """Start and end of the transition launched at `edge`, in s, the signed LSB, and the largest
-    deviation from the initial code's waveform in the period that ends at the edge, in LSB.
+    """Start and end of the transition launched at `edge`, in s, the signed LSB, the largest deviation
+    from the initial code's waveform in the period that ends at the edge, in LSB, and that deviation's
+    net area over the period, in V s.
 
     p_i and p_f are the last periods before and after the step in which the code is held both at the
     switches and at the register input: the period before the one that ends at the edge, and the fifth
@@ -37,6 +38,7 @@ def settling(time, v_diff, edge, period, codes=patterns.FULL_SCALE, band_lsb=0.5
         raise MeasurementError("no transition at the edge")
     before = np.interp(edge - period + phase, time, v_diff)
     early = float(np.max(np.abs(before - initial))) / lsb
+    early_area = float(np.sum(before - initial)) * step
     grid = np.arange(2 * points) * step
     v = np.interp(edge + grid, time, v_diff)
     reference_initial = np.tile(initial, 2)[: len(grid)]
@@ -46,7 +48,7 @@ def settling(time, v_diff, edge, period, codes=patterns.FULL_SCALE, band_lsb=0.5
         raise MeasurementError("the output never leaves the initial code's waveform")
     outside = np.nonzero(np.abs(v - reference_final) > band_lsb * lsb)[0]
     end = grid[outside[-1]] + step if len(outside) else grid[left[0]]
-    return edge + grid[left[0]], edge + end, signed_lsb, early
+    return edge + grid[left[0]], edge + end, signed_lsb, early, early_area
 
 
 def measure(path):
@@ -62,14 +64,17 @@ def measure(path):
         number = patterns.switch_edge(index)
         if number >= len(edges):
             raise MeasurementError(f"{path}: the record ends before clock edge {number}")
-        start, end, lsb, early = settling(time, v_diff, edges[number], period)
+        start, end, lsb, early, early_area = settling(time, v_diff, edges[number], period)
         if lsb * sign < 0:
             raise MeasurementError(f"{path}: reversed output polarity on the full-scale step {name}")
         figures[f"settle_{name}_ns"] = (end - start) * 1e9
         figures[f"start_{name}_ps"] = (start - edges[number]) * 1e12
         figures[f"pre_edge_{name}_lsb"] = early
+        figures[f"pre_edge_{name}_area_pvs"] = early_area * 1e12
     figures["settle_ns"] = max(figures["settle_up_ns"], figures["settle_down_ns"])
     figures["pre_edge_lsb"] = max(figures["pre_edge_up_lsb"], figures["pre_edge_down_lsb"])
+    figures["pre_edge_area_pvs"] = max(abs(figures["pre_edge_up_area_pvs"]),
+                                       abs(figures["pre_edge_down_area_pvs"]))
 
     # full scale: both outputs in the last held period of code 1023
     edge = edges[patterns.switch_edge(up)]

@@ -67,15 +67,19 @@ def span(pattern):
 
 # settling
 
-def step_record(path, sign=1.0, early_lsb=0.0, **options):
+def step_record(path, sign=1.0, early_lsb=0.0, doublet=False, **options):
+    """early_lsb: one deviation for both steps, or (up, down); doublet: the deviation's second half has
+    the opposite sign, so its net area is zero."""
     time = span(patterns.STEP)
     v = sign * dac_output(time, patterns.STEP, **options) + feedthrough(time)
-    if early_lsb:
-        # the period before each step's edge moves early, as a register passing its input would
-        up = patterns.first_index(patterns.STEP, patterns.FULL_SCALE)
-        for index in (up, patterns.first_index(patterns.STEP, 0, up)):
-            edge = edge_time(index)
-            v = v + np.where((time >= edge - PERIOD) & (time < edge - 20e-12), early_lsb * LSB, 0.0)
+    early = early_lsb if isinstance(early_lsb, tuple) else (early_lsb, early_lsb)
+    # the period before each step's edge moves early, as a register passing its input would
+    up = patterns.first_index(patterns.STEP, patterns.FULL_SCALE)
+    for index, height in zip((up, patterns.first_index(patterns.STEP, 0, up)), early):
+        edge = edge_time(index)
+        inside = (time >= edge - PERIOD) & (time < edge - 20e-12)
+        shape = np.where(time < edge - PERIOD / 2 - 10e-12, 1.0, -1.0) if doublet else 1.0
+        v = v + np.where(inside, height * LSB * shape, 0.0)
     outp = 0.5 * FS_VOLT * 1.0 + 0.5 * v
     outn = 0.5 * FS_VOLT * 1.0 - 0.5 * v
     return write_record(path, {"time": time, "v_diff": v, "v_clk": clock(time), "v_outp": outp, "v_outn": outn,
@@ -109,6 +113,29 @@ def test_settling_counts_from_the_real_departure_not_the_edge(tmp_path):
     assert figures["start_down_ps"] == pytest.approx(400, abs=2)
     assert figures["settle_ns"] == pytest.approx(0.476, abs=0.01)
     assert figures["pre_edge_lsb"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_pre_edge_area_of_a_held_deviation(tmp_path):
+    figures = settle.measure(step_record(tmp_path / "step.txt", early_lsb=3.0))
+    # 3 LSB over the 1.98 ns before the edge
+    area = 3.0 * LSB * (PERIOD - 20e-12) * 1e12
+    assert figures["pre_edge_up_area_pvs"] == pytest.approx(area, rel=0.01)
+    assert figures["pre_edge_down_area_pvs"] == pytest.approx(area, rel=0.01)
+    assert figures["pre_edge_area_pvs"] == pytest.approx(area, rel=0.01)
+
+
+def test_pre_edge_doublet_has_a_peak_and_no_net_area(tmp_path):
+    figures = settle.measure(step_record(tmp_path / "step.txt", early_lsb=3.0, doublet=True))
+    assert figures["pre_edge_lsb"] == pytest.approx(3.0, abs=0.05)
+    assert abs(figures["pre_edge_area_pvs"]) < 0.01 * 3.0 * LSB * PERIOD * 1e12
+
+
+def test_pre_edge_area_is_the_larger_magnitude_in_either_order(tmp_path):
+    area = 4.0 * LSB * (PERIOD - 20e-12) * 1e12
+    for early in ((-4.0, 1.0), (1.0, -4.0)):
+        figures = settle.measure(step_record(tmp_path / "step.txt", early_lsb=early))
+        assert figures["pre_edge_area_pvs"] == pytest.approx(area, rel=0.01)
+        assert figures["pre_edge_lsb"] == pytest.approx(4.0, abs=0.05)
 
 
 def test_reversed_step_polarity_fails(tmp_path):
@@ -208,14 +235,38 @@ def test_peak_is_the_larger_of_two_unequal_pulses_in_either_order(tmp_path):
         assert figures["peak_mv"] == pytest.approx(3.0, abs=0.03)
 
 
+def mid_code_edges():
+    up_index = patterns.first_index(patterns.GLITCH, 512, patterns.first_index(patterns.GLITCH, 1023))
+    return edge_time(up_index), edge_time(patterns.first_index(patterns.GLITCH, 511, up_index))
+
+
+def sigmoid(time, at):
+    return 1 / (1 + np.exp(np.clip(-(time - at) / 10e-12, -50, 50)))
+
+
+def lsb_cell_columns(time, gap_up=0.0, gap_down=0.0, dips_mv=(20.0, 20.0)):
+    """The 1 LSB cell, turning off at 511 to 512 and on again at 512 to 511: the side turning on lags
+    the side turning off by the given gaps. Its common node dips by the given depths, 100 ps wide."""
+    up, down = mid_code_edges()
+    on_n = sigmoid(time, up + 0.3e-9 + gap_up) * (1 - sigmoid(time, down + 0.3e-9))
+    on_p = (1 - sigmoid(time, up + 0.3e-9)) + sigmoid(time, down + 0.3e-9 + gap_down)
+    com = 0.45 - 1e-3 * (triangle(time, up + 0.25e-9, dips_mv[0], 0.1e-9)
+                         + triangle(time, down + 0.25e-9, dips_mv[1], 0.1e-9))
+    half = 62.5e-6 / 16 / 2
+    return {"i_lsb_pa": half * on_p, "i_lsb_pb": half * on_p, "i_lsb_na": half * on_n,
+            "i_lsb_nb": half * on_n, "v_com_lsb": com}
+
+
 def finger_record(path, half_times, time=None):
-    """Cell 31's four finger currents as 10 ps sigmoids, half way at the given times after its edge."""
+    """Cell 31's four finger currents as 10 ps sigmoids, half way at the given times after the 511 to
+    512 edge and all at 0.3 ns after the 512 to 511 edge, with the 1 LSB cell."""
     time = span(patterns.GLITCH) if time is None else time
-    edge = mid_code_edge()
+    up, down = mid_code_edges()
     columns = {"time": time}
     for name, rising, half in zip(glitch.FINGERS, (True, True, False, False), half_times):
-        shape = 1 / (1 + np.exp(np.clip(-(time - edge - half) / 10e-12, -50, 50)))
+        shape = sigmoid(time, up + half) * (1 - sigmoid(time, down + 0.3e-9))
         columns[name] = 31e-6 * (shape if rising else 1 - shape)
+    columns.update(lsb_cell_columns(time))
     return write_record(path, columns)
 
 
@@ -464,21 +515,16 @@ def test_linearity_plot_reads_a_model_run_folder(tmp_path, capsys):
     assert plots.main(["linearity", str(tmp_path), str(tmp_path / "linearity.png")]) == 1
 
 
-def two_edge_fingers(path, gap_up, gap_down):
-    """Cell 31 turning on at 511 to 512 and off again at 512 to 511; the side turning on lags the side
-    turning off by the given gap, so the summed current dips half way."""
+def two_edge_fingers(path, gap_up, gap_down, lsb_gaps=(0.0, 0.0), lsb_dips_mv=(20.0, 20.0), back=True):
+    """Cell 31 turning on at 511 to 512 and off again at 512 to 511 (unless back is False); the side
+    turning on lags the side turning off by the given gap, so the summed current dips half way."""
     time = span(patterns.GLITCH)
-    up = mid_code_edge()
-    up_index = patterns.first_index(patterns.GLITCH, 512, patterns.first_index(patterns.GLITCH, 1023))
-    down = edge_time(patterns.first_index(patterns.GLITCH, 511, up_index))
-
-    def sigmoid(at):
-        return 1 / (1 + np.exp(np.clip(-(time - at) / 10e-12, -50, 50)))
-
-    on_p = sigmoid(up + 0.3e-9 + gap_up) * (1 - sigmoid(down + 0.3e-9))
-    on_n = (1 - sigmoid(up + 0.3e-9)) + sigmoid(down + 0.3e-9 + gap_down)
+    up, down = mid_code_edges()
+    on_p = sigmoid(time, up + 0.3e-9 + gap_up) * ((1 - sigmoid(time, down + 0.3e-9)) if back else 1)
+    on_n = (1 - sigmoid(time, up + 0.3e-9)) + (sigmoid(time, down + 0.3e-9 + gap_down) if back else 0)
     columns = {"time": time, "i_pa": 31e-6 * on_p, "i_pb": 31e-6 * on_p, "i_na": 31e-6 * on_n,
                "i_nb": 31e-6 * on_n}
+    columns.update(lsb_cell_columns(time, *lsb_gaps, dips_mv=lsb_dips_mv))
     return write_record(path, columns)
 
 
@@ -494,6 +540,52 @@ def test_overlapping_fingers_keep_the_cell_current(tmp_path):
     fingers = two_edge_fingers(tmp_path / "f.txt", 0.0, 0.0)
     figures = glitch.measure(glitch_record(tmp_path / "g.txt"), fingers)
     assert figures["cell_current_min_pct"] == pytest.approx(100, abs=0.5)
+
+
+def test_least_lsb_cell_current_is_the_deeper_dip_in_either_order(tmp_path):
+    for gaps in ((100e-12, 40e-12), (40e-12, 100e-12)):
+        fingers = two_edge_fingers(tmp_path / "f.txt", 0.0, 0.0, lsb_gaps=gaps)
+        figures = glitch.measure(glitch_record(tmp_path / "g.txt"), fingers)
+        assert figures["lsb_cell_current_min_pct"] == pytest.approx(1.34, abs=0.02)
+        assert figures["cell_current_min_pct"] == pytest.approx(100, abs=0.5)
+
+
+def test_a_cell_that_does_not_switch_back_fails(tmp_path):
+    fingers = two_edge_fingers(tmp_path / "f.txt", 40e-12, 40e-12, back=False)
+    with pytest.raises(MeasurementError, match="does not switch"):
+        glitch.measure(glitch_record(tmp_path / "g.txt"), fingers)
+
+
+def test_a_cell_switching_late_fails(tmp_path):
+    # the 1 LSB cell's transitions moved late, to 1.9 ns and 2.3 ns after their edges
+    for delay in (0.8 * PERIOD, PERIOD):
+        path = two_edge_fingers(tmp_path / "f.txt", 0.0, 0.0)
+        columns = read_record(path, [*glitch.FINGERS, *glitch.LSB_FINGERS, "v_com_lsb"])
+        time = columns["time"]
+        for name in glitch.LSB_FINGERS:
+            columns[name] = np.interp(time - delay, time, columns[name])
+        fingers = write_record(tmp_path / "late.txt", columns)
+        with pytest.raises(MeasurementError, match="does not switch|has not finished"):
+            glitch.measure(glitch_record(tmp_path / "g.txt"), fingers)
+
+
+def test_lsb_common_node_dip_is_the_deeper_in_either_order(tmp_path):
+    for dips in ((30.0, 50.0), (50.0, 30.0)):
+        fingers = two_edge_fingers(tmp_path / "f.txt", 0.0, 0.0, lsb_dips_mv=dips)
+        figures = glitch.measure(glitch_record(tmp_path / "g.txt"), fingers)
+        assert figures["lsb_com_dip_mv"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_common_node_dip_is_the_deeper_in_either_order(tmp_path):
+    up, down = mid_code_edges()
+    for dips in ((0.03, 0.18), (0.18, 0.03)):
+        path = glitch_record(tmp_path / "g.txt")
+        columns = read_record(path, ["v_diff", "v_clk"])
+        time = columns["time"]
+        columns["v_com"] = 0.45 - triangle(time, up + 0.25e-9, dips[0], 0.1e-9) \
+            - triangle(time, down + 0.25e-9, dips[1], 0.1e-9)
+        figures = glitch.measure(write_record(tmp_path / "c.txt", columns))
+        assert figures["com_dip_mv"] == pytest.approx(180, abs=1)
 
 
 def test_glitch_record_prints_the_supply_ripple(tmp_path):

@@ -229,6 +229,10 @@ showed them.
   the 195 uV of one code on the differential output, so its band of 0.5 LSB was 0.25 LSB. Its tests shared
   the mistake. The first record it read, the supply-order run, showed it; the LSB is now two unit
   currents across the load and the tests expect the times of that LSB (runs/supply_order.md).
+- **Power-up run stopped by the clock's board supply.** With the board-side clock buffer's supply
+  ramping with the macro's, its full-swing input met 0.13 V of supply and both power-up runs (tt,
+  ss_cold) stopped at 131 ns with a timestep too small on that supply's branch. The clock runs from
+  the start in the deck now, its board driver supplied, as in the supply-order decks (runs/powerup.md).
 
 ## Open
 

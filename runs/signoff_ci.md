@@ -305,3 +305,17 @@ itself: exit code 0, 2259.58 wall for the whole CI, 132 tests passed. signoff/da
 (504.0 s user CPU); signoff/dac.toml SIGNOFF OPEN on settle alone, as for de964be, with 10,125.6 s
 of user CPU (169 minutes) in 1,937 s wall. No bench or cell changed from de964be, so its figures are
 those above. Verdict: CI green.
+
+## CI of 79fcef1
+
+Commit 79fcef1 (the fixed-folder extraction taking its turn with flock; power-up and supply-order
+decks at a 20 ps step), cloned and run as above while four hand simulations (runs/powerup.md,
+runs/supply_order.md) shared the machine:
+
+    rm -rf /tmp/ci && git clone -q /work/main /tmp/ci && cd /tmp/ci && HOME=$(mktemp -d) CI=true bash .ci/run
+
+Exit code 0 in 44.4 minutes of wall time, 132 tests passed. The merged array netlist has the md5 of
+de964be's (d7a9731e). signoff/dac_array.toml SIGNOFF PASS (568.4 s user CPU); signoff/dac.toml
+SIGNOFF OPEN on settle alone, 15 of 16 rows and both faults passed, with 9,900.8 s of user CPU (165
+minutes) in 2,277 s wall. Every figure in spec/values.csv equals that of de964be above. Verdict: CI
+green.

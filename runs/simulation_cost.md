@@ -251,3 +251,25 @@ The CI run of cb6c320 (the same benches and cells as de964be), alone on the mach
 user CPU for signoff/dac.toml, 10.3 % more than the baseline's 9,184 s, but the baseline shared the
 machine with one hand simulation and this run did not, so the two are not measured alike; the
 comparison of equal conditions is de964be's 23.0 %. The row stays in signoff/pending.
+
+## Baseline and CI under the same load (commit 79fcef1)
+
+Commit 5172157 measured a third time, in a clean clone with `make build` and then
+
+    /usr/bin/time signoff run signoff/dac.toml
+
+while two, and for its last 12 minutes four, single-thread hand simulations shared the machine:
+SIGNOFF PASS, 8,475 s of user CPU (141 minutes), 1,692 s wall. The CI run of 79fcef1 followed it
+with the four hand simulations running throughout (runs/signoff_ci.md): 9,901 s of user CPU for
+signoff/dac.toml (165 minutes), 16.8 % more than this baseline, against the 15 % allowed.
+
+The measures of 5172157 recorded here are 8,355 s (the record of 3addf4e above, at nice 19 beside
+other simulations, on the machine of that record), 9,184 s (beside one hand simulation) and 8,475 s
+(beside two to four). The last two, on this machine, differ by 8 %, about the margin being judged,
+and 5172157 extracts its array afresh in each build, with Magic's run-to-run variation
+(runs/extraction_repeat.md), so each of its builds simulates a slightly different netlist. Against
+9,184 s and 8,475 s, 79fcef1's 9,901 s is 7.8 % and 16.8 % more, and cb6c320's 10,126 s, alone on
+the machine, 10.3 % and 19.5 %.
+
+Verdict: missed against the baseline measured under the same load (16.8 %), met against one other
+measure; the comparison is not decided by these runs. The row stays in signoff/pending.
