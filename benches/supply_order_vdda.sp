@@ -15,9 +15,9 @@ VCLKSUPPLY clk_supply 0 {vdd}
 .include cells/dac_top.sp
 .model stimulus d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/powerup.vvp"] delay={tcq}
 
-* The bias chain starts 2.8 to 4.0 us after its supply starts to ramp at tt (startup bench), and the
-* measure wants the output settled over the last 0.5 us of the record. The 20 ps maximum step is the
-* step bench's. The record is also written every 0.5 us.
+* At tt the bias chain's current is within 0.05 % about 3.7 us after its supply reaches 90 % (startup
+* bench at 27 C, runs/powerup.md), and the measure wants the output settled over the last 0.5 us of
+* the record. The 20 ps maximum step is the step bench's. The record is also written every 0.5 us.
 .control
 save v(ioutp) v(ioutn) v(clk) v(vdda) v(vssa)
 set wr_singlescale

@@ -343,9 +343,9 @@ Review of the signed-off macro
 
 The macro that passed its sign-off with ideal supplies was read again as it will sit on a chip, with
 copies run behind a package and on an array extracted with resistance. The rows below are the
-findings that concern the supplies, the array's wiring, the merge step and the start-up. D3 to D8 and
-d10, d12 and d13 concern the switch drive, the model and the simulation cost, and are not covered
-here.
+findings that concern the supplies, the array's wiring, the merge step and the start-up, and the two
+measurements of the switch drive (D3 and d10). D4 to D8, d12 and d13 concern the drawn registers, the
+model and the simulation cost, and are not covered here.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +383,26 @@ here.
        record). Glitch, full scale, sine, power, ramp and model agreement are met. Settling is missed
        at every corner (3.6 to 4.0 ns) and stands in ``signoff/pending`` with its attempts
        (``runs/decoupling_sizing.md``).
+   * - D3
+     - The switching cell's summed finger current collapses at every transition (0.1 to 2.4 % of
+       62.5 uA in the records of 5172157) and its common node drops 0.18 to 0.24 V; crossing_v
+       compares gate with gate and reads well.
+     - serious
+     - Measurement only so far: the glitch bench prints the least summed switch current of unary
+       cell 31 and of the 1 LSB cell through both mid-code transitions and each cell's common-node
+       dip. No drive change has been made.
+     - ``tests/test_meas.py`` holds finger and common-node records with known answers, a cell that
+       does not switch back, late transitions and unequal dips in both orders. Behind the package at
+       tt: 0.61 % and 5.2 %, dips 206 and 90 mV (``runs/switch_conduction.md``), against the plan's
+       50 % and 50 mV: in ``signoff/pending`` (switch_conduction).
+   * - d10
+     - The pre-edge deviation is a doublet whose peak reads large while its net area is small.
+     - minor
+     - The step bench prints the deviation's net area over the period before each edge beside its
+       peak.
+     - ``tests/test_meas.py`` holds a held deviation of known area, a doublet of zero area and unequal
+       areas in both orders. Behind the package at tt: peak 66.6 LSB, net area 0.149 pV s
+       (``runs/switch_conduction.md``); the peak stays in ``signoff/pending`` (pre_edge_deviation).
    * - d8
      - The extracted devices run with pre_layout=0, which removes part of the PMOS overlap.
      - minor
@@ -403,8 +423,9 @@ here.
      - minor
      - ``benches/powerup.sp`` ramps every supply in 1 us behind the package with the clock running,
        and ``meas/powerup.py`` gives the time to the first output within 0.5 LSB.
-     - Not run: at about 4 CPU s a simulated ns the 10 us record takes about 11 hours a corner
-       (``runs/powerup.md``). It stands in ``signoff/pending`` (powerup).
+     - tt: valid output 3.54 us after the supplies reach 90 %, on a record stopped at 5.0 us;
+       ss_cold stopped at 4.5 us before the output came up (``runs/powerup.md``). It stands in
+       ``signoff/pending`` (powerup).
    * - d14
      - The sine bench wrote the absolute path of its cosimulation build into its deck, and ngspice
        lowercased it, so ``make sine`` failed in a checkout whose path holds capitals.
@@ -474,9 +495,10 @@ cases by hand.
      - CLK is received on VDDS, and with the clock running before VDDS is up the pad back-feeds VDDS.
      - minor
      - The datasheet lists CLK as a VDDS input and asks for VDDS up before the clock starts.
-     - ``benches/supply_order.sp`` at tt, VDDS after VDDA with the clock running: the output holds its
-       code from VDDS at 0.84 V, but the 0.5 LSB time is not read (``runs/supply_order.md``); the
-       other order and the back-feed are not run (``signoff/pending``, supply_order).
+     - ``benches/supply_order.sp`` at tt, VDDS after VDDA with the clock running: the output is within
+       0.5 LSB of its code 0.107 us after VDDS reaches 90 % (``runs/supply_order.md``). The other order
+       (``benches/supply_order_vdda.sp``) was stopped at 5.0 us before its output settled, and the
+       back-feed is not run (``signoff/pending``, supply_order).
 
 Findings of the package runs
 ----------------------------

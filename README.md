@@ -64,7 +64,8 @@ then compares the merged netlist with the schematic in netgen and stops on any m
 
 The datasheet (`doc/datasheet.md`) gives every figure at every corner with its source and the run
 that made it, the pins and operating conditions, the curves and what is not met. In short, every row
-below as printed by the CI run of commit de964be (`runs/signoff_ci.md`). Every whole-DAC figure is
+below as printed by the CI run of commit de964be, and again by those of 79fcef1 and 2a87399
+(`runs/signoff_ci.md`). Every whole-DAC figure is
 behind the package, on the extracted array with the resistance of its supply, output and source
 lanes. `signoff/dac_array.toml` ends SIGNOFF PASS. `signoff/dac.toml` ends SIGNOFF OPEN, because
 settling is missed at every corner behind the package, so the macro is not signed off.
@@ -98,11 +99,16 @@ and a column thermometer off by one fails the datapath row.
 switch-gate charge shifts the registers' supply, and with it the switch gates and the CK delay under
 the clock feedthrough, and the switching rings the die against the board, so settling reads 3.6 to
 4.0 ns against 2.0 ns (`runs/settle_package.md`); the output also moves 38 to 67 LSB before the
-switching edge. The cell register and clock driver miss their plan budgets, the power-up run of the
-whole macro is built but not run (about 11 CPU hours a corner), the supply-order run (VDDS last) is
-recorded but its 0.5 LSB time is not readable at its time step, signoff's own extraction does not
-repeat from run to run (`runs/extraction_repeat.md`), and the whole sign-off costs 188 CPU minutes
-against 120, 23.0 % more than commit 5172157 on the same machine (`runs/simulation_cost.md`).
+switching edge. Through the mid-code transitions the switching cells nearly stop conducting (0.15 to
+16.6 % of their current, common-node dips of 86 to 245 mV, against the plan's 50 % and 50 mV;
+`runs/switch_conduction.md`). The cell register and clock driver miss their plan budgets, the
+power-up run of the whole macro gives valid output 3.54 us after the supplies reach 90 % at tt on a
+record stopped at 5.0 us and was stopped before the output came up at ss_cold (`runs/powerup.md`), the supply-order
+run with VDDS last gives valid output 0.107 us after VDDS reaches 90 % at tt while the other order
+was stopped early (`runs/supply_order.md`), signoff's own extraction does not repeat from run to run
+(`runs/extraction_repeat.md`), and the whole sign-off costs 157 to 169 CPU minutes against 120, 2.9
+to 19.5 % more than the measures of commit 5172157, whose own spread is as large as the 15 %
+judged (`runs/simulation_cost.md`).
 `doc/design_review.rst` keeps the review findings and what covers
 each, and `doc/failures.md` the design failures met.
 

@@ -48,7 +48,8 @@ cascodes and switch fingers beside the output lines.
 The macro holds its own decoupling in three banks of MOS capacitors (VDDS-VSSS, VDDA-VSSA and
 VDDA-VSSS), 807 pF bare and 2.41 nF behind damping resistors, about 0.31 mm^2 to be drawn beside the
 array (`runs/decoupling_sizing.md`). VDDS must be up before the clock starts, because CLK is received on
-VDDS. That order is stated; a run with VDDS last is recorded (`runs/supply_order.md`).
+VDDS. That order is stated. With VDDS last at tt the output is within 0.5 LSB of its code 0.107 us after
+VDDS reaches 90 % (`runs/supply_order.md`).
 
 ## Operating conditions
 
@@ -80,11 +81,14 @@ SystemVerilog model with parameters from block runs of the extracted array at th
 
 ### Transistor rows
 
-From the CI run of commit de964be in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
+From the CI run of commit de964be in a clean clone (`runs/signoff_ci.md`); the CI runs of 79fcef1 and
+2a87399 gave the same figures. Every whole-DAC figure is
 behind the package: two bond wires of 1 nH and 0.1 ohm on each of VDDA, VSSA, VDDS and VSSS, with the
 loads, the set resistor and the reference on the board's ground, and the macro's own decoupling. The
 array is extracted with the resistance of its supply, output and source lanes. The reverse glitch,
-peak and energy are printed by the glitch bench beside its row.
+peak and energy are printed by the glitch bench beside its row, with the least summed switch current
+of the two cells that switch at mid-code and their common-node dips (CI of 2a87399,
+`runs/switch_conduction.md`).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -92,6 +96,9 @@ peak and energy are printed by the glitch bench beside its row.
 | | reverse, 512 to 511 (pV s) | | 0.133 | 0.177 | 0.146 | 0.114 | extracted |
 | | peak (mV) | | 1.43 | 1.68 | 1.36 | 1.20 | extracted |
 | | energy (pV s) | | 0.207 | 0.302 | 0.256 | 0.159 | extracted |
+| | least switch current, cell 31 (% of its current) | aim >= 50 | 0.61 | 1.14 | 4.35 | 0.15 | extracted, missed |
+| | least switch current, 1 LSB cell (%) | aim >= 50 | 5.2 | 7.3 | 16.6 | 2.1 | extracted, missed |
+| | common-node dip, cell 31 / 1 LSB cell (mV) | aim <= 50 | 206 / 90 | 208 / 100 | 187 / 86 | 245 / 93 | extracted, missed |
 | Full-scale settling to 0.5 LSB | settle (ns) | <= 2.0 | 3.952 | 3.625 | 4.000 | 4.000 | extracted, missed |
 | Full-scale current | I_FS (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.982 | extracted |
 | Full-scale current, array alone | I_FS (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted with resistance |
@@ -222,14 +229,15 @@ aims of the plan.
 | Item | Aim | Best figure | Record |
 |---|---|---|---|
 | Full-scale settling behind the package | 2.0 ns | 3.625 ns at ss_cold; 1.68 / 2.14 ns at tt in a hand run with resistive VDDS feeds | `runs/signoff_ci.md`, `runs/settle_package.md` |
-| Output movement before the switching edge | 0.5 LSB | 37.6 LSB at ss_hot behind the package (1.13 LSB at tt with ideal supplies) | `runs/signoff_ci.md`, `runs/data_source.md` |
+| Output movement before the switching edge | 0.5 LSB | 37.6 LSB at ss_hot behind the package (1.13 LSB at tt with ideal supplies); net area up to 0.149 pV s at tt, 0.225 at ff_hot | `runs/signoff_ci.md`, `runs/data_source.md`, `runs/switch_conduction.md` |
+| One switch of each cell conducting through a transition | least current >= 50 %, common-node dip <= 50 mV | 16.6 % and 86 mV (1 LSB cell, ss_hot); cell 31 0.15 to 4.35 % and 187 to 245 mV | `runs/switch_conduction.md` |
 | Cell register setup | 100 ps | 150 ps at tt, 200 ps at ss_hot | `runs/latch_timing.md` |
 | CK to switch crossing | 150 ps at ss_hot | 308 ps at ss_hot | `runs/latch_timing.md` |
 | CK to CKB skew | 10 ps | -13 ps at ss_cold, -15 ps at ss_hot | `runs/clkdrv_skew.md` |
 | Clock driver power | 0.9 mW at tt | 2.26 mW at tt | `runs/clkdrv_skew.md` |
-| Power-up of the whole macro | a recorded run at tt and ss_cold | not run, about 11 CPU hours a corner | `runs/powerup.md` |
-| Supply order (VDDS before the clock) | a recorded run | VDDS last at tt: at its code from VDDS at 0.84 V, 0.5 LSB time not read | `runs/supply_order.md` |
-| CPU time of the whole sign-off | 120 minutes, at most 15 % over the ideal-supply sign-off, CI within 30 minutes on 8 cores | 188 minutes, 23.0 % over, CI 43 minutes | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
+| Power-up of the whole macro | a recorded run at tt and ss_cold | tt: valid output 3.54 us after the supplies reach 90 %, on a record stopped at 5.0 us; ss_cold stopped at 4.5 us before the output came up | `runs/powerup.md` |
+| Supply order (VDDS before the clock) | a recorded run of each order | VDDS last at tt: within 0.5 LSB 0.107 us after VDDS reaches 90 %; VDDA last: run stopped at 5.0 us before the output settled | `runs/supply_order.md` |
+| CPU time of the whole sign-off | 120 minutes, at most 15 % over the ideal-supply sign-off, CI within 30 minutes on 8 cores | 157 to 169 minutes in the last three CI runs, 2.9 to 19.5 % over the baseline's measures; CI 40 to 44 minutes | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
 
 The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch and
 SFDR rows with them at every corner. The stretch goals are a glitch of 0.5 pV s, met at

@@ -218,8 +218,10 @@ showed them.
   design. In signoff/pending.
 - **Cost of the package.** The package's modes add timepoints: glitch, step and sine at tt take 23,
   30 and 32 % more CPU than with ideal supplies (runs/package_corners.md).
-- **Power-up run.** The whole macro from ramping supplies needs a 10 us record, about 11 hours of
-  CPU a corner at the cost of the other whole-DAC runs, so it was not run (runs/powerup.md).
+- **Power-up run.** The whole macro from ramping supplies needs a record of about 5 us at tt and 7 us
+  at ss_cold (the bias chain's start-up to 0.05 %), at about 3.2 CPU s a simulated ns, so about 4.5
+  and 6 hours a corner. The tt run, stopped at 5.0 us, gives 3.54 us; the ss_cold run was stopped
+  at 4.5 us with the bias chain still rising (runs/powerup.md). In signoff/pending.
 - **Array netlist changed between builds.** Two builds of one commit gave a glitch of 0.147 and
   0.158 pV s and a model SFDR of 64.87 and 65.96 dBc at tt, because Magic's RC netlist of one GDS
   followed the process's address layout. The arrays are now extracted in a fixed folder and
@@ -233,6 +235,10 @@ showed them.
   ramping with the macro's, its full-swing input met 0.13 V of supply and both power-up runs (tt,
   ss_cold) stopped at 131 ns with a timestep too small on that supply's branch. The clock runs from
   the start in the deck now, its board driver supplied, as in the supply-order decks (runs/powerup.md).
+- **Measurement slips judged on a broken copy.** tests/mutate_meas.py copied only meas/ and tests/,
+  and once the tests also read benches/ every slip failed the copy's collection and was recorded as
+  caught. Seen on its first run after the glitch measure grew; that record was not kept. The tool
+  now copies the whole project and judges no slip unless the tests pass on an unchanged copy.
 
 ## Open
 

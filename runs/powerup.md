@@ -1,25 +1,54 @@
-# Power-up of the whole macro: bench built, run not made
+# Power-up of the whole macro
 
-benches/powerup.sp puts the whole macro behind its package (benches/dac_package.inc) and ramps every
-board supply, the reference and the clock driver's supply from 0 to their final value in 1 us, with
-the clock running and no .ic. The datapath leaves reset into code 1023 and holds it. meas/powerup.py
-gives the time from the supplies at 90 % (0.9 us) to the start of the first clock period from which
-the output stays within 0.5 LSB of its steady waveform at the same clock phase, and fails unless the
-output has stayed there over the last 0.5 us of the record (tests/test_powerup.py).
+benches/powerup.sp puts the whole macro behind its package (benches/dac_package.inc) and ramps the
+macro's board supplies (VDDA, VDDS, VDDD) and the reference from 0 to their final value in 1 us, with
+the clock running and no .ic. The clock's own board driver (the kit buffer of the package file) is
+supplied from the start. The datapath leaves reset into code 1023 and holds it. meas/powerup.py gives
+the time from the supplies at 90 % (0.9 us) to the start of the first clock period from which the
+output stays within 0.5 LSB of its steady waveform at the same clock phase, and fails unless the
+output has stayed there over the last 0.5 us of the record (tests/test_powerup.py). The deck runs at
+the step bench's 20 ps maximum step, which reads settled periods to 0.04 LSB in the supply-order run
+(runs/supply_order.md), and writes its record every 0.5 us.
 
-## Cost
+## Length and cost
 
-The record must hold the bias chain's start-up (the startup bench gives 2.8 to 4.0 us at tt and up to
-7.2 us at ss with the array lumped, runs/signoff_ci.md) and 0.5 us of settled output, so it is 10 us
-long. A whole-DAC run at full supply costs about 4 CPU s a simulated ns at tt: the glitch bench's
-76 ns took 328 s and the sine's 296 ns 1,600 s on commit 8c9e077 (runs/package_corners.md). The
-power-up run would then take about 11 hours at one corner.
+The startup bench (bias chain alone, array lumped) was run on a copy with its temperature set to
+27 C and two more bands: at tt the reference current is within 1 % at 4.01 us, 0.05 % (0.5 LSB of
+code 1023) at 4.58 us and 0.025 % at 4.71 us; at ss_cold (-40 C) within 0.05 % at 6.37 us. So the
+record must reach about 5.1 us at tt and 6.9 us at ss_cold to hold 0.5 us of settled output. The
+supply-order run at the same step took 3.15 CPU s a simulated ns, so about 4.5 and 6 CPU hours.
 
-A 60 ns trial of the deck at tt on the merged tree (supplies still under 7 % of their final value)
-took 61 s of CPU and its measure failed as it must: "too few whole clock periods in the record".
+## Runs (commit cd57183, then the clock-supply change of 79fcef1)
 
-    cp -r . /tmp/pucost; sed -i 's/^tran 50p 10u/tran 50p 60n/' benches/powerup.sp
+The first runs at tt and ss_cold, with the clock's board supply ramping too, stopped at 131 ns:
+timestep too small on that supply's branch, with the buffer's full-swing input at 0.13 V of supply
+(doc/failures.md). With the clock's board supply up from the start, on copies of the tree:
+
     signoff sim signoff/dac.toml powerup --corner tt
+    signoff sim signoff/dac.toml powerup --corner ss_cold
 
-Verdict: not run; the power-up time of the whole macro is not known. It stays in signoff/pending
-(powerup).
+Mean of v_diff over the last 20 ns before each written record, and FSADJ (0.6 V when up):
+
+| time | tt: v_diff (mV) | tt: FSADJ (V) | ss_cold: v_diff (mV) | ss_cold: FSADJ (V) |
+|---|---|---|---|---|
+| 0.5 us | -0.02 | 0.001 | -0.03 | 0.001 |
+| 1.0 us | 0.10 | 0.001 | 0.05 | 0.001 |
+| 1.5 us | 0.03 | -0.000 | -0.01 | 0.000 |
+| 2.0 us | 3.78 | 0.055 | -0.01 | -0.000 |
+| 2.5 us | 25.97 | 0.161 | -0.01 | -0.000 |
+| 3.0 us | 53.97 | 0.325 | -0.00 | 0.046 |
+| 3.5 us | 87.54 | 0.523 | 19.16 | 0.119 |
+| 4.0 us | 98.82 | 0.594 | 37.77 | 0.228 |
+| 4.5 us | 99.80 | 0.600 | 62.31 | 0.372 |
+| 5.0 us | 99.87 | 0.600 | 87.48 | 0.522 |
+
+Both runs were stopped when the machine was needed, tt with its record written to 5.0 us, ss_cold to
+4.5 us. meas/powerup.py on the tt record as written: the output is within 0.5 LSB of its steady
+waveform from 3.537 us after the supplies reach 90 % (4.44 us from the start), LSB 194.9 uV, and
+stays there to 5.0 us. The measure's own condition, 0.5 us of settled output at the record's end,
+holds on that record; what the output did after 5.0 us is not simulated. At ss_cold the bias chain
+was still rising at 4.5 us (FSADJ 0.37 V of 0.6 V), so no time is read there.
+
+Verdict: tt, from a record stopped at 5.0 us: valid output 3.54 us after the supplies reach 90 %.
+ss_cold: not measured. The row stays in signoff/pending (powerup) until both corners run to the end
+of the deck's 10 us record.

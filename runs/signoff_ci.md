@@ -319,3 +319,13 @@ de964be's (d7a9731e). signoff/dac_array.toml SIGNOFF PASS (568.4 s user CPU); si
 SIGNOFF OPEN on settle alone, 15 of 16 rows and both faults passed, with 9,900.8 s of user CPU (165
 minutes) in 2,277 s wall. Every figure in spec/values.csv equals that of de964be above. Verdict: CI
 green.
+
+## CI of 2a87399
+
+Commit 2a87399 (the glitch bench's least current of the 1 LSB cell and common-node dips, the step
+bench's pre-edge net area), cloned and run as above while three or four hand simulations shared the
+machine: exit code 0 in 39.9 minutes of wall time, 140 tests passed. The merged array netlist has
+the md5 of de964be's (d7a9731e). signoff/dac_array.toml SIGNOFF PASS (466.3 s user CPU);
+signoff/dac.toml SIGNOFF OPEN on settle alone, 15 of 16 rows and both faults passed, with 9,449.0 s
+of user CPU (157 minutes) in 2,056 s wall. Every figure in spec/values.csv equals that of 79fcef1.
+The new figures at every corner are in runs/switch_conduction.md. Verdict: CI green.

@@ -273,3 +273,9 @@ the machine, 10.3 % and 19.5 %.
 
 Verdict: missed against the baseline measured under the same load (16.8 %), met against one other
 measure; the comparison is not decided by these runs. The row stays in signoff/pending.
+
+The CI run of 2a87399 (the same benches, with eight more saved vectors in the glitch bench), beside
+three or four hand simulations: 9,449 s of user CPU for signoff/dac.toml (157 minutes), 11.5 % more
+than 8,475 s and 2.9 % more than 9,184 s. The spread of the runs of one set of benches (9,449 to
+10,126 s over the last three CI runs) is as large as the margin judged. The row stays in
+signoff/pending.

@@ -1,4 +1,4 @@
-# Supply order: VDDS after VDDA with the clock running
+# Supply order with the clock running
 
 benches/supply_order.sp holds VDDA, VDDD, the reference and the clock's board supply up from the
 start, so the bias chain is up in the operating point, and ramps VDDS from 0 over 1 us after 100 ns
@@ -34,3 +34,38 @@ periods to half an LSB; the step bench uses 20 ps.
 Verdict: missed as a measured figure. The output is at its code within about 0.1 us of VDDS reaching
 90 %, read from the table, but the 0.5 LSB time is not measured. It stays in signoff/pending
 (supply_order); the other order, VDDS before VDDA, needs the bias chain's start-up and was not run.
+
+## VDDS after VDDA at a 20 ps step (commit cd57183)
+
+The deck now runs at the step bench's 20 ps maximum step and writes its record every 0.5 us. One run
+at tt on a copy of cd57183, while three other hand simulations and, for part of it, a baseline sign-off
+and a CI run shared the machine:
+
+    signoff sim signoff/dac.toml supply_order --corner tt
+
+6,300 s of user CPU for the 2 us record, about what the 200 ps run took. meas/powerup.py: the output
+is within 0.5 LSB of its steady waveform from 0.107 us after VDDS reaches 90 % (1.0 us), and stays
+there to the end; LSB 194.9 uV. Against the last period, largest deviation over each period:
+
+| time | VDDS - VSSS | v_diff, mean | largest deviation |
+|---|---|---|---|
+| 0.61 us | 0.61 V | 0.10 mV | 540 |
+| 0.71 us | 0.73 V | 99.74 mV | 27.2 |
+| 1.01 us | 1.09 V | 99.73 mV | 25.8 |
+| 1.11 us | 1.20 V | 99.69 mV | 0.35 |
+| 1.21 to 2.0 us | 1.20 V | 99.69 to 99.70 mV | 0.00 to 0.04 |
+
+Periods of the settled output now agree to 0.04 LSB, against up to 0.86 LSB at the 200 ps step, so
+the earlier scatter was the step's. The registers take the code with VDDS between 0.61 and 0.73 V;
+until VDDS is up each period's waveform differs from the settled one by about 27 LSB, while its mean
+is already within 0.2 LSB of the code.
+
+Verdict: VDDS last at tt: valid output 0.107 us after VDDS reaches 90 %.
+
+## VDDA after VDDS (benches/supply_order_vdda.sp, commit cd57183)
+
+VDDS, VDDD and the clock's supply up from the start; VDDA and the reference ramp from 100 ns and reach
+90 % at 1.0 us. One run at tt, stopped with its record written to 5.0 us of 6 us: the output rises
+with the bias chain (v_diff 0.17 mV at 2.0 us, 21.5 mV at 2.5 us, 47.6 mV at 3.0 us), and
+meas/powerup.py fails the record as written: "the output does not stay within the band before the
+record ends". Verdict: not measured; in signoff/pending (supply_order).
