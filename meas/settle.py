@@ -68,10 +68,12 @@ def measure(path):
         if lsb * sign < 0:
             raise MeasurementError(f"{path}: reversed output polarity on the full-scale step {name}")
         figures[f"settle_{name}_ns"] = (end - start) * 1e9
+        figures[f"settle_clk_{name}_ns"] = (end - edges[number]) * 1e9
         figures[f"start_{name}_ps"] = (start - edges[number]) * 1e12
         figures[f"pre_edge_{name}_lsb"] = early
         figures[f"pre_edge_{name}_area_pvs"] = early_area * 1e12
     figures["settle_ns"] = max(figures["settle_up_ns"], figures["settle_down_ns"])
+    figures["settle_clk_ns"] = max(figures["settle_clk_up_ns"], figures["settle_clk_down_ns"])
     figures["pre_edge_lsb"] = max(figures["pre_edge_up_lsb"], figures["pre_edge_down_lsb"])
     figures["pre_edge_area_pvs"] = max(abs(figures["pre_edge_up_area_pvs"]),
                                        abs(figures["pre_edge_down_area_pvs"]))

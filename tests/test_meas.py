@@ -24,15 +24,16 @@ def edge_time(index):
     return CLOCK_START + (index + LATENCY) * PERIOD
 
 
-def dac_output(time, pattern, tau=62.5e-12, delay=50e-12, second_pole=None, tau_down=None):
+def dac_output(time, pattern, tau=62.5e-12, delay=50e-12, second_pole=None, tau_down=None, delay_down=None):
     """Differential output of an ideal DAC through one RC pole (and an optional slow second one);
-    falling steps may have their own time constant."""
+    falling steps may have their own time constant and delay."""
     v = np.full_like(time, (pattern[0] - 511.5) * LSB)
     for index in range(1, len(pattern)):
         change = (pattern[index] - pattern[index - 1]) * LSB
         if change == 0:
             continue
-        x = np.clip(time - edge_time(index) - delay, 0, None)
+        lag = delay_down if (delay_down is not None and change < 0) else delay
+        x = np.clip(time - edge_time(index) - lag, 0, None)
         pole = tau_down if (tau_down and change < 0) else tau
         response = 1 - np.exp(-x / pole)
         if second_pole:
@@ -112,7 +113,17 @@ def test_settling_counts_from_the_real_departure_not_the_edge(tmp_path):
     assert figures["start_up_ps"] == pytest.approx(400, abs=2)
     assert figures["start_down_ps"] == pytest.approx(400, abs=2)
     assert figures["settle_ns"] == pytest.approx(0.476, abs=0.01)
+    assert figures["settle_clk_ns"] == pytest.approx(0.876, abs=0.01)
     assert figures["pre_edge_lsb"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_settling_from_the_clock_edge_is_the_later_direction_in_either_order(tmp_path):
+    for delay_up, delay_down in ((0.4e-9, 0.1e-9), (0.1e-9, 0.4e-9)):
+        figures = settle.measure(step_record(tmp_path / "step.txt", delay=delay_up, delay_down=delay_down))
+        assert figures["settle_clk_up_ns"] == pytest.approx(delay_up * 1e9 + 0.476, abs=0.01)
+        assert figures["settle_clk_down_ns"] == pytest.approx(delay_down * 1e9 + 0.476, abs=0.01)
+        assert figures["settle_clk_ns"] == pytest.approx(0.876, abs=0.01)
+        assert figures["settle_ns"] == pytest.approx(0.476, abs=0.01)
 
 
 def test_pre_edge_area_of_a_held_deviation(tmp_path):
