@@ -40,7 +40,7 @@ XARRAY vdd vbp vbc outp outn
 .control
 option noinit
 foreach swing 0.25 0.3 0.35 0.4 1.2
-  foreach delay 0 20p 40p 60p 80p
+  foreach delay 0 30p 40p 60p
     foreach edge 50p 100p
       alterparam vh = $swing
       alterparam dly = $delay
@@ -61,9 +61,21 @@ foreach swing 0.25 0.3 0.35 0.4 1.2
       meas tran com_low_off min v(xarray.com31) from=6n to=7.5n
       meas tran com_high_on max v(xarray.com31) from=2n to=3.5n
       meas tran com_high_off max v(xarray.com31) from=6n to=7.5n
-      let least = min([least_on, least_off]) / held * 100
-      let dip = (com_held - min([com_low_on, com_low_off])) * 1000
-      let rise = (max([com_high_on, com_high_off]) - com_held) * 1000
+      let least = least_on
+      if least_off < least_on
+        let least = least_off
+      end
+      let low = com_low_on
+      if com_low_off < com_low_on
+        let low = com_low_off
+      end
+      let high = com_high_on
+      if com_high_off > com_high_on
+        let high = com_high_off
+      end
+      let least = least / held * 100
+      let dip = (com_held - low) * 1000
+      let rise = (high - com_held) * 1000
       let leak_pct = leak / held * 100
       echo "edges swing=$swing delay=$delay edge=$edge least_pct=$&least dip_mv=$&dip rise_mv=$&rise leak_pct=$&leak_pct com_v=$&com_held"
     end
