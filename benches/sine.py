@@ -58,7 +58,7 @@ def main():
         folder = spicerun.simulate("sine", deck)
         figures, _, _ = spectrum.measure(os.path.join(folder, "sine.txt"), float(os.environ["SIGNOFF_VDD"]))
 
-        # model half: the block runs of this corner, copied where the model bench made the same decks
+        # model half: the block runs of this corner, made in this run folder
         parameters, _ = blocks.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         parameters_path = os.path.join(folder, "model_parameters.txt")
         run_model.write_parameters(parameters_path, parameters)

@@ -1,10 +1,7 @@
 """Block simulations that give the model its parameters: cell currents, output admittance, one-cell flips."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 
 import numpy as np
 
@@ -26,18 +23,13 @@ FLIP_CELLS = (63, 64, 65, 66, 0)
 def nominal_header(header, folder):
     """A copy of the header with the kit's *_mismatch library sections replaced by the plain ones.
 
-    Its comment lines go, and its seed is 1: no plain section reads the seed (the block figures of the
-    three samples of each corner in runs/model.md are equal), so every sample of a corner, and a run of
-    that corner without samples, gets the same text. Returns its path and whether the header carried
-    mismatch."""
+    Returns its path and whether the header carried mismatch."""
     with open(header) as handle:
         text = handle.read()
     plain, count = re.subn(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
-    plain = re.sub(r"\bseed\s*=\s*\d+", "seed=1", plain, flags=re.IGNORECASE)
-    lines = [line for line in plain.splitlines() if not line.lstrip().startswith("*")]
     path = os.path.join(folder, "header_nominal.spice")
     with open(path, "w") as handle:
-        handle.write("* the corner's header without its mismatch sections\n" + "\n".join(lines) + "\n")
+        handle.write("* the corner's header without its mismatch sections\n" + plain)
     return path, count > 0
 
 
@@ -48,12 +40,10 @@ def run(folder, name, text):
     return log
 
 
-def cell_currents(folder, header, netlist, name):
-    """The 67 cell currents of the cells bench's deck, run with this header."""
+def cells_run(folder, header, netlist, name):
+    """The cells bench's deck with this header, as run NAME; its record is NAME.txt."""
     run(folder, name, cell_bench.deck(header, netlist))
-    currents, _ = cell_bench.parse(os.path.join(folder, "cells.txt"))
     os.replace(os.path.join(folder, "cells.txt"), os.path.join(folder, f"{name}.txt"))
-    return np.array(currents)
 
 
 # bench load of the whole-DAC benches, read from their environment
@@ -294,91 +284,30 @@ def flip_parameters(path, currents):
     return tables
 
 
-# The runs without mismatch are the same decks in every sample of a corner, and in the sine bench's model
-# half at that corner. The first run that needs them makes them and leaves their logs and records in
-# build/blocks/KEY; the others wait for it and copy them. KEY is a hash of the three decks with every
-# file they include written out, apart from the kit's own files, so another netlist, cell or deck
-# makes its own runs.
-STORE = os.path.join(ROOT, "build", "blocks")
-CORNER_RUNS = ("model_cells_nominal", "model_admittance", "model_flips")
-CORNER_RECORDS = {"model_cells_nominal": "cells.txt", "model_admittance": None, "model_flips": "model_flips.txt"}
-
-
-def written_out(text):
-    """The deck with each .include of a file outside the kit replaced by that file's text, recursively,
-    without its comment lines (signoff's netlist of the array names the bench in its first line)."""
-    kit = os.environ.get("PDK_ROOT")
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
-        if match and not (kit and match.group(1).startswith(kit)):
-            with open(match.group(1)) as handle:
-                lines.append(written_out(handle.read()))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def corner_key(decks):
-    digest = hashlib.sha256(spicerun.spiceinit().encode())
-    for name in CORNER_RUNS:
-        digest.update(name.encode())
-        digest.update(written_out(decks[name]).encode())
-    return digest.hexdigest()[:20]
-
-
-def corner_runs(folder, nominal_path, netlist):
-    """The cell currents, admittance and flips runs without mismatch, into the run folder: run here, or
-    copied from the run of the same decks that made them. Returns where they were made."""
-    decks = {"model_cells_nominal": cell_bench.deck(nominal_path, netlist),
-             "model_admittance": admittance_deck(nominal_path, netlist),
-             "model_flips": flips_deck(nominal_path, netlist)}
-    key = corner_key(decks)
-    store = os.path.join(STORE, key)
-    os.makedirs(STORE, exist_ok=True)
-    with open(store + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not os.path.isfile(os.path.join(store, "made_in")):
-            for name in CORNER_RUNS:
-                run(folder, name, decks[name])
-            part = store + ".part"
-            shutil.rmtree(part, ignore_errors=True)
-            os.makedirs(part)
-            for name in CORNER_RUNS:
-                shutil.copy(os.path.join(folder, f"{name}.log"), part)
-                if CORNER_RECORDS[name]:
-                    shutil.copy(os.path.join(folder, CORNER_RECORDS[name]), os.path.join(part, f"{name}.txt"))
-            with open(os.path.join(part, "made_in"), "w") as handle:
-                handle.write(folder + "\n")
-            shutil.rmtree(store, ignore_errors=True)
-            os.rename(part, store)
-        else:
-            for name in CORNER_RUNS:
-                shutil.copy(os.path.join(store, f"{name}.log"), folder)
-                if CORNER_RECORDS[name]:
-                    shutil.copy(os.path.join(store, f"{name}.txt"), os.path.join(folder, CORNER_RECORDS[name]))
-        with open(os.path.join(store, "made_in")) as handle:
-            made_in = handle.read().strip()
-    with open(os.path.join(folder, "corner_runs.txt"), "w") as handle:
-        handle.write(f"runs without mismatch: {', '.join(CORNER_RUNS)}\nkey {key}\nmade in {made_in}\n")
-    return made_in
+def block_runs(folder, header, netlist):
+    """Every block run of this corner and sample, made in the run folder: the cell currents without
+    mismatch and, where the header carries mismatch, with it (records model_cells_nominal.txt and
+    model_cells.txt), the admittance and the flips without mismatch (model_admittance.log,
+    model_flips.txt). Returns whether the header carried mismatch."""
+    nominal_path, has_mismatch = nominal_header(header, folder)
+    cells_run(folder, nominal_path, netlist, "model_cells_nominal")
+    if has_mismatch:
+        cells_run(folder, header, netlist, "model_cells")
+    run(folder, "model_admittance", admittance_deck(nominal_path, netlist))
+    run(folder, "model_flips", flips_deck(nominal_path, netlist))
+    return has_mismatch
 
 
 def measure(folder, header, netlist):
-    """Every block run at this corner. Returns the model parameters, with the header's own cell
-    currents, and the cell currents without mismatch.
+    """Every block run at this corner, in the run folder. Returns the model parameters, with the
+    header's own cell currents, and the cell currents without mismatch.
 
     The admittance and the flips run without mismatch, because each stands for every cell of its
     weight: one flipping cell's mismatch would move the delay of all 63 unary cells alike
     (runs/model.md)."""
-    nominal_path, has_mismatch = nominal_header(header, folder)
-    corner_runs(folder, nominal_path, netlist)
-    nominal, _ = cell_bench.parse(os.path.join(folder, "cells.txt"))
-    nominal = np.array(nominal)
-    os.replace(os.path.join(folder, "cells.txt"), os.path.join(folder, "model_cells_nominal.txt"))
-    currents = cell_currents(folder, header, netlist, "model_cells") if has_mismatch else nominal
+    has_mismatch = block_runs(folder, header, netlist)
+    nominal = np.array(cell_bench.parse(os.path.join(folder, "model_cells_nominal.txt"))[0])
+    currents = np.array(cell_bench.parse(os.path.join(folder, "model_cells.txt"))[0]) if has_mismatch else nominal
     load_conductance, load_capacitance = bench_load()
     scalars = {"period": PERIOD, "data_delay": DATA_DELAY, "load_conductance": load_conductance,
                "load_capacitance": load_capacitance}

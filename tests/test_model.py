@@ -4,6 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from benches import cells as cell_bench
 from meas import static
 from meas.records import MeasurementError
 from model import blocks, run_model
@@ -178,43 +179,18 @@ def test_the_nominal_header_drops_every_mismatch_section(tmp_path):
                       ".lib /kit/cornerDIO.lib dio_ss\n.option seed=3 method=gear\n")
     path, had = blocks.nominal_header(str(header), str(tmp_path))
     assert had
-    assert open(path).read() == ("* the corner's header without its mismatch sections\n"
+    assert open(path).read() == ("* the corner's header without its mismatch sections\n* ss sample 3\n"
                                  ".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_wcs\n"
-                                 ".lib /kit/cornerDIO.lib dio_ss\n.option seed=1 method=gear\n")
+                                 ".lib /kit/cornerDIO.lib dio_ss\n.option seed=3 method=gear\n")
     again = tmp_path / "again"
     again.mkdir()
     _, had = blocks.nominal_header(path, str(again))
     assert not had
 
 
-def test_two_samples_of_a_corner_get_the_same_nominal_header(tmp_path):
-    texts = []
-    for sample in (1, 2):
-        folder = tmp_path / f"s{sample}"
-        folder.mkdir()
-        header = folder / "header.spice"
-        header.write_text(f"* tt sample {sample}\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.option seed={sample}\n")
-        path, _ = blocks.nominal_header(str(header), str(folder))
-        texts.append(open(path).read())
-    assert texts[0] == texts[1]
-
-
-def test_a_deck_is_written_out_but_for_the_kit(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/kit")
-    inner = tmp_path / "inner.sp"
-    inner.write_text("R1 a b 1k\n")
-    outer = tmp_path / "outer.sp"
-    outer.write_text(f".include {inner}\nC1 a 0 1p\n")
-    text = blocks.written_out(f'* deck\n.include "{outer}"\n.include /kit/models.lib\n.end')
-    assert text == "R1 a b 1k\nC1 a 0 1p\n.include /kit/models.lib\n.end"
-    outer.write_text(f"* the cells of another bench\n.include {inner}\nC1 a 0 1p\n")
-    assert blocks.written_out(f'* deck\n.include "{outer}"\n.include /kit/models.lib\n.end') == text
-    outer.write_text(f".include {inner}\nC1 a 0 2p\n")
-    assert blocks.written_out(f'* deck\n.include "{outer}"\n.include /kit/models.lib\n.end') != text
-
-
 class FakeRuns:
-    """Stands in for ngspice in the block runs: writes each run's log and record, and counts the runs."""
+    """Stands in for ngspice in the block runs: writes each run's log and record into the folder it is
+    given, and lists the runs with the header each deck includes."""
 
     def __init__(self, fail=()):
         self.runs = []
@@ -223,53 +199,72 @@ class FakeRuns:
     def __call__(self, folder, name, text):
         if name in self.fail:
             raise MeasurementError(f"{name}: ngspice exited with 1")
-        self.runs.append((folder, name))
+        header = text.splitlines()[1].split()[1]
+        self.runs.append((folder, name, os.path.basename(header)))
         with open(os.path.join(folder, f"{name}.log"), "w") as handle:
             handle.write(f"{name} run in {folder}\n")
-        record = blocks.CORNER_RECORDS[name]
+        record = "cells.txt" if name.startswith("model_cells") else f"{name}.txt" if name == "model_flips" else None
         if record:
             with open(os.path.join(folder, record), "w") as handle:
                 handle.write(f"{name} record of {folder}\n")
 
 
-def corner_folders(tmp_path, monkeypatch, netlists, fail=()):
-    monkeypatch.setattr(blocks, "STORE", str(tmp_path / "store"))
+def sample_folders(tmp_path, monkeypatch, count, mismatch=True, fail=()):
+    """Block runs of `count` samples of one corner, each in its own run folder, as the model bench and
+    the sine bench make them."""
     fake = FakeRuns(fail)
     monkeypatch.setattr(blocks, "run", fake)
-    header = tmp_path / "header.spice"
-    header.write_text(".option seed=1\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt dac_array\n.ends\n")
     folders = []
-    for number, netlist_text in enumerate(netlists):
-        folder = tmp_path / f"run{number}"
+    for sample in range(1, count + 1):
+        folder = tmp_path / f"sample_{sample}"
         folder.mkdir()
-        netlist = tmp_path / f"netlist{number}.spice"
-        netlist.write_text(netlist_text)
-        folders.append((str(folder), blocks.corner_runs(str(folder), str(header), str(netlist))))
+        header = folder / "header.spice"
+        section = "mos_tt_mismatch" if mismatch else "mos_tt"
+        header.write_text(f"* tt sample {sample}\n.lib /kit/cornerMOSlv.lib {section}\n.option seed={sample}\n")
+        assert blocks.block_runs(str(folder), str(header), str(netlist)) == mismatch
+        folders.append(str(folder))
     return fake, folders
 
 
-def test_a_second_sample_copies_the_corner_runs_of_the_first(tmp_path, monkeypatch):
-    fake, folders = corner_folders(tmp_path, monkeypatch, [".subckt dac_array\n.ends\n"] * 2)
-    first, second = folders
-    assert [name for _, name in fake.runs] == list(blocks.CORNER_RUNS)
-    assert {folder for folder, _ in fake.runs} == {first[0]}
-    assert first[1] == second[1] == first[0]
-    for name, record in blocks.CORNER_RECORDS.items():
-        assert open(os.path.join(second[0], f"{name}.log")).read() == f"{name} run in {first[0]}\n"
-        if record:
-            assert open(os.path.join(second[0], record)).read() == f"{name} record of {first[0]}\n"
+def test_every_sample_makes_its_block_runs_in_its_own_folder(tmp_path, monkeypatch):
+    fake, folders = sample_folders(tmp_path, monkeypatch, 3)
+    runs = [("model_cells_nominal", "header_nominal.spice"), ("model_cells", "header.spice"),
+            ("model_admittance", "header_nominal.spice"), ("model_flips", "header_nominal.spice")]
+    assert fake.runs == [(folder, name, header) for folder in folders for name, header in runs]
+    for folder in folders:
+        for name, _ in runs:
+            assert open(os.path.join(folder, f"{name}.log")).read() == f"{name} run in {folder}\n"
+        for record in ("model_cells_nominal.txt", "model_cells.txt", "model_flips.txt"):
+            assert open(os.path.join(folder, record)).read().endswith(f"record of {folder}\n")
+        assert not os.path.exists(os.path.join(folder, "cells.txt"))
+    # nothing is left outside the run folders for another run to read
+    assert sorted(os.listdir(tmp_path)) == ["netlist.spice", "sample_1", "sample_2", "sample_3"]
 
 
-def test_another_netlist_makes_its_own_corner_runs(tmp_path, monkeypatch):
-    fake, folders = corner_folders(tmp_path, monkeypatch, [".subckt dac_array\n.ends\n", ".subckt dac_array\nR1 a b 1\n.ends\n"])
-    assert len(fake.runs) == 2 * len(blocks.CORNER_RUNS)
-    assert folders[1][1] == folders[1][0]
+def test_a_run_without_mismatch_makes_no_second_cell_run(tmp_path, monkeypatch):
+    fake, folders = sample_folders(tmp_path, monkeypatch, 1, mismatch=False)
+    assert [name for _, name, _ in fake.runs] == ["model_cells_nominal", "model_admittance", "model_flips"]
 
 
-def test_a_failed_corner_run_leaves_nothing_to_copy(tmp_path, monkeypatch):
+def test_a_failed_block_run_stops_the_sample(tmp_path, monkeypatch):
     with pytest.raises(MeasurementError):
-        corner_folders(tmp_path, monkeypatch, [".subckt dac_array\n.ends\n"], fail=("model_flips",))
-    assert not [entry for entry in os.listdir(tmp_path / "store") if not entry.endswith(".lock")]
+        sample_folders(tmp_path, monkeypatch, 1, fail=("model_admittance",))
+
+
+def test_the_block_decks_read_the_run_folder_and_cells_and_write_into_the_run_folder(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    header, netlist = str(folder / "header_nominal.spice"), str(folder / "cells.spice")
+    for text in (blocks.admittance_deck(header, netlist), blocks.flips_deck(header, netlist),
+                 cell_bench.deck(header, netlist)):
+        for line in text.splitlines():
+            if line.lower().startswith(".include"):
+                path = line.split()[1]
+                assert path in (header, netlist) or os.path.dirname(path) == os.path.join(blocks.ROOT, "cells")
+            if line.lower().startswith("wrdata"):
+                assert "/" not in line.split()[1]
 
 
 def test_the_bench_load_is_read_from_the_whole_dac_environment(tmp_path):

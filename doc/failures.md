@@ -176,14 +176,16 @@ showed them.
 - **Sign-off time-outs.** The CI run of commit 6df60a4 failed on the sine at three corners and on the
   ramp, which hit their 45 and 30 minute time-outs with 21,395 s of CPU spread over 8 cores
   (runs/signoff_ci.md). Each model sample had repeated the block runs without mismatch of its corner.
-  Those runs are now made once per corner and netlist and copied by the other samples and by the
+  Those runs were then made once per corner and netlist and copied by the other samples and by the
   sine's model half, which cut the model bench at tt from 514 to 211 s. The ramp now has 45 minutes,
-  like the sine (runs/simulation_cost.md).
+  like the sine (runs/simulation_cost.md). The copies went again, because a row's figure has to come
+  from its own run folder: every model sample and every sine run makes its own block runs, and the
+  model bench at tt costs 313 s again (runs/model_block_runs.md).
 - **The sine's model half missed the stored runs.** Its first run with the store made its own runs
   without mismatch (137 s) in place of copying the model bench's, because signoff's array netlist
-  names its bench in its first line and that line was in the key. Comment lines are left out of the
-  key now, and in both later CI runs every sine corner copied the model bench's runs
-  (runs/simulation_cost.md, runs/signoff_ci.md).
+  names its bench in its first line and that line was in the key. Comment lines were then left out
+  of the key, and in both later CI runs every sine corner copied the model bench's runs
+  (runs/simulation_cost.md, runs/signoff_ci.md). There is no key now: each run makes its own.
 - **Looser charge tolerance.** chgtol 1e-13 cut a quarter to a third of every whole-DAC run and
   kept the glitch, settling and ramp within a few thousandths, but the sine at tt read 63.96 dBc with
   the third harmonic on top instead of 67.86 dBc, and the model gap grew to 5.89 dB. Not kept
