@@ -180,7 +180,7 @@ showed them.
   sine's model half, which cut the model bench at tt from 514 to 211 s. The ramp now has 45 minutes,
   like the sine (runs/simulation_cost.md). The copies went again, because a row's figure has to come
   from its own run folder: every model sample and every sine run makes its own block runs, and the
-  model bench at tt costs 313 s again (runs/model_block_runs.md).
+  model bench at tt costs 313 s again (record "Model block runs in every run folder").
 - **The sine's model half missed the stored runs.** Its first run with the store made its own runs
   without mismatch (137 s) in place of copying the model bench's, because signoff's array netlist
   names its bench in its first line and that line was in the key. Comment lines were then left out

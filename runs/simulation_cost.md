@@ -13,13 +13,13 @@ was 25 to 50 % slower there than in the first. The attempts so far, each with it
 | 2. extracted array with its fingers merged (2,624 to 418 MOS) | runs/array_extracted.md | array alone 8.1 s to 2.0 s; whole-DAC runs no slower than the schematic | none (ifs_ma 4.0022 both) |
 | 3. sine at a 50 ps maximum step | runs/sine_tt.md | sine 1,198 s to 1,082 s (-10 %) | SFDR 0.34 dB |
 | 4. ramp at a 50 ps maximum step | below | ramp -3 % | err_lsb 0.040 to 0.050 |
-| 5. model's runs without mismatch once per corner | below | model bench at tt 514 s to 211 s; withdrawn, 313 s (runs/model_block_runs.md) | none |
+| 5. model's runs without mismatch once per corner | below | model bench at tt 514 s to 211 s; withdrawn, 313 s (record "Model block runs in every run folder") | none |
 | 6. solver tolerances: chgtol, abstol and vntol, trap, maxord | below | glitch up to -23 %, sine -34 % with chgtol 1e-13 | sine SFDR 67.86 to 63.96 dBc with chgtol 1e-13 |
 | 7. a 16-MOS cell register draft, for its cost only | below | glitch run +3 %; load per iteration -19 %, iterations +11 % | not a design: crossing 0.22 V |
 
 Attempts 1 to 3 were kept. Attempt 5 was kept until a row's figure had to come from its own run
-folder; every run now makes its own block runs (runs/model_block_runs.md). The cell register also went from about 36 to 24 MOS in the register
-rounds (runs/latch_timing.md).
+folder; every run now makes its own block runs (record "Model block runs in every run folder"). The
+cell register also went from about 36 to 24 MOS in the register rounds (runs/latch_timing.md).
 
 ## Attempt 4: ramp at a 50 ps maximum step
 
@@ -60,7 +60,7 @@ the hash; the three decks of the sine's folder and of both model samples then gi
 (checked by recomputing it from the decks in those run folders, not by a new run).
 
 Withdrawn: the store shared results between runs, and each run now makes its block runs in its own
-folder (runs/model_block_runs.md).
+folder (record "Model block runs in every run folder").
 
 ## Attempt 6: solver tolerances
 
