@@ -1,13 +1,13 @@
-* latch_timing: dac_latch setup, hold, CK-to-crossing delay, crossing voltage, hold-phase movement and power
+* latch_timing: dac_latch setup, hold, CK-to-crossing delay, crossing voltage, gate lag, hold-phase movement and power
 
-* Four registers are simulated (under test, reference, toggling, static). The other 63 registers'
-* clock pins are cparasitic loads of the charge per edge that clkdrv_skew measures on all 67 real
-* registers. Each output carries one unary switch side and its gate line (cwire: 60 fF in the drawn
-* array and 4 fF in dac_core).
+* Five registers are simulated (under test, reference, toggling every cycle, toggling every other
+* cycle, static). The other 62 registers' clock pins are cparasitic loads of the charge per edge that
+* clkdrv_skew measures on all 67 real registers. Each output carries one unary switch side and its
+* gate line (cwire: 60 fF in the drawn array and 4 fF in dac_core).
 
 .option method=gear reltol=1e-4
 .param period=2n tclk0=0.5n
-.param cpin_ck=2.5f cpin_ckb=25.5f cwire=64f
+.param cpin_ck=6f cpin_ckb=2f cwire=64f dvsw=0
 .param tsu1=4.7n thd1=6.9n tnew1=9.45n tsu0=12.75n thd0=14.9n tnew0=17.45n
 
 * supplies
@@ -17,6 +17,15 @@ VDDT vddt 0 {vdd}
 VDDS vdds 0 {vdd}
 VDDR vddr 0 {vdd}
 VDDD vddd 0 {vddd}
+VDDH vddh 0 {vdd}
+
+* switch-off level as the leak servo sets it, dvsw moves it for the sensitivity runs
+BVSW vsw 0 V = {dvsw} + (temper < 0 ? 0.22 : (temper > 75 ? 0.40 : 0.29))
+VSWL vsw vswl 0
+VSWT vsw vswt 0
+VSWH vsw vswh 0
+VSWS vsw vsws 0
+VSWR vsw vswr 0
 
 * clock
 VCLK clksrc 0 pulse(0 {vdd} {tclk0} 50p 50p {period/2-50p} {period})
@@ -24,8 +33,8 @@ XBCLK clk clksrc vddk 0 sg13g2_buf_4
 XCD vddk 0 clk ck ckb ckd dac_clkdrv
 XWCK ck 0 cparasitic c=150f
 XWCKB ckb 0 cparasitic c=150f
-XPCK ck 0 cparasitic c={63*cpin_ck}
-XPCKB ckb 0 cparasitic c={63*cpin_ckb}
+XPCK ck 0 cparasitic c={62*cpin_ck}
+XPCKB ckb 0 cparasitic c={62*cpin_ckb}
 XBCKD ckdl ckd vddd 0 sg13g2_buf_16
 XWCKD ckd 0 cparasitic c=20f
 
@@ -39,7 +48,7 @@ VDS dsrc 0 pwl(0 0 {tsu1} 0 {tsu1+50p} {vddd} {thd1} {vddd} {thd1+50p} 0
 + {thd0} 0 {thd0+50p} {vddd} {tnew0} {vddd} {tnew0+50p} 0)
 XBD d dsrc vddd 0 sg13g2_buf_1
 XWD d 0 cparasitic c=8f
-XL vddl 0 ck ckb d q qb dac_latch
+XL vddl 0 vswl ck ckb d q qb dac_latch
 XSWP1 ioutp qb scom scom sg13_lv_pmos w=12u l=0.14u ng=4
 XSWP2 ioutp qb scom scom sg13_lv_pmos w=12u l=0.3u ng=4
 XSWN1 ioutn q scom scom sg13_lv_pmos w=12u l=0.14u ng=4
@@ -50,7 +59,7 @@ XWQ q 0 cparasitic c={cwire}
 * toggling register for the power figure
 VDT dtsrc 0 pulse(0 {vddd} {tclk0+0.6n} 50p 50p {period-50p} {2*period})
 XBDT dt dtsrc vddd 0 sg13g2_buf_1
-XLT vddt 0 ck ckb dt qt qbt dac_latch
+XLT vddt 0 vswt ck ckb dt qt qbt dac_latch
 XSWTP1 ioutp qbt scom scom sg13_lv_pmos w=12u l=0.14u ng=4
 XSWTP2 ioutp qbt scom scom sg13_lv_pmos w=12u l=0.3u ng=4
 XSWTN1 ioutn qt scom scom sg13_lv_pmos w=12u l=0.14u ng=4
@@ -58,9 +67,20 @@ XSWTN2 ioutn qt scom scom sg13_lv_pmos w=12u l=0.3u ng=4
 XWQBT qbt 0 cparasitic c={cwire}
 XWQT qt 0 cparasitic c={cwire}
 
+* register toggling every other cycle
+VDH dhsrc 0 pulse(0 {vddd} {tclk0+0.6n} 50p 50p {2*period-50p} {4*period})
+XBDH dh dhsrc vddd 0 sg13g2_buf_1
+XLH vddh 0 vswh ck ckb dh qh qbh dac_latch
+XSWHP1 ioutp qbh scom scom sg13_lv_pmos w=12u l=0.14u ng=4
+XSWHP2 ioutp qbh scom scom sg13_lv_pmos w=12u l=0.3u ng=4
+XSWHN1 ioutn qh scom scom sg13_lv_pmos w=12u l=0.14u ng=4
+XSWHN2 ioutn qh scom scom sg13_lv_pmos w=12u l=0.3u ng=4
+XWQBH qbh 0 cparasitic c={cwire}
+XWQH qh 0 cparasitic c={cwire}
+
 * static register for the static power
 XBDS ds vddd vddd 0 sg13g2_buf_1
-XLS vdds 0 ck ckb ds qs qbs dac_latch
+XLS vdds 0 vsws ck ckb ds qs qbs dac_latch
 XSWSP1 ioutp qbs scom scom sg13_lv_pmos w=12u l=0.14u ng=4
 XSWSP2 ioutp qbs scom scom sg13_lv_pmos w=12u l=0.3u ng=4
 XSWSN1 ioutn qs scom scom sg13_lv_pmos w=12u l=0.14u ng=4
@@ -75,7 +95,7 @@ VDR drsrc 0 pwl(0 0 {tsu1} 0 {tsu1+50p} {vddd} {thd1} {vddd} {thd1+50p} 0
 + {thd0} 0 {thd0+50p} {vddd} {tnew0+period} {vddd} {tnew0+period+50p} 0)
 XBDR dr drsrc vddd 0 sg13g2_buf_1
 XWDR dr 0 cparasitic c=8f
-XLR vddr 0 ck ckb dr qr qbr dac_latch
+XLR vddr 0 vswr ck ckb dr qr qbr dac_latch
 XSWRP1 ioutp qbr scom scom sg13_lv_pmos w=12u l=0.14u ng=4
 XSWRP2 ioutp qbr scom scom sg13_lv_pmos w=12u l=0.3u ng=4
 XSWRN1 ioutn qr scom scom sg13_lv_pmos w=12u l=0.14u ng=4
@@ -84,7 +104,7 @@ XWQBR qbr 0 cparasitic c={cwire}
 XWQR qr 0 cparasitic c={cwire}
 
 * switch common node and outputs at their operating points
-VSCOM scom 0 {vdd-0.45}
+VSCOM scom 0 0.5
 VOUTP ioutp 0 0.05
 VOUTN ioutn 0 0.05
 
@@ -137,6 +157,10 @@ let vh = 0.5*vdd_v
 let vhd = 0.5*v(vddd)[0]
 let v10 = 0.1*vdd_v
 let v90 = 0.9*vdd_v
+let vsw_v = v(vsw)[0]
+let w10 = 0.1*vsw_v
+let w50 = 0.5*vsw_v
+let w90 = 0.9*vsw_v
 
 * CK edges, 50 % rising (e), 10 % rising (l) and 50 % falling (f)
 let e1 = -1
@@ -209,19 +233,31 @@ let cross_rise_v = vx6
 let cross_fall_v = vx5
 let cross_v = 0.5*(vx5+vx6+abs(vx5-vx6))
 
-* Q edges, 10 to 90 %, and CK at the pins
-meas tran qr10 when v(q)=$&v10 rise=1 from=$&e6
-meas tran qr90 when v(q)=$&v90 rise=1 from=$&e6
-meas tran qf90 when v(q)=$&v90 fall=1 from=$&e5
-meas tran qf10 when v(q)=$&v10 fall=1 from=$&e5
+* Q edges, 10 to 90 % of VSW, and CK at the pins
+meas tran qr10 when v(q)=$&w10 rise=1 from=$&e6
+meas tran qr90 when v(q)=$&w90 rise=1 from=$&e6
+meas tran qf90 when v(q)=$&w90 fall=1 from=$&e5
+meas tran qf10 when v(q)=$&w10 fall=1 from=$&e5
 let q_rise_ps = (qr90-qr10)*1e12
 let q_fall_ps = (qf10-qf90)*1e12
+
+* make-before-break: the rising gate leaves 10 % after the falling gate is through 50 % and 90 %
+meas tran qbf50 when v(qb)=$&w50 fall=1 from=$&e6
+meas tran qbf90 when v(qb)=$&w10 fall=1 from=$&e6
+meas tran qbr10 when v(qb)=$&w10 rise=1 from=$&e5
+meas tran qf50 when v(q)=$&w50 fall=1 from=$&e5
+meas tran qf90b when v(q)=$&w10 fall=1 from=$&e5
+let lag_rise_ps = (qr10-qbf50)*1e12
+let lag_fall_ps = (qbr10-qf50)*1e12
+let lag_rise_full_ps = (qr10-qbf90)*1e12
+let lag_fall_full_ps = (qbr10-qf90b)*1e12
+let lag_ps = 0.5*(lag_rise_ps+lag_fall_ps-abs(lag_rise_ps-lag_fall_ps))
 let ck_rise_ps = (h5-l5)*1e12
 let ck_ckb_skew_rise_ps = (eb5-e5)*1e12
 let ck_ckb_skew_fall_ps = (rb5-f5)*1e12
 
 * flags
-* setup_taken: Q is past 90 % of its new level 0.5 ns after edge 3 (a 1 that reached D 100 ps
+* setup_taken: Q is past 90 % of its new level (0 or VSW) 0.5 ns after edge 3 (a 1 that reached D 100 ps
 * before it) and after edge 7 (a 0 that reached D 100 ps before it).
 * hold_kept: Q stays past 90 % of the old level from 0.5 ns after edge 4 to the next CK rise, although
 * D changed 50 ps after edge 4, and likewise after edge 8.
@@ -242,9 +278,9 @@ meas tran q5a find v(q) at=$&t5a
 meas tran q6a find v(q) at=$&t6a
 meas tran q9a find v(q) at=$&t9a
 meas tran q10a find v(q) at=$&t10a
-let setup_taken = (q3a gt v90) and (q7a lt v10)
-let hold_kept = (q4min gt v90) and (q8max lt v10)
-let normal_taken = (q5a lt v10) and (q6a gt v90) and (q9a gt v90) and (q10a lt v10)
+let setup_taken = (q3a gt w90) and (q7a lt w10)
+let hold_kept = (q4min gt w90) and (q8max lt w10)
+let normal_taken = (q5a lt w10) and (q6a gt w90) and (q9a gt w90) and (q10a lt w10)
 
 * hold-phase movement
 * q_move_mv is the largest peak-to-peak excursion of Q or QB from 0.7 ns after an edge to the 10 %
@@ -285,11 +321,18 @@ let kicks[2] = ka9
 let kicks[3] = kb9
 let q_kick_mv = 1e3*vecmax(kicks)
 
-* power over four periods, D toggling every cycle and D static at 1
+* power over four periods, D toggling every cycle, every other cycle and static at 1
+* The charge drawn from VSW comes from VDDS through the regulator, so it counts at VDD.
 meas tran it avg i(VDDT) from=$&e4 to=$&e8
+meas tran ih avg i(VDDH) from=$&e4 to=$&e8
 meas tran is avg i(VDDS) from=$&e4 to=$&e8
-let latch_power_toggle_uw = -it*vdd_v*1e6
-let latch_power_static_uw = -is*vdd_v*1e6
+meas tran iwt avg i(VSWT) from=$&e4 to=$&e8
+meas tran iwh avg i(VSWH) from=$&e4 to=$&e8
+meas tran iws avg i(VSWS) from=$&e4 to=$&e8
+let latch_power_toggle_uw = (-it+iwt)*vdd_v*1e6
+let latch_power_other_uw = (-ih+iwh)*vdd_v*1e6
+let latch_power_static_uw = (-is+iws)*vdd_v*1e6
+let vsw_toggle_ua = iwt*1e6
 
 print failed setup_taken hold_kept normal_taken
 print setup_1_ps hold_1_ps setup_0_ps hold_0_ps
@@ -297,6 +340,7 @@ print ck_to_cross_ps ck_to_cross_rise_ps ck_to_cross_fall_ps ck_to_cross_setup_r
 print cross_v cross_rise_v cross_fall_v q_rise_ps q_fall_ps
 print q_move_mv q_move_same_mv q_kick_mv
 print ck_rise_ps ck_ckb_skew_rise_ps ck_ckb_skew_fall_ps
-print latch_power_toggle_uw latch_power_static_uw
+print lag_ps lag_rise_ps lag_fall_ps lag_rise_full_ps lag_fall_full_ps vsw_v
+print latch_power_toggle_uw latch_power_other_uw latch_power_static_uw vsw_toggle_ua
 .endc
 .end
