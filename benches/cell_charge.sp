@@ -1,6 +1,6 @@
 * cell_charge: output charge per flip of 1, 2, 4, 8 and 16 LSB cells, mid-code glitch, finger half-current times
 * Cells 0 and 63 to 66 of dac_array and of dac_array_eqf are driven by their own cell registers; the
-* other cells sit at the mid-code state on the rails. Each array has its own bias chain.
+* other cells sit at the mid-code state, their gates on VSS or VSW. Each array has its own bias chain.
 
 .param tper=2n
 .option method=gear reltol=1e-4
@@ -8,7 +8,8 @@
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
 VLOW gate_low 0 0
-VHIGH gate_high 0 {vdd}
+BVSW vsw 0 V = temper < 0 ? 0.22 : (temper > 75 ? 0.40 : 0.29)
+VHIGH gate_high vsw 0
 
 * bias chain of dac_array
 VREF vref_src 0 0.6
@@ -43,104 +44,104 @@ VD0 d0_src 0 pwl(0 0 19.6n 0 19.65n {vddd} 21.6n {vddd} 21.65n 0 27.6n 0 27.65n 
 
 * cell registers of the flipping cells, with sense sources for the gate charge
 XBD63 d63 d63_src vddd 0 sg13g2_buf_1
-XREG63 vdd 0 ck ckb d63 gn63_reg gp63_reg dac_latch
+XREG63 vdd 0 vsw ck ckb d63 gn63_reg gp63_reg dac_latch
 VSGP63 gp63_reg gp63 0
 VSGN63 gn63_reg gn63 0
 XBD64 d64 d64_src vddd 0 sg13g2_buf_1
-XREG64 vdd 0 ck ckb d64 gn64_reg gp64_reg dac_latch
+XREG64 vdd 0 vsw ck ckb d64 gn64_reg gp64_reg dac_latch
 VSGP64 gp64_reg gp64 0
 VSGN64 gn64_reg gn64 0
 XBD65 d65 d65_src vddd 0 sg13g2_buf_1
-XREG65 vdd 0 ck ckb d65 gn65_reg gp65_reg dac_latch
+XREG65 vdd 0 vsw ck ckb d65 gn65_reg gp65_reg dac_latch
 VSGP65 gp65_reg gp65 0
 VSGN65 gn65_reg gn65 0
 XBD66 d66 d66_src vddd 0 sg13g2_buf_1
-XREG66 vdd 0 ck ckb d66 gn66_reg gp66_reg dac_latch
+XREG66 vdd 0 vsw ck ckb d66 gn66_reg gp66_reg dac_latch
 VSGP66 gp66_reg gp66 0
 VSGN66 gn66_reg gn66 0
 XBD0 d0 d0_src vddd 0 sg13g2_buf_1
-XREG0 vdd 0 ck ckb d0 gn0_reg gp0_reg dac_latch
+XREG0 vdd 0 vsw ck ckb d0 gn0_reg gp0_reg dac_latch
 VSGP0 gp0_reg gp0 0
 VSGN0 gn0_reg gn0 0
 XBD63_EQF d63_eqf d63_src vddd 0 sg13g2_buf_1
-XREG63_EQF vdd 0 ck ckb d63_eqf gn63_eqf_reg gp63_eqf_reg dac_latch
+XREG63_EQF vdd 0 vsw ck ckb d63_eqf gn63_eqf_reg gp63_eqf_reg dac_latch
 VSGP63_EQF gp63_eqf_reg gp63_eqf 0
 VSGN63_EQF gn63_eqf_reg gn63_eqf 0
 XBD64_EQF d64_eqf d64_src vddd 0 sg13g2_buf_1
-XREG64_EQF vdd 0 ck ckb d64_eqf gn64_eqf_reg gp64_eqf_reg dac_latch
+XREG64_EQF vdd 0 vsw ck ckb d64_eqf gn64_eqf_reg gp64_eqf_reg dac_latch
 VSGP64_EQF gp64_eqf_reg gp64_eqf 0
 VSGN64_EQF gn64_eqf_reg gn64_eqf 0
 XBD65_EQF d65_eqf d65_src vddd 0 sg13g2_buf_1
-XREG65_EQF vdd 0 ck ckb d65_eqf gn65_eqf_reg gp65_eqf_reg dac_latch
+XREG65_EQF vdd 0 vsw ck ckb d65_eqf gn65_eqf_reg gp65_eqf_reg dac_latch
 VSGP65_EQF gp65_eqf_reg gp65_eqf 0
 VSGN65_EQF gn65_eqf_reg gn65_eqf 0
 XBD66_EQF d66_eqf d66_src vddd 0 sg13g2_buf_1
-XREG66_EQF vdd 0 ck ckb d66_eqf gn66_eqf_reg gp66_eqf_reg dac_latch
+XREG66_EQF vdd 0 vsw ck ckb d66_eqf gn66_eqf_reg gp66_eqf_reg dac_latch
 VSGP66_EQF gp66_eqf_reg gp66_eqf 0
 VSGN66_EQF gn66_eqf_reg gn66_eqf 0
 XBD0_EQF d0_eqf d0_src vddd 0 sg13g2_buf_1
-XREG0_EQF vdd 0 ck ckb d0_eqf gn0_eqf_reg gp0_eqf_reg dac_latch
+XREG0_EQF vdd 0 vsw ck ckb d0_eqf gn0_eqf_reg gp0_eqf_reg dac_latch
 VSGP0_EQF gp0_eqf_reg gp0_eqf 0
 VSGN0_EQF gn0_eqf_reg gn0_eqf 0
 
 * the other 57 registers, static data and open outputs, so CK and CKB carry 67 register pins
-XREGS0 vdd 0 ck ckb 0 qs0 qbs0 dac_latch
-XREGS1 vdd 0 ck ckb vdd qs1 qbs1 dac_latch
-XREGS2 vdd 0 ck ckb 0 qs2 qbs2 dac_latch
-XREGS3 vdd 0 ck ckb vdd qs3 qbs3 dac_latch
-XREGS4 vdd 0 ck ckb 0 qs4 qbs4 dac_latch
-XREGS5 vdd 0 ck ckb vdd qs5 qbs5 dac_latch
-XREGS6 vdd 0 ck ckb 0 qs6 qbs6 dac_latch
-XREGS7 vdd 0 ck ckb vdd qs7 qbs7 dac_latch
-XREGS8 vdd 0 ck ckb 0 qs8 qbs8 dac_latch
-XREGS9 vdd 0 ck ckb vdd qs9 qbs9 dac_latch
-XREGS10 vdd 0 ck ckb 0 qs10 qbs10 dac_latch
-XREGS11 vdd 0 ck ckb vdd qs11 qbs11 dac_latch
-XREGS12 vdd 0 ck ckb 0 qs12 qbs12 dac_latch
-XREGS13 vdd 0 ck ckb vdd qs13 qbs13 dac_latch
-XREGS14 vdd 0 ck ckb 0 qs14 qbs14 dac_latch
-XREGS15 vdd 0 ck ckb vdd qs15 qbs15 dac_latch
-XREGS16 vdd 0 ck ckb 0 qs16 qbs16 dac_latch
-XREGS17 vdd 0 ck ckb vdd qs17 qbs17 dac_latch
-XREGS18 vdd 0 ck ckb 0 qs18 qbs18 dac_latch
-XREGS19 vdd 0 ck ckb vdd qs19 qbs19 dac_latch
-XREGS20 vdd 0 ck ckb 0 qs20 qbs20 dac_latch
-XREGS21 vdd 0 ck ckb vdd qs21 qbs21 dac_latch
-XREGS22 vdd 0 ck ckb 0 qs22 qbs22 dac_latch
-XREGS23 vdd 0 ck ckb vdd qs23 qbs23 dac_latch
-XREGS24 vdd 0 ck ckb 0 qs24 qbs24 dac_latch
-XREGS25 vdd 0 ck ckb vdd qs25 qbs25 dac_latch
-XREGS26 vdd 0 ck ckb 0 qs26 qbs26 dac_latch
-XREGS27 vdd 0 ck ckb vdd qs27 qbs27 dac_latch
-XREGS28 vdd 0 ck ckb 0 qs28 qbs28 dac_latch
-XREGS29 vdd 0 ck ckb vdd qs29 qbs29 dac_latch
-XREGS30 vdd 0 ck ckb 0 qs30 qbs30 dac_latch
-XREGS31 vdd 0 ck ckb vdd qs31 qbs31 dac_latch
-XREGS32 vdd 0 ck ckb 0 qs32 qbs32 dac_latch
-XREGS33 vdd 0 ck ckb vdd qs33 qbs33 dac_latch
-XREGS34 vdd 0 ck ckb 0 qs34 qbs34 dac_latch
-XREGS35 vdd 0 ck ckb vdd qs35 qbs35 dac_latch
-XREGS36 vdd 0 ck ckb 0 qs36 qbs36 dac_latch
-XREGS37 vdd 0 ck ckb vdd qs37 qbs37 dac_latch
-XREGS38 vdd 0 ck ckb 0 qs38 qbs38 dac_latch
-XREGS39 vdd 0 ck ckb vdd qs39 qbs39 dac_latch
-XREGS40 vdd 0 ck ckb 0 qs40 qbs40 dac_latch
-XREGS41 vdd 0 ck ckb vdd qs41 qbs41 dac_latch
-XREGS42 vdd 0 ck ckb 0 qs42 qbs42 dac_latch
-XREGS43 vdd 0 ck ckb vdd qs43 qbs43 dac_latch
-XREGS44 vdd 0 ck ckb 0 qs44 qbs44 dac_latch
-XREGS45 vdd 0 ck ckb vdd qs45 qbs45 dac_latch
-XREGS46 vdd 0 ck ckb 0 qs46 qbs46 dac_latch
-XREGS47 vdd 0 ck ckb vdd qs47 qbs47 dac_latch
-XREGS48 vdd 0 ck ckb 0 qs48 qbs48 dac_latch
-XREGS49 vdd 0 ck ckb vdd qs49 qbs49 dac_latch
-XREGS50 vdd 0 ck ckb 0 qs50 qbs50 dac_latch
-XREGS51 vdd 0 ck ckb vdd qs51 qbs51 dac_latch
-XREGS52 vdd 0 ck ckb 0 qs52 qbs52 dac_latch
-XREGS53 vdd 0 ck ckb vdd qs53 qbs53 dac_latch
-XREGS54 vdd 0 ck ckb 0 qs54 qbs54 dac_latch
-XREGS55 vdd 0 ck ckb vdd qs55 qbs55 dac_latch
-XREGS56 vdd 0 ck ckb 0 qs56 qbs56 dac_latch
+XREGS0 vdd 0 vsw ck ckb 0 qs0 qbs0 dac_latch
+XREGS1 vdd 0 vsw ck ckb vdd qs1 qbs1 dac_latch
+XREGS2 vdd 0 vsw ck ckb 0 qs2 qbs2 dac_latch
+XREGS3 vdd 0 vsw ck ckb vdd qs3 qbs3 dac_latch
+XREGS4 vdd 0 vsw ck ckb 0 qs4 qbs4 dac_latch
+XREGS5 vdd 0 vsw ck ckb vdd qs5 qbs5 dac_latch
+XREGS6 vdd 0 vsw ck ckb 0 qs6 qbs6 dac_latch
+XREGS7 vdd 0 vsw ck ckb vdd qs7 qbs7 dac_latch
+XREGS8 vdd 0 vsw ck ckb 0 qs8 qbs8 dac_latch
+XREGS9 vdd 0 vsw ck ckb vdd qs9 qbs9 dac_latch
+XREGS10 vdd 0 vsw ck ckb 0 qs10 qbs10 dac_latch
+XREGS11 vdd 0 vsw ck ckb vdd qs11 qbs11 dac_latch
+XREGS12 vdd 0 vsw ck ckb 0 qs12 qbs12 dac_latch
+XREGS13 vdd 0 vsw ck ckb vdd qs13 qbs13 dac_latch
+XREGS14 vdd 0 vsw ck ckb 0 qs14 qbs14 dac_latch
+XREGS15 vdd 0 vsw ck ckb vdd qs15 qbs15 dac_latch
+XREGS16 vdd 0 vsw ck ckb 0 qs16 qbs16 dac_latch
+XREGS17 vdd 0 vsw ck ckb vdd qs17 qbs17 dac_latch
+XREGS18 vdd 0 vsw ck ckb 0 qs18 qbs18 dac_latch
+XREGS19 vdd 0 vsw ck ckb vdd qs19 qbs19 dac_latch
+XREGS20 vdd 0 vsw ck ckb 0 qs20 qbs20 dac_latch
+XREGS21 vdd 0 vsw ck ckb vdd qs21 qbs21 dac_latch
+XREGS22 vdd 0 vsw ck ckb 0 qs22 qbs22 dac_latch
+XREGS23 vdd 0 vsw ck ckb vdd qs23 qbs23 dac_latch
+XREGS24 vdd 0 vsw ck ckb 0 qs24 qbs24 dac_latch
+XREGS25 vdd 0 vsw ck ckb vdd qs25 qbs25 dac_latch
+XREGS26 vdd 0 vsw ck ckb 0 qs26 qbs26 dac_latch
+XREGS27 vdd 0 vsw ck ckb vdd qs27 qbs27 dac_latch
+XREGS28 vdd 0 vsw ck ckb 0 qs28 qbs28 dac_latch
+XREGS29 vdd 0 vsw ck ckb vdd qs29 qbs29 dac_latch
+XREGS30 vdd 0 vsw ck ckb 0 qs30 qbs30 dac_latch
+XREGS31 vdd 0 vsw ck ckb vdd qs31 qbs31 dac_latch
+XREGS32 vdd 0 vsw ck ckb 0 qs32 qbs32 dac_latch
+XREGS33 vdd 0 vsw ck ckb vdd qs33 qbs33 dac_latch
+XREGS34 vdd 0 vsw ck ckb 0 qs34 qbs34 dac_latch
+XREGS35 vdd 0 vsw ck ckb vdd qs35 qbs35 dac_latch
+XREGS36 vdd 0 vsw ck ckb 0 qs36 qbs36 dac_latch
+XREGS37 vdd 0 vsw ck ckb vdd qs37 qbs37 dac_latch
+XREGS38 vdd 0 vsw ck ckb 0 qs38 qbs38 dac_latch
+XREGS39 vdd 0 vsw ck ckb vdd qs39 qbs39 dac_latch
+XREGS40 vdd 0 vsw ck ckb 0 qs40 qbs40 dac_latch
+XREGS41 vdd 0 vsw ck ckb vdd qs41 qbs41 dac_latch
+XREGS42 vdd 0 vsw ck ckb 0 qs42 qbs42 dac_latch
+XREGS43 vdd 0 vsw ck ckb vdd qs43 qbs43 dac_latch
+XREGS44 vdd 0 vsw ck ckb 0 qs44 qbs44 dac_latch
+XREGS45 vdd 0 vsw ck ckb vdd qs45 qbs45 dac_latch
+XREGS46 vdd 0 vsw ck ckb 0 qs46 qbs46 dac_latch
+XREGS47 vdd 0 vsw ck ckb vdd qs47 qbs47 dac_latch
+XREGS48 vdd 0 vsw ck ckb 0 qs48 qbs48 dac_latch
+XREGS49 vdd 0 vsw ck ckb vdd qs49 qbs49 dac_latch
+XREGS50 vdd 0 vsw ck ckb 0 qs50 qbs50 dac_latch
+XREGS51 vdd 0 vsw ck ckb vdd qs51 qbs51 dac_latch
+XREGS52 vdd 0 vsw ck ckb 0 qs52 qbs52 dac_latch
+XREGS53 vdd 0 vsw ck ckb vdd qs53 qbs53 dac_latch
+XREGS54 vdd 0 vsw ck ckb 0 qs54 qbs54 dac_latch
+XREGS55 vdd 0 vsw ck ckb vdd qs55 qbs55 dac_latch
+XREGS56 vdd 0 vsw ck ckb 0 qs56 qbs56 dac_latch
 
 * arrays, cells 1 to 31 on IOUTP and 32 to 62 on IOUTN
 XARRAY vdd vbp vbc outp outn

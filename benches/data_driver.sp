@@ -9,6 +9,7 @@
 VDDS vdds 0 {vdd}
 VDDD vddd 0 {vddd}
 VCLKSUPPLY clk_supply 0 {vdd}
+BVSW vsw 0 V = temper < 0 ? 0.22 : (temper > 75 ? 0.40 : 0.29)
 
 * clock as in the whole-DAC benches, the other 65 registers as their pin charge
 VCLK clk_src 0 pulse(0 {vdd} 1n 50p 50p {tper/2-50p} {tper})
@@ -33,31 +34,31 @@ ABRIDGE [data_dig data_dig data_dig] [cell_in cell_in_static cell_in_extra] cell
 .model cell_bridge dac_bridge out_low=0 out_high={vddd} t_rise=60p t_fall=60p out_undef=0
 XCELL d_cell cell_in vddd 0 sg13g2_buf_1
 XWCELL d_cell 0 cparasitic c=8f
-XREGCELL vdds 0 ck ckb d_cell q_cell qb_cell dac_latch
+XREGCELL vdds 0 vsw ck ckb d_cell q_cell qb_cell dac_latch
 
 * stand-in
 ACELL data_dig stand_in_dig data_cell
 ASTANDIN [stand_in_dig stand_in_dig stand_in_dig] [stand_in_src stand_in_src_static stand_in_src_extra] data_bridge
 RSTANDIN stand_in_src d_stand_in {cell_ohm}
 XWSTANDIN d_stand_in 0 cparasitic c=8f
-XREGSTANDIN vdds 0 ck ckb d_stand_in q_stand_in qb_stand_in dac_latch
+XREGSTANDIN vdds 0 vsw ck ckb d_stand_in q_stand_in qb_stand_in dac_latch
 
 * Output resistance from the edge into cextra more load. These registers keep CK high, so their
 * master stays shut: at the slow corners the running clock opens it near the end of the slower edge.
 XCELLSTATIC d_cell_static cell_in_static vddd 0 sg13g2_buf_1
 XWCELLSTATIC d_cell_static 0 cparasitic c=8f
-XREGCELLSTATIC vdds 0 vdds 0 d_cell_static q_cell_static qb_cell_static dac_latch
+XREGCELLSTATIC vdds 0 vsw vdds 0 d_cell_static q_cell_static qb_cell_static dac_latch
 XCELLEXTRA d_cell_extra cell_in_extra vddd 0 sg13g2_buf_1
 XWCELLEXTRA d_cell_extra 0 cparasitic c=8f
 CCELLEXTRA d_cell_extra 0 {cextra}
-XREGCELLEXTRA vdds 0 vdds 0 d_cell_extra q_cell_extra qb_cell_extra dac_latch
+XREGCELLEXTRA vdds 0 vsw vdds 0 d_cell_extra q_cell_extra qb_cell_extra dac_latch
 RSTANDINSTATIC stand_in_src_static d_stand_in_static {cell_ohm}
 XWSTANDINSTATIC d_stand_in_static 0 cparasitic c=8f
-XREGSTANDINSTATIC vdds 0 vdds 0 d_stand_in_static q_stand_in_static qb_stand_in_static dac_latch
+XREGSTANDINSTATIC vdds 0 vsw vdds 0 d_stand_in_static q_stand_in_static qb_stand_in_static dac_latch
 RSTANDINEXTRA stand_in_src_extra d_stand_in_extra {cell_ohm}
 XWSTANDINEXTRA d_stand_in_extra 0 cparasitic c=8f
 CSTANDINEXTRA d_stand_in_extra 0 {cextra}
-XREGSTANDINEXTRA vdds 0 vdds 0 d_stand_in_extra q_stand_in_extra qb_stand_in_extra dac_latch
+XREGSTANDINEXTRA vdds 0 vsw vdds 0 d_stand_in_extra q_stand_in_extra qb_stand_in_extra dac_latch
 
 * switch gates and gate lines on the register outputs
 CQCELL q_cell 0 97f

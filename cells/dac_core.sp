@@ -1,5 +1,5 @@
 * dac_core: clock driver, local bias, 67 cell registers and the current-cell array
-.subckt dac_core VDD VSS VDDS VSSS CLK IBL0 IBL1 IOUTP IOUTN CKD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
+.subckt dac_core VDD VSS VDDS VSSS VSW CLK IBL0 IBL1 IOUTP IOUTN CKD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42
 + T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 B0 B1 B2 B3
 
@@ -8,73 +8,73 @@ XCLK VDDS VSSS CLK CK CKB CKD dac_clkdrv
 XLBIAS VDD VSS IBL0 IBL1 VBP VBC dac_lbias
 
 * cell registers on their own supply, GPk = QB and GNk = Q so a 1 steers the cell to IOUTP
-XREG0 VDDS VSSS CK CKB T0 GN0 GP0 dac_latch
-XREG1 VDDS VSSS CK CKB T1 GN1 GP1 dac_latch
-XREG2 VDDS VSSS CK CKB T2 GN2 GP2 dac_latch
-XREG3 VDDS VSSS CK CKB T3 GN3 GP3 dac_latch
-XREG4 VDDS VSSS CK CKB T4 GN4 GP4 dac_latch
-XREG5 VDDS VSSS CK CKB T5 GN5 GP5 dac_latch
-XREG6 VDDS VSSS CK CKB T6 GN6 GP6 dac_latch
-XREG7 VDDS VSSS CK CKB T7 GN7 GP7 dac_latch
-XREG8 VDDS VSSS CK CKB T8 GN8 GP8 dac_latch
-XREG9 VDDS VSSS CK CKB T9 GN9 GP9 dac_latch
-XREG10 VDDS VSSS CK CKB T10 GN10 GP10 dac_latch
-XREG11 VDDS VSSS CK CKB T11 GN11 GP11 dac_latch
-XREG12 VDDS VSSS CK CKB T12 GN12 GP12 dac_latch
-XREG13 VDDS VSSS CK CKB T13 GN13 GP13 dac_latch
-XREG14 VDDS VSSS CK CKB T14 GN14 GP14 dac_latch
-XREG15 VDDS VSSS CK CKB T15 GN15 GP15 dac_latch
-XREG16 VDDS VSSS CK CKB T16 GN16 GP16 dac_latch
-XREG17 VDDS VSSS CK CKB T17 GN17 GP17 dac_latch
-XREG18 VDDS VSSS CK CKB T18 GN18 GP18 dac_latch
-XREG19 VDDS VSSS CK CKB T19 GN19 GP19 dac_latch
-XREG20 VDDS VSSS CK CKB T20 GN20 GP20 dac_latch
-XREG21 VDDS VSSS CK CKB T21 GN21 GP21 dac_latch
-XREG22 VDDS VSSS CK CKB T22 GN22 GP22 dac_latch
-XREG23 VDDS VSSS CK CKB T23 GN23 GP23 dac_latch
-XREG24 VDDS VSSS CK CKB T24 GN24 GP24 dac_latch
-XREG25 VDDS VSSS CK CKB T25 GN25 GP25 dac_latch
-XREG26 VDDS VSSS CK CKB T26 GN26 GP26 dac_latch
-XREG27 VDDS VSSS CK CKB T27 GN27 GP27 dac_latch
-XREG28 VDDS VSSS CK CKB T28 GN28 GP28 dac_latch
-XREG29 VDDS VSSS CK CKB T29 GN29 GP29 dac_latch
-XREG30 VDDS VSSS CK CKB T30 GN30 GP30 dac_latch
-XREG31 VDDS VSSS CK CKB T31 GN31 GP31 dac_latch
-XREG32 VDDS VSSS CK CKB T32 GN32 GP32 dac_latch
-XREG33 VDDS VSSS CK CKB T33 GN33 GP33 dac_latch
-XREG34 VDDS VSSS CK CKB T34 GN34 GP34 dac_latch
-XREG35 VDDS VSSS CK CKB T35 GN35 GP35 dac_latch
-XREG36 VDDS VSSS CK CKB T36 GN36 GP36 dac_latch
-XREG37 VDDS VSSS CK CKB T37 GN37 GP37 dac_latch
-XREG38 VDDS VSSS CK CKB T38 GN38 GP38 dac_latch
-XREG39 VDDS VSSS CK CKB T39 GN39 GP39 dac_latch
-XREG40 VDDS VSSS CK CKB T40 GN40 GP40 dac_latch
-XREG41 VDDS VSSS CK CKB T41 GN41 GP41 dac_latch
-XREG42 VDDS VSSS CK CKB T42 GN42 GP42 dac_latch
-XREG43 VDDS VSSS CK CKB T43 GN43 GP43 dac_latch
-XREG44 VDDS VSSS CK CKB T44 GN44 GP44 dac_latch
-XREG45 VDDS VSSS CK CKB T45 GN45 GP45 dac_latch
-XREG46 VDDS VSSS CK CKB T46 GN46 GP46 dac_latch
-XREG47 VDDS VSSS CK CKB T47 GN47 GP47 dac_latch
-XREG48 VDDS VSSS CK CKB T48 GN48 GP48 dac_latch
-XREG49 VDDS VSSS CK CKB T49 GN49 GP49 dac_latch
-XREG50 VDDS VSSS CK CKB T50 GN50 GP50 dac_latch
-XREG51 VDDS VSSS CK CKB T51 GN51 GP51 dac_latch
-XREG52 VDDS VSSS CK CKB T52 GN52 GP52 dac_latch
-XREG53 VDDS VSSS CK CKB T53 GN53 GP53 dac_latch
-XREG54 VDDS VSSS CK CKB T54 GN54 GP54 dac_latch
-XREG55 VDDS VSSS CK CKB T55 GN55 GP55 dac_latch
-XREG56 VDDS VSSS CK CKB T56 GN56 GP56 dac_latch
-XREG57 VDDS VSSS CK CKB T57 GN57 GP57 dac_latch
-XREG58 VDDS VSSS CK CKB T58 GN58 GP58 dac_latch
-XREG59 VDDS VSSS CK CKB T59 GN59 GP59 dac_latch
-XREG60 VDDS VSSS CK CKB T60 GN60 GP60 dac_latch
-XREG61 VDDS VSSS CK CKB T61 GN61 GP61 dac_latch
-XREG62 VDDS VSSS CK CKB T62 GN62 GP62 dac_latch
-XREG63 VDDS VSSS CK CKB B0 GN63 GP63 dac_latch
-XREG64 VDDS VSSS CK CKB B1 GN64 GP64 dac_latch
-XREG65 VDDS VSSS CK CKB B2 GN65 GP65 dac_latch
-XREG66 VDDS VSSS CK CKB B3 GN66 GP66 dac_latch
+XREG0 VDDS VSSS VSW CK CKB T0 GN0 GP0 dac_latch
+XREG1 VDDS VSSS VSW CK CKB T1 GN1 GP1 dac_latch
+XREG2 VDDS VSSS VSW CK CKB T2 GN2 GP2 dac_latch
+XREG3 VDDS VSSS VSW CK CKB T3 GN3 GP3 dac_latch
+XREG4 VDDS VSSS VSW CK CKB T4 GN4 GP4 dac_latch
+XREG5 VDDS VSSS VSW CK CKB T5 GN5 GP5 dac_latch
+XREG6 VDDS VSSS VSW CK CKB T6 GN6 GP6 dac_latch
+XREG7 VDDS VSSS VSW CK CKB T7 GN7 GP7 dac_latch
+XREG8 VDDS VSSS VSW CK CKB T8 GN8 GP8 dac_latch
+XREG9 VDDS VSSS VSW CK CKB T9 GN9 GP9 dac_latch
+XREG10 VDDS VSSS VSW CK CKB T10 GN10 GP10 dac_latch
+XREG11 VDDS VSSS VSW CK CKB T11 GN11 GP11 dac_latch
+XREG12 VDDS VSSS VSW CK CKB T12 GN12 GP12 dac_latch
+XREG13 VDDS VSSS VSW CK CKB T13 GN13 GP13 dac_latch
+XREG14 VDDS VSSS VSW CK CKB T14 GN14 GP14 dac_latch
+XREG15 VDDS VSSS VSW CK CKB T15 GN15 GP15 dac_latch
+XREG16 VDDS VSSS VSW CK CKB T16 GN16 GP16 dac_latch
+XREG17 VDDS VSSS VSW CK CKB T17 GN17 GP17 dac_latch
+XREG18 VDDS VSSS VSW CK CKB T18 GN18 GP18 dac_latch
+XREG19 VDDS VSSS VSW CK CKB T19 GN19 GP19 dac_latch
+XREG20 VDDS VSSS VSW CK CKB T20 GN20 GP20 dac_latch
+XREG21 VDDS VSSS VSW CK CKB T21 GN21 GP21 dac_latch
+XREG22 VDDS VSSS VSW CK CKB T22 GN22 GP22 dac_latch
+XREG23 VDDS VSSS VSW CK CKB T23 GN23 GP23 dac_latch
+XREG24 VDDS VSSS VSW CK CKB T24 GN24 GP24 dac_latch
+XREG25 VDDS VSSS VSW CK CKB T25 GN25 GP25 dac_latch
+XREG26 VDDS VSSS VSW CK CKB T26 GN26 GP26 dac_latch
+XREG27 VDDS VSSS VSW CK CKB T27 GN27 GP27 dac_latch
+XREG28 VDDS VSSS VSW CK CKB T28 GN28 GP28 dac_latch
+XREG29 VDDS VSSS VSW CK CKB T29 GN29 GP29 dac_latch
+XREG30 VDDS VSSS VSW CK CKB T30 GN30 GP30 dac_latch
+XREG31 VDDS VSSS VSW CK CKB T31 GN31 GP31 dac_latch
+XREG32 VDDS VSSS VSW CK CKB T32 GN32 GP32 dac_latch
+XREG33 VDDS VSSS VSW CK CKB T33 GN33 GP33 dac_latch
+XREG34 VDDS VSSS VSW CK CKB T34 GN34 GP34 dac_latch
+XREG35 VDDS VSSS VSW CK CKB T35 GN35 GP35 dac_latch
+XREG36 VDDS VSSS VSW CK CKB T36 GN36 GP36 dac_latch
+XREG37 VDDS VSSS VSW CK CKB T37 GN37 GP37 dac_latch
+XREG38 VDDS VSSS VSW CK CKB T38 GN38 GP38 dac_latch
+XREG39 VDDS VSSS VSW CK CKB T39 GN39 GP39 dac_latch
+XREG40 VDDS VSSS VSW CK CKB T40 GN40 GP40 dac_latch
+XREG41 VDDS VSSS VSW CK CKB T41 GN41 GP41 dac_latch
+XREG42 VDDS VSSS VSW CK CKB T42 GN42 GP42 dac_latch
+XREG43 VDDS VSSS VSW CK CKB T43 GN43 GP43 dac_latch
+XREG44 VDDS VSSS VSW CK CKB T44 GN44 GP44 dac_latch
+XREG45 VDDS VSSS VSW CK CKB T45 GN45 GP45 dac_latch
+XREG46 VDDS VSSS VSW CK CKB T46 GN46 GP46 dac_latch
+XREG47 VDDS VSSS VSW CK CKB T47 GN47 GP47 dac_latch
+XREG48 VDDS VSSS VSW CK CKB T48 GN48 GP48 dac_latch
+XREG49 VDDS VSSS VSW CK CKB T49 GN49 GP49 dac_latch
+XREG50 VDDS VSSS VSW CK CKB T50 GN50 GP50 dac_latch
+XREG51 VDDS VSSS VSW CK CKB T51 GN51 GP51 dac_latch
+XREG52 VDDS VSSS VSW CK CKB T52 GN52 GP52 dac_latch
+XREG53 VDDS VSSS VSW CK CKB T53 GN53 GP53 dac_latch
+XREG54 VDDS VSSS VSW CK CKB T54 GN54 GP54 dac_latch
+XREG55 VDDS VSSS VSW CK CKB T55 GN55 GP55 dac_latch
+XREG56 VDDS VSSS VSW CK CKB T56 GN56 GP56 dac_latch
+XREG57 VDDS VSSS VSW CK CKB T57 GN57 GP57 dac_latch
+XREG58 VDDS VSSS VSW CK CKB T58 GN58 GP58 dac_latch
+XREG59 VDDS VSSS VSW CK CKB T59 GN59 GP59 dac_latch
+XREG60 VDDS VSSS VSW CK CKB T60 GN60 GP60 dac_latch
+XREG61 VDDS VSSS VSW CK CKB T61 GN61 GP61 dac_latch
+XREG62 VDDS VSSS VSW CK CKB T62 GN62 GP62 dac_latch
+XREG63 VDDS VSSS VSW CK CKB B0 GN63 GP63 dac_latch
+XREG64 VDDS VSSS VSW CK CKB B1 GN64 GP64 dac_latch
+XREG65 VDDS VSSS VSW CK CKB B2 GN65 GP65 dac_latch
+XREG66 VDDS VSSS VSW CK CKB B3 GN66 GP66 dac_latch
 
 * array
 XARRAY VDD VBP VBC IOUTP IOUTN GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17

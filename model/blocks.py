@@ -200,6 +200,7 @@ FLIPS = """* model flips: cells of 1, 2, 4, 8 and 16 LSB flip in turn through th
 VDDA vdda 0 {{vdd}}
 VDDD vddd 0 {{vddd}}
 VHIGH high 0 {{vdd}}
+BVSW vsw 0 V = temper < 0 ? 0.22 : (temper > 75 ? 0.40 : 0.29)
 {bias}
 
 * clock
@@ -246,7 +247,7 @@ def data_source(cell, row):
     return (f"VD{cell} d{cell}_src 0 pwl(0 0 {at(up)} 0 {at(up + 50e-12)} {{vddd}} "
             f"{at(down)} {{vddd}} {at(down + 50e-12)} 0)\n"
             f"XBD{cell} d{cell} d{cell}_src vddd 0 sg13g2_buf_1\n"
-            f"XREG{cell} vdda 0 ck_cells ckb_cells d{cell} gn{cell} gp{cell} dac_latch")
+            f"XREG{cell} vdda 0 vsw ck_cells ckb_cells d{cell} gn{cell} gp{cell} dac_latch")
 
 
 def flips_deck(header, netlist):
