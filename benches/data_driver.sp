@@ -2,7 +2,7 @@
 
 .param tper=2n cextra=10f
 .csparam cextra={cextra}
-.param cpin_ck=2.5f cpin_ckb=25.5f
+.param cpin_ck=7.9f cpin_ckb=2.2f
 .include benches/data_source.inc
 
 * supplies

@@ -7,7 +7,7 @@
 
 .option method=gear reltol=1e-4
 .param period=2n tclk0=0.5n
-.param cpin_ck=6f cpin_ckb=2f cwire=64f dvsw=0
+.param cpin_ck=7.9f cpin_ckb=2.2f cwire=64f dvsw=0
 .param tsu1=4.7n thd1=6.9n tnew1=9.45n tsu0=12.75n thd0=14.9n tnew0=17.45n
 
 * supplies
