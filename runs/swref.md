@@ -20,7 +20,7 @@ the charge of a full-scale step.
 
 | cell | devices | area |
 |---|---|---|
-| dac_swref | 34 MOS, 9 rppd | replica switches 192 um of width, follower 300 um, gate capacitor 800 um^2 |
+| dac_swref | 33 MOS, 9 rppd | replica switches 192 um of width, follower 300 um, gate capacitor 800 um^2 |
 | dac_decap_vsw | 26 NMOS of 2000 um x 1 um, 33 cap_cmim of 40 um x 40 um | 52,000 um^2 of NMOS with the MIM above it |
 
 The NMOS bank gives little capacitance at ss_cold, where VSW (0.22 V) is well below the threshold,
