@@ -2,12 +2,12 @@
 .include cells/dac_ota.sp
 .include cells/dac_gbias.sp
 .include cells/dac_lbias.sp
+.include cells/dac_swref.sp
 
-* Gates are tied to the rails: at DC they draw no current, so a buffer would only add its
-* output resistance.
+* Gates are tied to VSS and to the OFF level: at DC they draw no current, so a buffer would only add
+* its output resistance.
 VDDA vdda 0 {vdd}
 VLOW gate_low 0 0
-VHIGH gate_high 0 {vdd}
 
 * bench reference and off-chip set resistor
 VREF vref_src 0 0.6
@@ -19,6 +19,9 @@ CSET fsadj 0 5p
 XOTA vdda 0 vref fsadj vbn vbt dac_ota
 XGBIAS vdda 0 vbn fsadj vbt ibl0 ibl1 dac_gbias
 XLBIAS vdda 0 ibl0 ibl1 vbp vbc dac_lbias
+
+* OFF level of the switch gates
+XSWREF vdda 0 gate_high dac_swref
 
 * every cell steered to IOUTP
 XARRAY vdda vbp vbc ioutp ioutn gate_low gate_low gate_low gate_low gate_low gate_low gate_low

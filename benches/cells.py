@@ -38,6 +38,7 @@ XOTA vdda 0 vref fsadj vbn vbt dac_ota
 XGBIAS vdda 0 vbn fsadj vbt ibl0 ibl1 dac_gbias
 XLBIAS vdda 0 ibl0 ibl1 vbp vbc dac_lbias
 XARRAY vdda vbp vbc ioutp ioutn {gp} {gn} dac_array
+XSWREF vdda 0 vsw dac_swref
 
 * outputs into the double termination
 RLOADP ioutp 0 {load}
@@ -62,9 +63,9 @@ wrdata cells.txt i_outp v(fsadj) v(vbp) v(vbc)
 def deck(header, netlist):
     gp = " ".join(f"gp{k}" for k in range(CELLS))
     gn = " ".join(f"gn{k}" for k in range(CELLS))
-    sources = "\n".join(f"BGP{k} gp{k} 0 V = abs(v(select) - {k}) < 0.5 ? 0 : vdd\n"
-                        f"BGN{k} gn{k} 0 V = abs(v(select) - {k}) < 0.5 ? vdd : 0" for k in range(CELLS))
-    return DECK.format(header=header, netlist=netlist, leaves=spicerun.includes(spicerun.BIAS_LEAVES),
+    sources = "\n".join(f"BGP{k} gp{k} 0 V = abs(v(select) - {k}) < 0.5 ? 0 : v(vsw)\n"
+                        f"BGN{k} gn{k} 0 V = abs(v(select) - {k}) < 0.5 ? v(vsw) : 0" for k in range(CELLS))
+    return DECK.format(header=header, netlist=netlist, leaves=spicerun.includes(spicerun.BIAS_LEAVES + ("dac_swref",)),
                        gp=gp, gn=gn, load=LOAD_OHM, sources=sources, last=CELLS - 1)
 
 

@@ -1,73 +1,73 @@
-* switch gates at the reset code 512 (unary cells 0 to 31 on IOUTP, the rest and the binary cells on
-* IOUTN) during the operating point, released when the transient starts. The cell registers are
-* bistable while CK is low, and without this the operating point at ff_hot left the switch gates
-* balanced half way, every switch off, and the bias chain still recovering 40 ns later (a .nodeset
-* did not hold them).
+* slave state of every cell register at the reset code 512 (unary cells 0 to 31 on IOUTP, the rest and
+* the binary cells on IOUTN) during the operating point, released when the transient starts. The
+* slaves are bistable, and without this the operating point at ff_hot left them balanced half way, every
+* switch off, and the bias chain still recovering 40 ns later (a .nodeset did not hold them). A low s
+* steers the cell to IOUTP.
 .ic
-+ v(xdut.xcore.gp0)=0 v(xdut.xcore.gn0)={vdd}
-+ v(xdut.xcore.gp1)=0 v(xdut.xcore.gn1)={vdd}
-+ v(xdut.xcore.gp2)=0 v(xdut.xcore.gn2)={vdd}
-+ v(xdut.xcore.gp3)=0 v(xdut.xcore.gn3)={vdd}
-+ v(xdut.xcore.gp4)=0 v(xdut.xcore.gn4)={vdd}
-+ v(xdut.xcore.gp5)=0 v(xdut.xcore.gn5)={vdd}
-+ v(xdut.xcore.gp6)=0 v(xdut.xcore.gn6)={vdd}
-+ v(xdut.xcore.gp7)=0 v(xdut.xcore.gn7)={vdd}
-+ v(xdut.xcore.gp8)=0 v(xdut.xcore.gn8)={vdd}
-+ v(xdut.xcore.gp9)=0 v(xdut.xcore.gn9)={vdd}
-+ v(xdut.xcore.gp10)=0 v(xdut.xcore.gn10)={vdd}
-+ v(xdut.xcore.gp11)=0 v(xdut.xcore.gn11)={vdd}
-+ v(xdut.xcore.gp12)=0 v(xdut.xcore.gn12)={vdd}
-+ v(xdut.xcore.gp13)=0 v(xdut.xcore.gn13)={vdd}
-+ v(xdut.xcore.gp14)=0 v(xdut.xcore.gn14)={vdd}
-+ v(xdut.xcore.gp15)=0 v(xdut.xcore.gn15)={vdd}
-+ v(xdut.xcore.gp16)=0 v(xdut.xcore.gn16)={vdd}
-+ v(xdut.xcore.gp17)=0 v(xdut.xcore.gn17)={vdd}
-+ v(xdut.xcore.gp18)=0 v(xdut.xcore.gn18)={vdd}
-+ v(xdut.xcore.gp19)=0 v(xdut.xcore.gn19)={vdd}
-+ v(xdut.xcore.gp20)=0 v(xdut.xcore.gn20)={vdd}
-+ v(xdut.xcore.gp21)=0 v(xdut.xcore.gn21)={vdd}
-+ v(xdut.xcore.gp22)=0 v(xdut.xcore.gn22)={vdd}
-+ v(xdut.xcore.gp23)=0 v(xdut.xcore.gn23)={vdd}
-+ v(xdut.xcore.gp24)=0 v(xdut.xcore.gn24)={vdd}
-+ v(xdut.xcore.gp25)=0 v(xdut.xcore.gn25)={vdd}
-+ v(xdut.xcore.gp26)=0 v(xdut.xcore.gn26)={vdd}
-+ v(xdut.xcore.gp27)=0 v(xdut.xcore.gn27)={vdd}
-+ v(xdut.xcore.gp28)=0 v(xdut.xcore.gn28)={vdd}
-+ v(xdut.xcore.gp29)=0 v(xdut.xcore.gn29)={vdd}
-+ v(xdut.xcore.gp30)=0 v(xdut.xcore.gn30)={vdd}
-+ v(xdut.xcore.gp31)=0 v(xdut.xcore.gn31)={vdd}
-+ v(xdut.xcore.gp32)={vdd} v(xdut.xcore.gn32)=0
-+ v(xdut.xcore.gp33)={vdd} v(xdut.xcore.gn33)=0
-+ v(xdut.xcore.gp34)={vdd} v(xdut.xcore.gn34)=0
-+ v(xdut.xcore.gp35)={vdd} v(xdut.xcore.gn35)=0
-+ v(xdut.xcore.gp36)={vdd} v(xdut.xcore.gn36)=0
-+ v(xdut.xcore.gp37)={vdd} v(xdut.xcore.gn37)=0
-+ v(xdut.xcore.gp38)={vdd} v(xdut.xcore.gn38)=0
-+ v(xdut.xcore.gp39)={vdd} v(xdut.xcore.gn39)=0
-+ v(xdut.xcore.gp40)={vdd} v(xdut.xcore.gn40)=0
-+ v(xdut.xcore.gp41)={vdd} v(xdut.xcore.gn41)=0
-+ v(xdut.xcore.gp42)={vdd} v(xdut.xcore.gn42)=0
-+ v(xdut.xcore.gp43)={vdd} v(xdut.xcore.gn43)=0
-+ v(xdut.xcore.gp44)={vdd} v(xdut.xcore.gn44)=0
-+ v(xdut.xcore.gp45)={vdd} v(xdut.xcore.gn45)=0
-+ v(xdut.xcore.gp46)={vdd} v(xdut.xcore.gn46)=0
-+ v(xdut.xcore.gp47)={vdd} v(xdut.xcore.gn47)=0
-+ v(xdut.xcore.gp48)={vdd} v(xdut.xcore.gn48)=0
-+ v(xdut.xcore.gp49)={vdd} v(xdut.xcore.gn49)=0
-+ v(xdut.xcore.gp50)={vdd} v(xdut.xcore.gn50)=0
-+ v(xdut.xcore.gp51)={vdd} v(xdut.xcore.gn51)=0
-+ v(xdut.xcore.gp52)={vdd} v(xdut.xcore.gn52)=0
-+ v(xdut.xcore.gp53)={vdd} v(xdut.xcore.gn53)=0
-+ v(xdut.xcore.gp54)={vdd} v(xdut.xcore.gn54)=0
-+ v(xdut.xcore.gp55)={vdd} v(xdut.xcore.gn55)=0
-+ v(xdut.xcore.gp56)={vdd} v(xdut.xcore.gn56)=0
-+ v(xdut.xcore.gp57)={vdd} v(xdut.xcore.gn57)=0
-+ v(xdut.xcore.gp58)={vdd} v(xdut.xcore.gn58)=0
-+ v(xdut.xcore.gp59)={vdd} v(xdut.xcore.gn59)=0
-+ v(xdut.xcore.gp60)={vdd} v(xdut.xcore.gn60)=0
-+ v(xdut.xcore.gp61)={vdd} v(xdut.xcore.gn61)=0
-+ v(xdut.xcore.gp62)={vdd} v(xdut.xcore.gn62)=0
-+ v(xdut.xcore.gp63)={vdd} v(xdut.xcore.gn63)=0
-+ v(xdut.xcore.gp64)={vdd} v(xdut.xcore.gn64)=0
-+ v(xdut.xcore.gp65)={vdd} v(xdut.xcore.gn65)=0
-+ v(xdut.xcore.gp66)={vdd} v(xdut.xcore.gn66)=0
++ v(xdut.xcore.xreg0.s)=0 v(xdut.xcore.xreg0.r)={vdd}
++ v(xdut.xcore.xreg1.s)=0 v(xdut.xcore.xreg1.r)={vdd}
++ v(xdut.xcore.xreg2.s)=0 v(xdut.xcore.xreg2.r)={vdd}
++ v(xdut.xcore.xreg3.s)=0 v(xdut.xcore.xreg3.r)={vdd}
++ v(xdut.xcore.xreg4.s)=0 v(xdut.xcore.xreg4.r)={vdd}
++ v(xdut.xcore.xreg5.s)=0 v(xdut.xcore.xreg5.r)={vdd}
++ v(xdut.xcore.xreg6.s)=0 v(xdut.xcore.xreg6.r)={vdd}
++ v(xdut.xcore.xreg7.s)=0 v(xdut.xcore.xreg7.r)={vdd}
++ v(xdut.xcore.xreg8.s)=0 v(xdut.xcore.xreg8.r)={vdd}
++ v(xdut.xcore.xreg9.s)=0 v(xdut.xcore.xreg9.r)={vdd}
++ v(xdut.xcore.xreg10.s)=0 v(xdut.xcore.xreg10.r)={vdd}
++ v(xdut.xcore.xreg11.s)=0 v(xdut.xcore.xreg11.r)={vdd}
++ v(xdut.xcore.xreg12.s)=0 v(xdut.xcore.xreg12.r)={vdd}
++ v(xdut.xcore.xreg13.s)=0 v(xdut.xcore.xreg13.r)={vdd}
++ v(xdut.xcore.xreg14.s)=0 v(xdut.xcore.xreg14.r)={vdd}
++ v(xdut.xcore.xreg15.s)=0 v(xdut.xcore.xreg15.r)={vdd}
++ v(xdut.xcore.xreg16.s)=0 v(xdut.xcore.xreg16.r)={vdd}
++ v(xdut.xcore.xreg17.s)=0 v(xdut.xcore.xreg17.r)={vdd}
++ v(xdut.xcore.xreg18.s)=0 v(xdut.xcore.xreg18.r)={vdd}
++ v(xdut.xcore.xreg19.s)=0 v(xdut.xcore.xreg19.r)={vdd}
++ v(xdut.xcore.xreg20.s)=0 v(xdut.xcore.xreg20.r)={vdd}
++ v(xdut.xcore.xreg21.s)=0 v(xdut.xcore.xreg21.r)={vdd}
++ v(xdut.xcore.xreg22.s)=0 v(xdut.xcore.xreg22.r)={vdd}
++ v(xdut.xcore.xreg23.s)=0 v(xdut.xcore.xreg23.r)={vdd}
++ v(xdut.xcore.xreg24.s)=0 v(xdut.xcore.xreg24.r)={vdd}
++ v(xdut.xcore.xreg25.s)=0 v(xdut.xcore.xreg25.r)={vdd}
++ v(xdut.xcore.xreg26.s)=0 v(xdut.xcore.xreg26.r)={vdd}
++ v(xdut.xcore.xreg27.s)=0 v(xdut.xcore.xreg27.r)={vdd}
++ v(xdut.xcore.xreg28.s)=0 v(xdut.xcore.xreg28.r)={vdd}
++ v(xdut.xcore.xreg29.s)=0 v(xdut.xcore.xreg29.r)={vdd}
++ v(xdut.xcore.xreg30.s)=0 v(xdut.xcore.xreg30.r)={vdd}
++ v(xdut.xcore.xreg31.s)=0 v(xdut.xcore.xreg31.r)={vdd}
++ v(xdut.xcore.xreg32.s)={vdd} v(xdut.xcore.xreg32.r)=0
++ v(xdut.xcore.xreg33.s)={vdd} v(xdut.xcore.xreg33.r)=0
++ v(xdut.xcore.xreg34.s)={vdd} v(xdut.xcore.xreg34.r)=0
++ v(xdut.xcore.xreg35.s)={vdd} v(xdut.xcore.xreg35.r)=0
++ v(xdut.xcore.xreg36.s)={vdd} v(xdut.xcore.xreg36.r)=0
++ v(xdut.xcore.xreg37.s)={vdd} v(xdut.xcore.xreg37.r)=0
++ v(xdut.xcore.xreg38.s)={vdd} v(xdut.xcore.xreg38.r)=0
++ v(xdut.xcore.xreg39.s)={vdd} v(xdut.xcore.xreg39.r)=0
++ v(xdut.xcore.xreg40.s)={vdd} v(xdut.xcore.xreg40.r)=0
++ v(xdut.xcore.xreg41.s)={vdd} v(xdut.xcore.xreg41.r)=0
++ v(xdut.xcore.xreg42.s)={vdd} v(xdut.xcore.xreg42.r)=0
++ v(xdut.xcore.xreg43.s)={vdd} v(xdut.xcore.xreg43.r)=0
++ v(xdut.xcore.xreg44.s)={vdd} v(xdut.xcore.xreg44.r)=0
++ v(xdut.xcore.xreg45.s)={vdd} v(xdut.xcore.xreg45.r)=0
++ v(xdut.xcore.xreg46.s)={vdd} v(xdut.xcore.xreg46.r)=0
++ v(xdut.xcore.xreg47.s)={vdd} v(xdut.xcore.xreg47.r)=0
++ v(xdut.xcore.xreg48.s)={vdd} v(xdut.xcore.xreg48.r)=0
++ v(xdut.xcore.xreg49.s)={vdd} v(xdut.xcore.xreg49.r)=0
++ v(xdut.xcore.xreg50.s)={vdd} v(xdut.xcore.xreg50.r)=0
++ v(xdut.xcore.xreg51.s)={vdd} v(xdut.xcore.xreg51.r)=0
++ v(xdut.xcore.xreg52.s)={vdd} v(xdut.xcore.xreg52.r)=0
++ v(xdut.xcore.xreg53.s)={vdd} v(xdut.xcore.xreg53.r)=0
++ v(xdut.xcore.xreg54.s)={vdd} v(xdut.xcore.xreg54.r)=0
++ v(xdut.xcore.xreg55.s)={vdd} v(xdut.xcore.xreg55.r)=0
++ v(xdut.xcore.xreg56.s)={vdd} v(xdut.xcore.xreg56.r)=0
++ v(xdut.xcore.xreg57.s)={vdd} v(xdut.xcore.xreg57.r)=0
++ v(xdut.xcore.xreg58.s)={vdd} v(xdut.xcore.xreg58.r)=0
++ v(xdut.xcore.xreg59.s)={vdd} v(xdut.xcore.xreg59.r)=0
++ v(xdut.xcore.xreg60.s)={vdd} v(xdut.xcore.xreg60.r)=0
++ v(xdut.xcore.xreg61.s)={vdd} v(xdut.xcore.xreg61.r)=0
++ v(xdut.xcore.xreg62.s)={vdd} v(xdut.xcore.xreg62.r)=0
++ v(xdut.xcore.xreg63.s)={vdd} v(xdut.xcore.xreg63.r)=0
++ v(xdut.xcore.xreg64.s)={vdd} v(xdut.xcore.xreg64.r)=0
++ v(xdut.xcore.xreg65.s)={vdd} v(xdut.xcore.xreg65.r)=0
++ v(xdut.xcore.xreg66.s)={vdd} v(xdut.xcore.xreg66.r)=0

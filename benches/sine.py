@@ -16,7 +16,7 @@ from model import blocks, run_model  # noqa: E402
 # moved the SFDR by 0.34 dB on the same netlist (runs/sine_tt.md).
 STOP = "296n"
 
-LEAVES = spicerun.BIAS_LEAVES + ("dac_latch", "dac_clkdrv", "dac_decap_vdda", "dac_decap_vdds")
+LEAVES = spicerun.BIAS_LEAVES + ("dac_latch", "dac_clkdrv", "dac_decap_vdda", "dac_decap_vdds", "dac_swref", "dac_decap_vsw")
 
 DECK = """* sine: whole DAC with its datapath, 10 lead-in and 128 measured periods of the 13-cycle test sine
 .include {header}
@@ -29,7 +29,7 @@ DECK = """* sine: whole DAC with its datapath, 10 lead-in and 128 measured perio
 .model stimulus d_cosim simulation="ivlng" sim_args=["{cosim}"] delay={{tcq}}
 
 .control
-save v(ioutp) v(ioutn) v(clk) i(vdda) i(vdds) v(vdda) v(vssa) v(vdds) v(vsss) v(fsadj)
+save v(ioutp) v(ioutn) v(clk) i(vdda) i(vdds) v(vdda) v(vssa) v(vdds) v(vsss) v(xdut.vsw) v(fsadj)
 tran 5p {stop} 0 50p
 let v_diff = v(ioutp) - v(ioutn)
 let v_clk = v(clk)
@@ -39,10 +39,11 @@ let v_vdda = v(vdda)
 let v_vssa = v(vssa)
 let v_vdds = v(vdds)
 let v_vsss = v(vsss)
+let v_vsw = v(xdut.vsw)
 let v_fsadj = v(fsadj)
 set wr_singlescale
 set wr_vecnames
-wrdata sine.txt v_diff v_clk i_vdda i_vdds v_vdda v_vssa v_vdds v_vsss v_fsadj
+wrdata sine.txt v_diff v_clk i_vdda i_vdds v_vdda v_vssa v_vdds v_vsss v_vsw v_fsadj
 .endc
 .end
 """

@@ -4,10 +4,10 @@ import numpy as np
 
 from meas.records import MeasurementError
 
-# each pin's rail against the board ground, each pair's difference, and the ON switch's gate
-# supply against the sources' supply
-RAILS = ("vdda", "vssa", "vdds", "vsss")
-PAIRS = (("vdda", "vssa"), ("vdds", "vsss"), ("vdda", "vsss"))
+# each pin's rail against the board ground, the switch gates' OFF level, each pair's difference, and
+# the ON switch's gate supply against the sources' supply
+RAILS = ("vdda", "vssa", "vdds", "vsss", "vsw")
+PAIRS = (("vdda", "vssa"), ("vdds", "vsss"), ("vdda", "vsss"), ("vsw", "vsss"))
 
 
 def peak_to_peak(time, signal, start, stop):
@@ -18,7 +18,7 @@ def peak_to_peak(time, signal, start, stop):
 
 
 def ripple(record, start, stop):
-    """Peak-to-peak ripple in mV of each rail (columns v_vdda, v_vssa, v_vdds, v_vsss) and of each pair."""
+    """Peak-to-peak ripple in mV of each rail (columns v_vdda, v_vssa, v_vdds, v_vsss, v_vsw) and of each pair."""
     for rail in RAILS:
         if f"v_{rail}" not in record:
             raise MeasurementError(f"the record has no v_{rail}")

@@ -83,14 +83,14 @@ ADMITTANCE = """* model admittance: IOUTP at 50.78125 MHz with every cell on IOU
 .option reltol=1e-4 vntol=1e-9
 
 VDDA vdda 0 {{vdd}}
-VHIGH high 0 {{vdd}}
 {bias}
+XSWREF vdda 0 high dac_swref
 XARRAY vdda vbp vbc ioutp ioutn {gp} {gn} dac_array
 
 * The admittance of one cell is a small difference of two large ones, so half the unary cells move.
 VSELECT select 0 0
-BGATEP gate_p 0 V = v(select) > 0.5 ? 0 : vdd
-BGATEN gate_n 0 V = v(select) > 0.5 ? vdd : 0
+BGATEP gate_p 0 V = v(select) > 0.5 ? 0 : v(high)
+BGATEN gate_n 0 V = v(select) > 0.5 ? v(high) : 0
 
 * outputs held at mid-swing
 VOUTP ioutp 0 dc {output} ac 1
@@ -122,7 +122,7 @@ MOVED = 32
 def admittance_deck(header, netlist):
     gp = ["gate_p" if k < MOVED else "high" for k in range(CELLS)]
     gn = ["gate_n" if k < MOVED else "0" for k in range(CELLS)]
-    return ADMITTANCE.format(header=header, netlist=netlist, leaves=spicerun.includes(spicerun.BIAS_LEAVES),
+    return ADMITTANCE.format(header=header, netlist=netlist, leaves=spicerun.includes(spicerun.BIAS_LEAVES + ("dac_swref",)),
                              bias=BIAS, gp=" ".join(gp), gn=" ".join(gn), output=OUTPUT_V, frequency=SIGNAL_HZ,
                              moved=MOVED)
 
@@ -189,9 +189,9 @@ FLIPS = """* model flips: cells of 1, 2, 4, 8 and 16 LSB flip in turn through th
 
 VDDA vdda 0 {{vdd}}
 VDDD vddd 0 {{vddd}}
-VHIGH high 0 {{vdd}}
-BVSW vsw 0 V = temper < 0 ? 0.22 : (temper > 75 ? 0.40 : 0.29)
 {bias}
+XSWREF vdda 0 vsw dac_swref
+XDECW vsw 0 dac_decap_vsw
 
 * clock
 VCLK clk_src 0 pulse(0 {{vdd}} {clock_start} {rise} {rise} {{tper/2-{rise}}} {{tper}})
@@ -248,15 +248,16 @@ def flips_deck(header, netlist):
             gn.append(f"gn{k}")
         elif 1 <= k <= 31:
             gp.append("0")
-            gn.append("high")
+            gn.append("vsw")
         else:
-            gp.append("high")
+            gp.append("vsw")
             gn.append("0")
     registers = "\n".join(data_source(cell, row) for row, cell in enumerate(FLIP_CELLS))
-    initial = " ".join(f"v(gp{k})={{vdd}} v(gn{k})=0" for k in FLIP_CELLS)
+    # slaves on IOUTN, a high s
+    initial = " ".join(f"v(xreg{k}.s)={{vdd}} v(xreg{k}.r)=0" for k in FLIP_CELLS)
     stop = CLOCK_START + STOP_EDGE * PERIOD + DATA_DELAY
     return FLIPS.format(header=header, netlist=netlist,
-                        leaves=spicerun.includes(spicerun.BIAS_LEAVES + ("dac_latch", "dac_clkdrv")),
+                        leaves=spicerun.includes(spicerun.BIAS_LEAVES + ("dac_latch", "dac_clkdrv", "dac_swref", "dac_decap_vsw")),
                         period=PERIOD, bias=BIAS, clock_start=CLOCK_START, rise=CLOCK_RISE,
                         replica=(static.UNARY + len(static.BINARY_WEIGHTS) - len(FLIP_CELLS)) / len(FLIP_CELLS),
                         registers=registers, gates=" ".join(gp + gn), output=OUTPUT_V, initial=initial,

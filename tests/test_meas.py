@@ -59,7 +59,8 @@ def write_record(path, columns):
 
 
 def quiet_rails(time):
-    return {"v_vdda": 1.2 + 0 * time, "v_vssa": 0 * time, "v_vdds": 1.2 + 0 * time, "v_vsss": 0 * time}
+    return {"v_vdda": 1.2 + 0 * time, "v_vssa": 0 * time, "v_vdds": 1.2 + 0 * time, "v_vsss": 0 * time,
+            "v_vsw": 0.3 + 0 * time}
 
 
 def span(pattern):
@@ -604,7 +605,8 @@ def test_glitch_record_prints_the_supply_ripple(tmp_path):
     bounce = 0.006 * np.sin(2 * np.pi * 1e9 * time)
     path = glitch_record(tmp_path / "g.txt")
     columns = read_record(path, ["v_diff", "v_clk"])
-    columns.update({"v_vdda": 1.2 + 0 * time, "v_vssa": 0 * time, "v_vdds": 1.2 + bounce, "v_vsss": 0 * time})
+    columns.update({"v_vdda": 1.2 + 0 * time, "v_vssa": 0 * time, "v_vdds": 1.2 + bounce, "v_vsss": 0 * time,
+                    "v_vsw": 0.3 + 0 * time})
     figures = glitch.measure(write_record(tmp_path / "r.txt", columns))
     assert figures["vdds_pp_mv"] == pytest.approx(12, abs=0.05)
     assert figures["vdda_vsss_pp_mv"] == 0

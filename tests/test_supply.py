@@ -9,7 +9,7 @@ PERIOD = 2e-9
 
 def rails(time, **changes):
     record = {"time": time, "v_vdda": 1.2 + 0 * time, "v_vssa": 0 * time, "v_vdds": 1.2 + 0 * time,
-              "v_vsss": 0 * time}
+              "v_vsss": 0 * time, "v_vsw": 0.3 + 0 * time}
     record.update(changes)
     return record
 
@@ -31,6 +31,8 @@ def test_ripple_of_each_rail_and_pair():
     assert figures["vdda_pp_mv"] == 0
     assert figures["vdda_vssa_pp_mv"] == 0
     assert figures["vdda_vsss_pp_mv"] == pytest.approx(8, abs=0.01)
+    assert figures["vsw_pp_mv"] == 0
+    assert figures["vsw_vsss_pp_mv"] == pytest.approx(8, abs=0.01)
 
 
 def test_ripple_reads_a_dip_and_a_peak_in_either_order():
