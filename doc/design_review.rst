@@ -531,3 +531,90 @@ Found while the settling behind the package was traced, not by a reader.
      - None taken: resistive feeds and a doubled bank reach 1.68 and 2.14 ns at tt. The step's
        switch-gate charge, or the feedthrough, must come down in the register.
      - ``runs/settle_package.md`` (23 copies); settle in ``signoff/pending``.
+
+Review of the switch drive change
+---------------------------------
+
+The low-swing switch drive was reviewed before design work by one reader who had only the
+specification, the plan and a description of the change, and who worked the cases by hand. The
+first description (W1 to W5) took the OFF level from a replica of the source bias, 0.1 V above the
+common node, and a cross-coupled slave on that level. The second (W6 to W9) set the OFF level near
+0.3 V, pulled each gate up from it and down to VSSS through NMOS with make-before-break timing, and
+made the register leaner. The design that was built answers both readings: a leak servo sets the OFF
+level (``cells/dac_swref.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - A reduced swing alone still lets the common node dip 80 to 92 mV when both gates move
+       together.
+     - serious
+     - Make-before-break in the register: the gate that turns its switch on falls first and the
+       other rises one weak-PMOS edge later.
+     - ``benches/switch_edges.sp`` with ideal edges over swing, delay and edge time at four corners
+       (``runs/switch_drive.md``); ``benches/cell_drive.sp`` through real registers: least current
+       61 to 85 %, dips 33 to 51 mV (``runs/register_drive.md``); the glitch bench in CI.
+   * - W2
+     - A PMOS pull-up to the OFF level rises slowly at ss_hot (118 to 252 ps) and its clock load
+       raises the clock driver's power.
+     - serious
+     - NMOS pull-up from VSW and NMOS pull-down to VSSS, both with full-swing gates; CK loads
+       7.9 fF and CKB 2.2 fF a register.
+     - ``benches/latch_timing.sp`` and ``benches/clkdrv_skew.sp`` at every corner
+       (``runs/register_drive.md``). CK to crossing 237 to 283 ps at ss_hot and the register and
+       clock power stay in ``signoff/pending`` (cell_register_timing).
+   * - W3
+     - An on-chip regulator for the OFF level needs a bleed, compensation and a start-up.
+     - serious
+     - 100 uA poly bleed on the follower, about 10 pF on its gate as the dominant pole, and a
+       resistor bias with no zero-current state.
+     - ``swref_loop``: phase margin 73 degrees or more at 0 to 3.6 mA; ``swref_startup``: within
+       10 mV 1.34 to 2.58 us after the ramp starts, at six corners (``runs/swref.md``).
+   * - W4
+     - The rising gates of a full-scale step take 4.9 to 7.2 pC from the OFF level, which needs 250
+       to 360 pF to hold it.
+     - serious
+     - ``dac_decap_vsw``: 52,000 um^2 of NMOS with 79 pF of MIM drawn above it, sized at ss_cold
+       where the MOS density is lowest.
+     - ``swref_load``: 2 pC step 3.1 to 9.5 mV 2 ns after its start (aim 10 mV). In CI the step
+       bench prints the VSW ripple (``vsw_pp_mv``, ``vsw_vsss_pp_mv``).
+   * - W5
+     - A replica of the source bias on VDDA sets a level that the registers on VDDS must follow, so
+       the two domains' ripple adds.
+     - minor
+     - The servo sits on VDDS and VSSS with its own replica switches and reference, and holds the
+       OFF switch's leak, not a copy of the source bias.
+     - ``swref_leak`` at six corners (``runs/swref.md``).
+   * - W6
+     - An OFF level fixed against temperature lets the OFF switch leak 0.55 % of the cell at 125 C,
+       and 20 mV of ripple on it moves the output 2.3 LSB with a slow recovery.
+     - serious
+     - The leak servo: the OFF level rises with temperature (0.22 V at ss_cold to 0.40 V at ff_hot)
+       so that eight OFF switches carry 1/32 of the ON replica's current.
+     - Leak 0.062 to 0.158 % at six corners (``swref_leak``); the step bench prints the leak at full
+       scale (``ioutn_at_fs_ua``) and settling from the CLK edge.
+   * - W7
+     - The same leak takes 1.1 to 1.76 % off the full scale at 125 C.
+     - serious
+     - As W6.
+     - ``full_scale`` at every corner in CI (``runs/signoff_ci.md``).
+   * - W8
+     - An open-loop follower sags with the load, which depends on the code rate.
+     - serious
+     - A DC loop around the follower.
+     - ``swref_load`` and ``swref_loop``: 3.6 mA moves VSW 0.5 to 3.3 mV at four corners but 14 to
+       17 mV at ff_hot and ff_hot_low, where the loop gain is 17 to 27 dB; open in
+       ``runs/swref.md``.
+   * - W9
+     - At ss_cold a fixed OFF level leaves little margin between the ON switch's current and the OFF
+       switch's leak.
+     - minor
+     - The servo lowers the OFF level at cold (0.22 V at ss_cold).
+     - ``cell_drive`` at ss_cold: least current 85 %, dip 33 mV (``runs/register_drive.md``).

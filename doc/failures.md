@@ -242,6 +242,37 @@ showed them.
   caught. Seen on its first run after the glitch measure grew; that record was not kept. The tool
   now copies the whole project and judges no slip unless the tests pass on an unchanged copy.
 
+## Low-swing switch drive
+
+- **Shared clock foot joined the slave nodes.** The first slave set its two NMOS stacks through one
+  CK device, so the two data devices joined s and r for a moment whenever the master took a new
+  code, and Q moved 6.9 mV at tt. Each stack now has its own CK device next to its slave node
+  (0.02 mV, runs/register_drive.md).
+- **Pull-downs that dipped the common node.** With 4 um pull-downs the ON gate fell so fast that
+  the common node of cell 31 dipped 54 mV at ff_hot before the other switch let go; 3 um keeps it
+  at 50.8 mV there.
+- **Weak pull-up at ss_hot.** A 2.5 um pull-up from VSW let the OFF gate rise too late at ss_hot and
+  the summed current fell under half; 5 um fixed it.
+- **Slow slave node held Q's pull-down on.** The late-rising slave node kept Q's pull-down and
+  pull-up on together for too long; a stronger slave PMOS shortened it.
+- **Clock driver put CKB ahead.** The old CKB stages, sized for 25.5 fF a register, put CKB 60 ps
+  ahead of CK on the new 2.2 fF pins; the stages were resized (runs/register_drive.md).
+- **Setup not fixed.** Setup needs 130 ps at tt and 190 ps at ss_hot against 100 ps, and CK to
+  crossing is 237 to 283 ps at ss_hot against 150 ps; in signoff/pending.
+- **OFF-level servo oscillated.** In the first dac_swref the compensation device was wired to the
+  wrong node and the loop oscillated; about 10 pF of NMOS on the follower's gate is now its dominant
+  pole, with 73 degrees or more of phase margin (runs/swref.md).
+- **Leak mirror lost to DIBL.** Unmatched drain voltages gave the mirror of the replica's leak 30 to
+  50 % more current; a device now holds the mirror's drain near the diode's.
+- **Low loop gain.** The bare reference unit held the DC loop gain near 40; a cascode was added
+  there. At 125 C on the ff corners it is still only 17 to 27 dB, and 3.6 mA moves VSW 14 to 17 mV
+  (open, runs/swref.md).
+- **Leak ratio tied to the current.** The leak ratio followed the replica's current, so the replica
+  now runs near the array's current density (18 uA against 15.6 uA at tt) and only moderate
+  inversion at ss_cold still moves the ratio (0.062 to 0.158 % over the corners).
+- **VSW bank too small at ss_cold.** A MOS bank has about a quarter of its density at 0.22 V, so it
+  was sized at ss_cold: 52,000 um^2 of NMOS with 79 pF of MIM drawn over it.
+
 ## Open
 
 - **Output movement before the switching edge (C2).** The step bench's pre_edge_lsb was 1.2 to 2.4
