@@ -19,8 +19,11 @@ LWVSSS1 wvsss1 vsss 1n
 RWVSSS2 0 wvsss2 0.1
 LWVSSS2 wvsss2 vsss 1n
 XDECA vdda vssa dac_decap_vdda
-XDECS vdds vsss dac_decap_vdds
-XDECX vdda vsss dac_decap_vdda
+XDECS1 vdds vsss dac_decap_vdds
+XDECS2 vdds vsss dac_decap_vdds
+XDECX1 vdda vsss dac_decap_vdda
+XDECX2 vdda vsss dac_decap_vdda
+XDECX3 vdda vsss dac_decap_vdda
 .ends
 
 * 1 A into each pair in turn

@@ -18,9 +18,15 @@ XDECW VSW VSSS dac_decap_vsw
 
 * decoupling of each supply pair, and of VDDA against VSSS, which holds the ON switches' gate drive
 * to the sources' supply when the register bursts lift VSSS
+* The ON gates sit on VSSS and drag the common nodes with it, so VSSS's ring after a full-scale step
+* reaches the outputs. Two VDDS banks and three VDDA-VSSS banks take settling at ss_hot from 2.10 to
+* 1.72 ns; either alone left it at 2.07 or 2.05 ns (runs/settle_vsss.md).
 XDECA VDDA VSSA dac_decap_vdda
-XDECS VDDS VSSS dac_decap_vdds
-XDECX VDDA VSSS dac_decap_vdda
+XDECS1 VDDS VSSS dac_decap_vdds
+XDECS2 VDDS VSSS dac_decap_vdds
+XDECX1 VDDA VSSS dac_decap_vdda
+XDECX2 VDDA VSSS dac_decap_vdda
+XDECX3 VDDA VSSS dac_decap_vdda
 
 * wire loads: bias lines from the global mirror to the array
 XCWIBL0 IBL0 VSSA cparasitic c=50f

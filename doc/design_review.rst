@@ -344,8 +344,9 @@ Review of the signed-off macro
 The macro that passed its sign-off with ideal supplies was read again as it will sit on a chip, with
 copies run behind a package and on an array extracted with resistance. The rows below are the
 findings that concern the supplies, the array's wiring, the merge step and the start-up, and the two
-measurements of the switch drive (D3 and d10). D4 to D8, d12 and d13 concern the drawn registers, the
-model and the simulation cost, and are not covered here.
+switch drive (D3 and d10), the model and its block runs (D5, D8, d13), the convergence of the
+transistor SFDR (D6) and the settling figure (d12). D4 and D7 concern drawn registers, a clock spine
+and the views a customer needs, and are not covered here.
 
 .. list-table::
    :header-rows: 1
@@ -388,21 +389,25 @@ model and the simulation cost, and are not covered here.
        62.5 uA in the records of 5172157) and its common node drops 0.18 to 0.24 V; crossing_v
        compares gate with gate and reads well.
      - serious
-     - Measurement only so far: the glitch bench prints the least summed switch current of unary
-       cell 31 and of the 1 LSB cell through both mid-code transitions and each cell's common-node
-       dip. No drive change has been made.
+     - The glitch bench prints the least summed switch current of unary cell 31 and of the 1 LSB
+       cell through both mid-code transitions and each cell's common-node dip. The switch gates now
+       swing between VSSS and an OFF level VSW from a leak servo (``dac_swref``), and the register
+       drives them make-before-break (review rows W1 to W9 below).
      - ``tests/test_meas.py`` holds finger and common-node records with known answers, a cell that
-       does not switch back, late transitions and unequal dips in both orders. Behind the package at
-       tt: 0.61 % and 5.2 %, dips 206 and 90 mV (``runs/switch_conduction.md``), against the plan's
-       50 % and 50 mV: in ``signoff/pending`` (switch_conduction).
+       does not switch back, late transitions and unequal dips in both orders. CI of 2eae79b behind
+       the package: cell 31 least current 74.9, 86.4, 76.6 and 59.4 % at tt, ss_cold, ss_hot and
+       ff_hot, dips 43.1, 32.9, 47.8 and 49.0 mV; 1 LSB cell 75.4 to 86.2 %, dips 17.7 to 24.2 mV
+       (``runs/signoff_ci.md``), against the plan's 50 % and 50 mV. The staggered fingers now read
+       lower than equal ones at every corner (``runs/glitch_fingers.md``).
    * - d10
      - The pre-edge deviation is a doublet whose peak reads large while its net area is small.
      - minor
      - The step bench prints the deviation's net area over the period before each edge beside its
        peak.
      - ``tests/test_meas.py`` holds a held deviation of known area, a doublet of zero area and unequal
-       areas in both orders. Behind the package at tt: peak 66.6 LSB, net area 0.149 pV s
-       (``runs/switch_conduction.md``); the peak stays in ``signoff/pending`` (pre_edge_deviation).
+       areas in both orders. CI of 2eae79b: peak 56.3, 38.3, 32.8 and 52.1 LSB at tt, ss_cold, ss_hot
+       and ff_hot, net area 0.079 to 0.128 pV s (``runs/signoff_ci.md``); the peak stays in
+       ``signoff/pending`` (pre_edge_deviation).
    * - d8
      - The extracted devices run with pre_layout=0, which removes part of the PMOS overlap.
      - minor
@@ -432,6 +437,43 @@ model and the simulation cost, and are not covered here.
      - minor
      - The sine bench links the build into its run folder and names it there.
      - ``tests/test_cosim_path.py`` runs d_cosim from a folder named with capitals.
+   * - D5
+     - The model agreed with the transistors at tt only and was 6.1 dB optimistic at ff_hot, where
+       the transistors' largest spur was the third harmonic.
+     - serious
+     - No model term was added. With the cells no longer cut off (D3) the ff_hot gap closed. At
+       ss_cold and ss_hot the transistors' largest spur is now beside the tone, from VSW drifting
+       through the sine record, which the model does not hold.
+     - The sine bench prints sfdr_gap_db at every corner. CI of 2eae79b: 0.98, 3.53, 3.39 and
+       0.62 dB at tt, ss_cold, ss_hot and ff_hot (``runs/signoff_ci.md``). The two slow corners stand
+       in ``signoff/pending`` (sfdr_gap_corners).
+   * - D6
+     - The transistor SFDR was not shown converged.
+     - serious
+     - One reference sine at tt and at ss_cold outside CI with reltol 1e-4 and a 10 ps largest step.
+     - CONVERGENCE_RESULT
+   * - D8
+     - The model's block runs were shared between runs through a store in build/blocks.
+     - serious
+     - Every model sample and every sine run makes the block runs it reads in its own folder. The
+       store, its lock and its copies are gone.
+     - ``runs/model_block_runs.md``: before and after at tt, with the block figures unchanged. The
+       cost is part of ``signoff/pending`` (simulation_cost).
+   * - d12
+     - The datasheet gave settling only from the start of the transition.
+     - minor
+     - The step bench prints settling from the CLK edge (settle_clk_ns) beside it, and the datasheet
+       gives both.
+     - CI of 2eae79b: 1.862, 1.892, 2.103 and 1.837 ns from the CLK edge at tt, ss_cold, ss_hot and
+       ff_hot (``runs/signoff_ci.md``).
+   * - d13
+     - The model's per-cell capacitance was negative on the extracted array and positive on the
+       schematic, unexplained.
+     - minor
+     - None needed. An ON switch hides its drain junction and, after extraction, its wiring to the
+       cell's common node behind its channel, and these outweigh its larger gate overlap.
+     - Variant netlists of the admittance deck, each with one suspect removed or added
+       (``runs/cell_capacitance.md``); the datasheet explains the sign.
 
 Review of the supply change
 ---------------------------

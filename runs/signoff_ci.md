@@ -329,3 +329,80 @@ the md5 of de964be's (d7a9731e). signoff/dac_array.toml SIGNOFF PASS (466.3 s us
 signoff/dac.toml SIGNOFF OPEN on settle alone, 15 of 16 rows and both faults passed, with 9,449.0 s
 of user CPU (157 minutes) in 2,056 s wall. Every figure in spec/values.csv equals that of 79fcef1.
 The new figures at every corner are in runs/switch_conduction.md. Verdict: CI green.
+
+## CI of 2eae79b: the low-swing switch drive
+
+Commit 2eae79b (the switch OFF level from dac_swref, the 22-MOS register, every bench on VSW; the
+circuits are those of 75c7147), cloned into an empty folder and run as CI runs it, with an empty
+HOME, on 8 cores:
+
+    git clone -q /work/main /tmp/ci && cd /tmp/ci && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run
+
+Two single-thread convergence sines (which the sign-off's 45-minute time-out stopped, see
+runs/convergence.md), three minutes of a hand glitch run and one hand step run at ss_hot shared the
+machine. Exit code 0 in 44.8 minutes of wall time (11,711 s of user CPU for the whole CI). `make
+extracted` matched every merged netlist with its schematic in netgen; 140 tests passed. Figures
+labelled by reading spec/values.csv and each run's post.log, sine.log and model logs in
+build/signoff of that clone.
+
+### signoff/dac_array.toml: SIGNOFF PASS
+
+DRC, LVS, pex, the three spec rows and the three planted faults passed; 536.6 s user CPU, 176 s wall.
+
+### signoff/dac.toml: SIGNOFF OPEN
+
+15 of 16 spec items met, both faults caught. settle is missed at ss_hot alone (2.103 ns against 2.0)
+and stands in signoff/pending. 10,931.1 s user CPU (182 minutes) and 47.2 s system, 2,277 s wall.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| glitch | glitch_pvs (pV s) | <= 1.0 | 0.0517 | 0.0604 | 0.0743 | 0.0500 |
+| | reverse glitch (pV s) | | 0.0408 | 0.0336 | 0.0549 | 0.0430 |
+| | peak_mv / energy_pvs | | 0.603 / 0.0814 | 0.524 / 0.1037 | 0.636 / 0.1464 | 0.682 / 0.0791 |
+| | cell 31 least current (%) / common-node dip (mV) | aim >= 50 / <= 50 | 74.9 / 43.1 | 86.4 / 32.9 | 76.6 / 47.8 | 59.4 / 49.0 |
+| | 1 LSB cell least current (%) / dip (mV) | aim >= 50 / <= 50 | 86.0 / 20.8 | 85.9 / 17.7 | 86.2 / 24.2 | 75.4 / 21.9 |
+| | crossing_v (V) | | 0.0072 | 0.0038 | 0.0095 | 0.0351 |
+| glitch_equal_fingers | glitch, reverse, peak, energy | reported | 0.0618, 0.0508, 0.596, 0.0906 | | | |
+| settle | settle_ns (up / down) | <= 2.0 | 1.776 / 1.862 | 1.738 / 1.752 | 2.103 / 2.082 (missed) | 1.756 / 1.837 |
+| | settle_clk_ns (from the CLK edge) | | 1.862 | 1.892 | 2.103 | 1.837 |
+| | pre_edge_lsb / net area (pV s) | | 56.3 / 0.079 | 38.3 / 0.093 | 32.8 / 0.128 | 52.1 / 0.081 |
+| | ioutn_at_fs_ua (leak of the OFF switches at full scale) | | 4.27 | 8.78 | 4.99 | 3.08 |
+| full_scale | ifs_ma | 3.88 to 4.12 | 3.988 | 3.999 | 4.015 | 3.981 |
+| sine | sfdr_tran_dbc (largest spur, MHz) | >= 55 | 69.93 (46.9) | 68.10 (46.9) | 67.97 (46.9) | 70.88 (152.3) |
+| | fs_drift_pct | | 0.005 | 0.001 | 0.001 | 0.007 |
+| power | pa_mw (VDDA and VDDS) | <= 14, tt | 7.48 | 6.39 | 6.47 | 10.43 |
+| model_agreement | sfdr_gap_db (model dBc, its spur MHz) | <= 3, tt | 0.98 (68.95, 101.6) | 3.53 (71.63, 105.5) | 3.39 (71.36, 105.5) | 0.62 (71.50, 105.5) |
+| ramp | err_lsb | <= 0.5, tt | 0.067 | | | |
+| bias_stability | pm_deg, worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 |
+| bias_startup | t_on_us, worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 |
+| sfdr | model sfdr_dbc, samples 1 and 2 | >= 55 (stretch 62) | 68.06, 69.53 | 72.13, 71.51 | 71.38, 71.31 | 72.15, 71.44 |
+| linearity | lin_yield_pct, three samples | >= 95 | 100 | | | |
+| datapath, setup, hold, route, D timing | | | 0, 0.066, 0.112, 0, 0 | | | |
+
+The third model sample at tt read 70.91 dBc; unit sigma 1.19 to 1.39 % at tt, 1.39 to 1.55 % at
+ss_cold, 1.10 to 1.22 % at ss_hot and 1.12 to 1.24 % at ff_hot; linearity 100 % in every sample.
+
+Supply ripple, peak to peak in mV (step bench, full-scale steps / sine bench):
+
+| corner | VDDA to board | VDDS-VSSS | VDDA-VSSA | VDDA-VSSS | VSW-VSSS |
+|---|---|---|---|---|---|
+| tt | 223 / 65 | 6.6 / 3.0 | 4.0 / 1.6 | 7.1 / 2.3 | 7.3 / 23.0 |
+| ss_cold | 134 / 43 | 5.0 / 2.4 | 3.1 / 1.2 | 5.7 / 1.8 | 12.6 / 16.1 |
+| ss_hot | 133 / 41 | 6.3 / 2.6 | 3.8 / 1.4 | 7.2 / 2.1 | 7.2 / 30.5 |
+| ff_hot | 248 / 77 | 8.5 / 3.8 | 4.3 / 1.8 | 7.7 / 2.5 | 8.1 / 29.3 |
+
+Against de964be: the glitch fell from 0.121 to 0.198 pV s to 0.050 to 0.074, the cells no longer cut
+off (least current 59 to 86 % against 0.15 to 4.35 %), settling from 3.6 to 4.0 ns to 1.75 to 2.10 ns,
+the analog power at tt from 12.04 to 7.48 mW, and the register supply's ripple on full-scale steps
+from 20.6 to 31.7 mV to 5.0 to 8.5 mV. The pre-edge deviation is still 33 to 56 LSB.
+
+The transistors' largest spur at tt, ss_cold and ss_hot is now at 46.9 MHz, the bin beside the
+50.78 MHz tone. In the sine record VSW-VSSS falls from 293 mV (its value with the code held, from the
+.ic) to 265 mV at tt over the first 200 ns and then turns back up, and from 359 to 324 mV at ss_hot:
+the sine's gate charge loads the follower of dac_swref, whose loop corrects it only over microseconds.
+The OFF switches' leak rises as VSW falls, so the output's amplitude drifts through the 256 ns
+window, which puts power in the neighbouring bins. The model holds no such drift, and its largest
+spur is near the second harmonic (101.6 to 105.5 MHz). No run has yet shown how much of the 3.4 to
+3.5 dB gap at ss_cold and ss_hot the drift makes.
+
+Verdict: CI green. signoff/dac_array.toml signed off; signoff/dac.toml open on settle at ss_hot.

@@ -1,0 +1,55 @@
+# Multi-finger and equal-finger arrays at every corner, low-swing drive
+
+The glitch bench runs the multi-finger array (each unary switch side a 0.14 um and a 0.30 um finger),
+and glitch_eqf the equal-finger array (both fingers 0.22 um), drawn and extracted the same way, each
+behind the package with the low-swing switch drive. The sign-off runs glitch_eqf at tt only, so
+ss_cold, ss_hot and ff_hot were run by hand.
+
+## Commands
+
+Multi-finger at every corner and equal-finger at tt: the CI run of commit 2eae79b
+(runs/signoff_ci.md). Equal-finger at the other corners: a copy of the tree of commit 75c7147, whose
+circuits, benches and measures are those of 2eae79b (2eae79b changed documents and signoff/pending
+only), with its own `make build`, then for each corner C
+
+    signoff sim signoff/dac.toml glitch_eqf --corner C
+
+at most three simulations at once on 8 cores. CPU 319 s (ss_cold), 288 s (ss_hot) and 338 s
+(ff_hot). The run folders were lost when the machine restarted; the figures below were copied from
+each run's printed post-processing output before that.
+
+## Figures
+
+Net area 511 to 512, reverse 512 to 511, peak and energy (pV s, pV s, mV, pV s), and the common-node
+dip of cell 31 (mV):
+
+| corner | array | net area | reverse | peak | energy | cell 31 dip |
+|---|---|---|---|---|---|---|
+| tt | multi-finger | 0.0517 | 0.0408 | 0.603 | 0.0814 | 43.1 |
+| tt | equal | 0.0618 | 0.0508 | 0.596 | 0.0906 | 44.3 |
+| ss_cold | multi-finger | 0.0604 | 0.0336 | 0.524 | 0.1037 | 32.9 |
+| ss_cold | equal | 0.0709 | 0.0439 | 0.526 | 0.1172 | 33.6 |
+| ss_hot | multi-finger | 0.0743 | 0.0549 | 0.636 | 0.1464 | 47.8 |
+| ss_hot | equal | 0.0844 | 0.0649 | 0.630 | 0.1549 | 49.3 |
+| ff_hot | multi-finger | 0.0500 | 0.0430 | 0.682 | 0.0791 | 49.0 |
+| ff_hot | equal | 0.0597 | 0.0527 | 0.680 | 0.0878 | 50.4 |
+
+At every corner the multi-finger array has the lower net area (by 12 to 17 %), the lower reverse
+glitch (by 15 to 23 %) and the lower energy (by 5 to 11 %). The peaks are equal within 1.2 %. The
+equal-finger run prints no per-finger currents, so its least current is not known.
+
+## Reading
+
+The multi-finger glitch run prints when each finger of cell 31 reaches half of its current:
+stagger_on -6.5, -30.6, -19.0 and -1.6 ps and stagger_off 10.0, 42.3, 21.4 and 1.4 ps at tt,
+ss_cold, ss_hot and ff_hot. With the full-swing drive of commit de964be the two fingers reached half
+current 0.3 to 6 ps apart (runs/switch_sizing.md), and both switches of the cell were off at the
+crossing, so the threshold step could not act. The low-swing gates move about 0.3 V in 100 to 200 ps,
+so the 23 to 57 mV step between the fingers' thresholds now spaces them by tens of picoseconds, most
+at ss_cold. This is a reading of the printed figures, not a separate experiment. The single-cell
+bench gives the same order: 0.025 against 0.035 pV s at tt (runs/register_drive.md).
+
+The earlier comparisons (runs/signoff_ci.md, de964be: 0.145 against 0.154 pV s; 3addf4e: 0.147
+against 0.143) were within the 7 % spread of two builds of one commit at that time; since then the
+extraction is repeatable (runs/extraction_repeat.md), and the 12 to 17 % here is larger than that
+spread at every corner.
