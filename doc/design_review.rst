@@ -451,7 +451,9 @@ and the views a customer needs, and are not covered here.
      - The transistor SFDR was not shown converged.
      - serious
      - One reference sine at tt and at ss_cold outside CI with reltol 1e-4 and a 10 ps largest step.
-     - CONVERGENCE_RESULT
+     - ``runs/convergence.md``: on the circuits of 2eae79b, 69.84 dBc at tt and 67.78 dBc at ss_cold
+       with reltol 1e-4 and a 10 ps largest step, against 69.93 and 68.10 dBc in that commit's CI,
+       0.09 and 0.32 dB apart.
    * - D8
      - The model's block runs were shared between runs through a store in build/blocks.
      - serious

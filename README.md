@@ -7,9 +7,12 @@ switch side is split into two 12 um fingers, one at L = 0.14 um and one at L + d
 steep part of the kit's Vth(L), so the two halves change state at different gate voltages and the
 switching charge is spread out. A five-transistor OTA holds FSADJ at the 0.6 V reference across the
 off-chip set resistor and sets the bias of the whole array through a global NMOS mirror and a local
-PMOS cascode bias. The 67 cell registers and the clock driver have their own supply pair (VDDS,
-VSSS), so the array's VDDA carries only steady current, and the macro holds its own damped MOS
-decoupling on each pair (about 0.31 mm^2 to be drawn).
+PMOS cascode bias. Each cell register drives its switch gates between VSSS and an OFF level VSW
+near 0.3 V, turning the new side on before the old side turns off, so one switch of every cell
+conducts through each transition. VSW comes from a servo that holds an OFF switch's leak near 0.1 %
+of its cell's current. The 67 cell registers, the clock driver and the servo have their own supply
+pair (VDDS, VSSS), so the array's VDDA carries only steady current, and the macro holds its own
+damped MOS decoupling on each pair and on VSW (about 0.68 mm^2 to be drawn).
 
 The current-cell array is drawn (`layout/array.py`, kit PCells, common-centroid sources, a supply
 grid on the upper metals fed at its centre) and passes DRC and LVS. Its own rows run on Magic's
@@ -26,10 +29,11 @@ and sample. The datapath goes through the kit's stock OpenROAD flow (`flow/`).
 ```
  D[9:0], RST_N --> dac_datapath -- T[62:0], B[3:0] --> kit buffers --> 67 x dac_latch -- Q, QB --> dac_array --> IOUTP
                    (SystemVerilog, VDDD:                                (master latch and              ^ VBP, VBC   IOUTN
-                    input register, decode,                              low-crossing slave)           |
-                    output register)                                         ^ CK, CKB                 |
-                        ^ CKD                                                |                         |
- CLK -------------> dac_clkdrv ----------------------------------------------+                         |
+                    input register, decode,                              low-swing slave)              |
+                    output register)                                         ^ CK, CKB   ^ VSW         |
+                        ^ CKD                                                |           |             |
+ CLK -------------> dac_clkdrv ----------------------------------------------+           |             |
+                                                       dac_swref (VDDS) -----------------+             |
  VREF --> dac_ota --> VBN --> dac_gbias -- IBL0, IBL1 --> dac_lbias -----------------------------------+
  FSADJ <------------------------+  (R_SET = 4.8 kohm to the board's ground, off chip)
 ```
@@ -39,10 +43,10 @@ and sample. The datapath goes through the kit's stock OpenROAD flow (`flow/`).
 | dac_ota | cells/dac_ota.sp | five-transistor OTA; each device but the tail is a self-cascode pair (nine MOS) |
 | dac_gbias | cells/dac_gbias.sp | tail bias from rppd, cascoded global NMOS mirror, cascoded PMOS turn-around, 9.6 pF MIM on VBN |
 | dac_lbias | cells/dac_lbias.sp | source and cascode replica setting VBP, VBC from an rppd drop with 4.8 pF to VDD, follower sink for IBL1 |
-| dac_latch | cells/dac_latch.sp | cell register of 24 MOS: pass-gate master, set and reset gated by CKB, NOR pair driving both switch gates in both clock phases |
+| dac_latch | cells/dac_latch.sp | cell register of 22 MOS: pass-gate master, slave set and reset through NMOS while CK is high, NMOS pull-downs to VSSS and pull-ups from VSW, make-before-break |
 | dac_clkdrv | cells/dac_clkdrv.sp | CK and CKB for the 67 registers, CKD for the datapath |
-| dac_decap_vdds | cells/dac_decap_vdds.sp | 605 pF of MOS capacitance and 1.81 nF behind 1.28 ohm, VDDS to VSSS |
-| dac_decap_vdda | cells/dac_decap_vdda.sp | 101 pF and 302 pF behind 2.2 ohm; one from VDDA to VSSA, one from VDDA to VSSS |
+| dac_decap_vdds | cells/dac_decap_vdds.sp | 605 pF of MOS capacitance and 1.81 nF behind 1.28 ohm; two from VDDS to VSSS |
+| dac_decap_vdda | cells/dac_decap_vdda.sp | 101 pF and 302 pF behind 2.2 ohm; one from VDDA to VSSA, three from VDDA to VSSS |
 | dac_swref | cells/dac_swref.sp | OFF level VSW of the switch gates: leak servo on a replica switch pair, NMOS follower from VDDS, 100 uA bleed |
 | dac_decap_vsw | cells/dac_decap_vsw.sp | 52,000 um^2 of NMOS with MIM above, VSW to VSSS |
 | dac_array | cells/dac_array.sp | 63 unary and 4 binary cells, fingered switches, dummy gate load |

@@ -11,17 +11,21 @@ different gate voltages and the switching charge is spread out. A five-transisto
 the reference across the external set resistor and biases the whole array through a global NMOS
 mirror and a local PMOS cascode bias. The input datapath registers the code, decodes the MSBs into
 the thermometer code and registers all 67 cell bits again on the same edge. A register in each
-cell drives its switch gates with a low crossing point. The registers and the clock driver have their
-own supply pair (VDDS, VSSS), so the array's supply carries only steady current, and the macro holds
-its own decoupling.
+cell drives its two switch gates between VSSS (ON) and an OFF level VSW of 0.22 to 0.40 V, and turns
+the new side on before it turns the old side off, so one switch of every cell conducts through each
+transition. VSW comes from a servo (dac_swref) that holds the leak of an OFF switch near 0.1 % of its
+cell's current (0.06 to 0.16 % over the corners), so the OFF level rises with temperature. The registers, the clock driver and the servo
+have their own supply pair (VDDS, VSSS), so the array's supply carries only steady current, and the
+macro holds its own decoupling.
 
 ## Block diagram
 
 ```
  D[9:0], RST_N --> dac_datapath -- T[62:0], B[3:0] --> 67 x dac_latch -- gates --> dac_array --> IOUTP, IOUTN
                    (VDDD logic)                         (cell registers, VDDS)       ^ VBP, VBC
-                        ^ CKD                                ^ CK, CKB               |
- CLK -----------> dac_clkdrv --------------------------------+                       |
+                        ^ CKD                                ^ CK, CKB   ^ VSW       |
+ CLK -----------> dac_clkdrv --------------------------------+           |           |
+                                           dac_swref (VDDS) -------------+           |
  VREF --> dac_ota --> dac_gbias --> dac_lbias ---------------------------------------+
  FSADJ <-- R_SET 4.8 kohm to the board's ground (external)
 ```
@@ -45,9 +49,13 @@ cascodes and switch fingers beside the output lines.
 | VDDS, VSSS | supply | | 2 each | supply and ground of the 67 cell registers and the clock driver |
 | VDDD, VSSD | supply | | | logic supply and ground of the datapath |
 
-The macro holds its own decoupling in three banks of MOS capacitors (VDDS-VSSS, VDDA-VSSA and
-VDDA-VSSS), 807 pF bare and 2.41 nF behind damping resistors, about 0.31 mm^2 to be drawn beside the
-array (`runs/decoupling_sizing.md`). VDDS must be up before the clock starts, because CLK is received on
+The macro holds its own decoupling in MOS banks: two dac_decap_vdds on VDDS-VSSS, one dac_decap_vdda
+on VDDA-VSSA and three on VDDA-VSSS, 1.61 nF bare and 4.83 nF behind damping resistors, and
+dac_decap_vsw on VSW-VSSS (52,000 um^2 of NMOS with 79 pF of MIM above it). Their gate area is
+564,000 um^2, about 0.68 mm^2 to be drawn beside the array (`runs/decoupling_sizing.md`,
+`runs/settle_vsss.md`, `runs/swref.md`). The second VDDS bank and the three VDDA-VSSS banks are there
+for settling at ss_hot: the ON switch gates sit on VSSS, and VSSS's ring against the board after a
+full-scale step reaches the outputs through the cells' common nodes. VDDS must be up before the clock starts, because CLK is received on
 VDDS. That order is stated. With VDDS last at tt the output is within 0.5 LSB of its code 0.107 us after
 VDDS reaches 90 % (`runs/supply_order.md`).
 
@@ -185,17 +193,25 @@ part of the analog power above.
 ## Multi-finger and equal-finger switches
 
 The glitch bench was also run with an array whose two fingers are both 0.22 um long, drawn and
-extracted the same way. At typical, behind the package, the equal-finger array reads 0.154 pV s net
-area, 1.42 mV peak and 0.205 pV s energy, against 0.145 pV s, 1.43 mV and 0.207 pV s for the
-multi-finger array (`runs/signoff_ci.md`, commit de964be). The build of commit 3addf4e read them
-the other way round (0.143 against 0.147 pV s), and two builds of one commit differed by 7 % in the
-glitch before the extraction was made repeatable (`runs/extraction_repeat.md`), so these runs do not
-tell the two arrays apart. With ideal supplies and the earlier array wiring they read 0.111 and
-0.148 pV s. The length step moves the finger threshold by 23 to 57 mV, yet on the whole
-DAC the two fingers reach half current only 0.3 to 6 ps apart, because the register drives the gates
-much faster than the threshold step matters (`runs/switch_sizing.md`). The mid-code glitch is small
-with either array because the binary switches are scaled with their currents and every register
-drives the same gate load. In this process the staggered fingers do not lower it measurably.
+extracted the same way, behind the package at every corner (`runs/glitch_fingers.md`: tt in the CI
+run of commit 2eae79b, the other corners by hand on the same circuits).
+
+| Corner | Net area, multi / equal (pV s) | Reverse (pV s) | Peak (mV) | Energy (pV s) |
+|---|---|---|---|---|
+| tt | 0.0517 / 0.0618 | 0.0408 / 0.0508 | 0.603 / 0.596 | 0.0814 / 0.0906 |
+| ss_cold | 0.0604 / 0.0709 | 0.0336 / 0.0439 | 0.524 / 0.526 | 0.1037 / 0.1172 |
+| ss_hot | 0.0743 / 0.0844 | 0.0549 / 0.0649 | 0.636 / 0.630 | 0.1464 / 0.1549 |
+| ff_hot | 0.0500 / 0.0597 | 0.0430 / 0.0527 | 0.682 / 0.680 | 0.0791 / 0.0878 |
+
+The multi-finger array is lower at every corner: 12 to 17 % in net area, 15 to 23 % in the reverse
+glitch and 5 to 11 % in energy, while the peaks are the same within about 1 %. The two finger
+lengths give thresholds 23 to 57 mV apart. The low-swing gates move about 0.3 V in 100 to 200 ps, so
+the short finger turns on 2 to 31 ps before the long one and the long finger turns off 1 to 42 ps
+before the short one, most at ss_cold. The charge that the switches take from the common node and
+the outputs is spread over that time instead of arriving at once, and because one switch of the cell
+conducts throughout, the common node can supply it. With the earlier full-swing drive both switches
+were off at the crossing, the fingers reached half current within 6 ps of each other, and the two
+arrays read the same within the build-to-build spread of that time.
 
 ## Curves
 

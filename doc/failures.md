@@ -272,6 +272,17 @@ showed them.
   inversion at ss_cold still moves the ratio (0.062 to 0.158 % over the corners).
 - **VSW bank too small at ss_cold.** A MOS bank has about a quarter of its density at 0.22 V, so it
   was sized at ss_cold: 52,000 um^2 of NMOS with 79 pF of MIM drawn over it.
+- **Settling missed at ss_hot through VSSS.** With the low-swing drive the whole sign-off read
+  settling of 2.103 ns at ss_hot. The ON gates sit on VSSS and the common nodes follow them, so
+  VSSS's ring against the board after a full-scale step left a 2 LSB tail. A second VDDS bank and
+  three VDDA-VSSS banks took it to 1.72 ns; either alone did not (runs/settle_vsss.md).
+- **Parallel builds broke each other.** Two `make build` runs in separate copies failed, because the
+  kit's via generator writes a fixed file in /tmp and `make extracted` uses a fixed folder. Copies
+  are now built one at a time.
+- **VSW sags under a busy code.** In the sine record VSW falls 28 to 35 mV over the first 200 ns
+  and only then turns back, because the follower takes the gate charge at once and the loop corrects
+  it over microseconds. The output's amplitude drifts with it, which sets the transistors' largest
+  spur beside the tone at tt, ss_cold and ss_hot (open, runs/signoff_ci.md).
 
 ## Open
 
