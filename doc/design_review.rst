@@ -381,9 +381,11 @@ and the views a customer needs, and are not covered here.
        clock driver are on their own pair VDDS/VSSS. Three damped MOS banks (``dac_decap_vdds``,
        two ``dac_decap_vdda``) hold 3.2 nF in about 0.31 mm^2. The power row counts VDDA and VDDS.
      - Every whole-DAC row at every corner behind the package (``runs/package_corners.md`` and the CI
-       record). Glitch, full scale, sine, power, ramp and model agreement are met. Settling is missed
-       at every corner (3.6 to 4.0 ns) and stands in ``signoff/pending`` with its attempts
-       (``runs/decoupling_sizing.md``).
+       record). Glitch, full scale, sine, power, ramp and model agreement are met. Settling was missed
+       at every corner (3.6 to 4.0 ns, ``runs/decoupling_sizing.md``) until the low-swing drive and
+       the added VDDS and VDDA-VSSS banks: 1.42, 1.19, 1.72 and 1.43 ns in the CI of 3be5b0c
+       (``runs/settle_vsss.md``, ``runs/signoff_ci.md``). The banks now hold 6.4 nF in about
+       0.61 mm^2.
    * - D3
      - The switching cell's summed finger current collapses at every transition (0.1 to 2.4 % of
        62.5 uA in the records of 5172157) and its common node drops 0.18 to 0.24 V; crossing_v
@@ -466,8 +468,9 @@ and the views a customer needs, and are not covered here.
      - minor
      - The step bench prints settling from the CLK edge (settle_clk_ns) beside it, and the datasheet
        gives both.
-     - CI of 2eae79b: 1.862, 1.892, 2.103 and 1.837 ns from the CLK edge at tt, ss_cold, ss_hot and
-       ff_hot (``runs/signoff_ci.md``).
+     - CI of 3be5b0c: 1.581, 1.433, 1.969 and 1.546 ns from the CLK edge at tt, ss_cold, ss_hot and
+       ff_hot, beside 1.420, 1.187, 1.715 and 1.425 ns from the start of the transition
+       (``runs/signoff_ci.md``).
    * - d13
      - The model's per-cell capacitance was negative on the extracted array and positive on the
        schematic, unexplained.
@@ -574,7 +577,8 @@ Found while the settling behind the package was traced, not by a reader.
      - serious
      - None taken: resistive feeds and a doubled bank reach 1.68 and 2.14 ns at tt. The step's
        switch-gate charge, or the feedthrough, must come down in the register.
-     - ``runs/settle_package.md`` (23 copies); settle in ``signoff/pending``.
+     - ``runs/settle_package.md`` (23 copies). The low-swing register of the switch drive change
+       and the added banks of ``runs/settle_vsss.md`` met settling at every corner (CI of 3be5b0c).
 
 Review of the switch drive change
 ---------------------------------

@@ -70,27 +70,28 @@ then compares the merged netlist with the schematic in netgen and stops on any m
 
 The datasheet (`doc/datasheet.md`) gives every figure at every corner with its source and the run
 that made it, the pins and operating conditions, the curves and what is not met. In short, every row
-below as printed by the CI run of commit de964be, and again by those of 79fcef1 and 2a87399
-(`runs/signoff_ci.md`). Every whole-DAC figure is
+below as printed by the CI run of commit 3be5b0c (`runs/signoff_ci.md`). Every whole-DAC figure is
 behind the package, on the extracted array with the resistance of its supply, output and source
-lanes. `signoff/dac_array.toml` ends SIGNOFF PASS. `signoff/dac.toml` ends SIGNOFF OPEN, because
-settling is missed at every corner behind the package, so the macro is not signed off.
+lanes. Every row is met at every corner. That run of `signoff/dac.toml` ended SIGNOFF FAIL only
+because `signoff/pending` still held the settling row, which no longer failed. With the row removed,
+the CI run of commit 5b1829d ended SIGNOFF PASS on both `signoff/dac_array.toml` and
+`signoff/dac.toml`, with the same figures. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| glitch (pV s) | <= 1.0 | 0.145 | 0.198 | 0.166 | 0.121 | extracted |
-| glitch, equal fingers (pV s) | reported | 0.154 | | | | extracted |
-| settle (ns) | <= 2.0 | 3.952, missed | 3.625, missed | 4.000, missed | 4.000, missed | extracted |
-| full scale (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.982 | extracted |
+| glitch (pV s) | <= 1.0 | 0.051 | 0.060 | 0.074 | 0.050 | extracted |
+| glitch, equal fingers (pV s) | reported | 0.061 | | | | extracted |
+| settle (ns) | <= 2.0 | 1.420 | 1.187 | 1.715 | 1.425 | extracted |
+| full scale (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.981 | extracted |
 | full scale of the array alone, RC extraction (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted |
-| sine, transistors (dBc) | >= 55 | 68.8 | 63.9 | 67.8 | 69.7 | extracted |
-| power, VDDA and VDDS (mW) | <= 14 at tt | 12.04 | | | | extracted |
-| ramp (LSB) | <= 0.5 at tt | 0.055 | | | | extracted |
+| sine, transistors (dBc) | >= 55 | 69.7 | 67.6 | 67.9 | 69.8 | extracted |
+| power, VDDA and VDDS (mW) | <= 14 at tt | 7.63 | | | | extracted |
+| ramp (LSB) | <= 0.5 at tt | 0.058 | | | | extracted |
 | bias phase margin (deg), worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 | schematic |
 | bias start-up (us), worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 | schematic |
-| SFDR, worst of two samples (dBc) | >= 55 | 65.67 | 60.16 | 65.14 | 71.03 | model |
+| SFDR, worst of two samples (dBc) | >= 55 | 68.06 | 71.51 | 71.31 | 71.44 | model |
 | linearity yield (%), three samples | >= 95 | 100 | | | | model |
-| model against transistors at tt (dB) | <= 3 | 2.59 | | | | model, extracted |
+| model against transistors at tt (dB) | <= 3 | 0.71 | | | | model, extracted |
 | datapath failures | 0 | 0 | | | | RTL |
 | setup / hold slack, slow and fast (ns) | >= 0 | 0.066 / 0.112 | | | | routed |
 
@@ -101,22 +102,19 @@ strap, 2.770 mA) and a PMOS turn-around of 1:1.05 fail the array's full-scale ro
 `signoff/dac.toml` a binary source of seven units in place of eight fails the model's linearity row,
 and a column thermometer off by one fails the datapath row.
 
-`signoff/pending` lists what is measured and not met. Behind the package the full-scale step's
-switch-gate charge shifts the registers' supply, and with it the switch gates and the CK delay under
-the clock feedthrough, and the switching rings the die against the board, so settling reads 3.6 to
-4.0 ns against 2.0 ns (`runs/settle_package.md`); the output also moves 38 to 67 LSB before the
-switching edge. Through the mid-code transitions the switching cells nearly stop conducting (0.15 to
-16.6 % of their current, common-node dips of 86 to 245 mV, against the plan's 50 % and 50 mV;
-`runs/switch_conduction.md`). The cell register and clock driver miss their plan budgets, the
-power-up run of the whole macro gives valid output 3.54 us after the supplies reach 90 % at tt on a
-record stopped at 5.0 us and was stopped before the output came up at ss_cold (`runs/powerup.md`), the supply-order
-run with VDDS last gives valid output 0.107 us after VDDS reaches 90 % at tt while the other order
-was stopped early (`runs/supply_order.md`), signoff's own extraction does not repeat from run to run
-(`runs/extraction_repeat.md`), and the whole sign-off costs 157 to 169 CPU minutes against 120, 2.9
-to 19.5 % more than the measures of commit 5172157, whose own spread is as large as the 15 %
-judged (`runs/simulation_cost.md`).
-`doc/design_review.rst` keeps the review findings and what covers
-each, and `doc/failures.md` the design failures met.
+Through the mid-code transitions one switch of each switching cell keeps conducting (at least 59.5 %
+of its current, common-node dips of at most 49 mV). The multi-finger array's glitch is 12 to 17 %
+lower than the equal-finger array's at every corner (`runs/glitch_fingers.md`).
+
+`signoff/pending` lists what is measured and not met, all aims of the plan: the output moves 33 to 55
+LSB before the switching edge (VSSS against the board, `runs/settle_vsss.md`), the model is 3.5 to
+4.0 dB from the transistors at ss_cold and ss_hot, where VSW drifts 28 to 35 mV through the sine
+record, the model's figure moved 2.6 dB at tt with a tighter simulator tolerance
+(`runs/convergence.md`), the cell register and clock driver miss their budgets, the power-up and
+supply-order runs predate the switch OFF level, signoff's own extraction does not repeat from run to
+run (`runs/extraction_repeat.md`), and the whole sign-off costs 169 CPU minutes against 120.
+`doc/design_review.rst` keeps the review findings and what covers each, and `doc/failures.md` the
+design failures met.
 
 ## Commands
 

@@ -46,7 +46,7 @@ cascodes and switch fingers beside the output lines.
 | FSADJ | analog | VDDA | 1 | set resistor to the board's ground, with up to 5 pF of pin capacitance |
 | VREF | analog input | VDDA | 1 | 0.6 V reference, up to 1 kohm source impedance |
 | VDDA, VSSA | supply | | 2 each | supply and ground of the array and the bias chain |
-| VDDS, VSSS | supply | | 2 each | supply and ground of the 67 cell registers and the clock driver |
+| VDDS, VSSS | supply | | 2 each | supply and ground of the 67 cell registers, the clock driver and the OFF-level servo |
 | VDDD, VSSD | supply | | | logic supply and ground of the datapath |
 
 The macro holds its own decoupling in MOS banks: two dac_decap_vdds on VDDS-VSSS, one dac_decap_vdda
@@ -56,8 +56,10 @@ dac_decap_vsw on VSW-VSSS (52,000 um^2 of NMOS with 79 pF of MIM above it). Thei
 `runs/settle_vsss.md`, `runs/swref.md`). The second VDDS bank and the three VDDA-VSSS banks are there
 for settling at ss_hot: the ON switch gates sit on VSSS, and VSSS's ring against the board after a
 full-scale step reaches the outputs through the cells' common nodes. VDDS must be up before the clock starts, because CLK is received on
-VDDS. That order is stated. With VDDS last at tt the output is within 0.5 LSB of its code 0.107 us after
-VDDS reaches 90 % (`runs/supply_order.md`).
+VDDS. That order is stated. With VDDS last at tt the output was within 0.5 LSB of its code 0.107 us
+after VDDS reached 90 % (`runs/supply_order.md`), in a run made before the switch OFF level was
+added and not repeated since. The OFF-level servo alone reaches its level 1.3 to 2.6 us after its
+supply ramp starts (`runs/swref.md`).
 
 ## Operating conditions
 
@@ -89,58 +91,68 @@ SystemVerilog model with parameters from block runs of the extracted array at th
 
 ### Transistor rows
 
-From the CI run of commit de964be in a clean clone (`runs/signoff_ci.md`); the CI runs of 79fcef1 and
-2a87399 gave the same figures. Every whole-DAC figure is
+From the CI run of commit 3be5b0c in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
 behind the package: two bond wires of 1 nH and 0.1 ohm on each of VDDA, VSSA, VDDS and VSSS, with the
 loads, the set resistor and the reference on the board's ground, and the macro's own decoupling. The
-array is extracted with the resistance of its supply, output and source lanes. The reverse glitch,
-peak and energy are printed by the glitch bench beside its row, with the least summed switch current
-of the two cells that switch at mid-code and their common-node dips (CI of 2a87399,
-`runs/switch_conduction.md`).
+array is extracted with the resistance of its supply, output and source lanes. The glitch bench
+prints the reverse glitch, peak and energy beside its row, and the least summed switch current of the
+two cells that switch at mid-code with their common-node dips.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.145 | 0.198 | 0.166 | 0.121 | extracted |
-| | reverse, 512 to 511 (pV s) | | 0.133 | 0.177 | 0.146 | 0.114 | extracted |
-| | peak (mV) | | 1.43 | 1.68 | 1.36 | 1.20 | extracted |
-| | energy (pV s) | | 0.207 | 0.302 | 0.256 | 0.159 | extracted |
-| | least switch current, cell 31 (% of its current) | aim >= 50 | 0.61 | 1.14 | 4.35 | 0.15 | extracted, missed |
-| | least switch current, 1 LSB cell (%) | aim >= 50 | 5.2 | 7.3 | 16.6 | 2.1 | extracted, missed |
-| | common-node dip, cell 31 / 1 LSB cell (mV) | aim <= 50 | 206 / 90 | 208 / 100 | 187 / 86 | 245 / 93 | extracted, missed |
-| Full-scale settling to 0.5 LSB | settle (ns) | <= 2.0 | 3.952 | 3.625 | 4.000 | 4.000 | extracted, missed |
-| Full-scale current | I_FS (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.982 | extracted |
+| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.051 | 0.060 | 0.074 | 0.050 | extracted |
+| | reverse, 512 to 511 (pV s) | | 0.041 | 0.034 | 0.055 | 0.043 | extracted |
+| | peak (mV) | | 0.60 | 0.52 | 0.64 | 0.69 | extracted |
+| | energy (pV s) | | 0.081 | 0.103 | 0.146 | 0.079 | extracted |
+| | least switch current, cell 31 (% of its current) | aim >= 50 | 75.4 | 86.0 | 76.5 | 59.5 | extracted |
+| | least switch current, 1 LSB cell (%) | aim >= 50 | 85.9 | 85.9 | 86.2 | 75.3 | extracted |
+| | common-node dip, cell 31 / 1 LSB cell (mV) | aim <= 50 | 43 / 21 | 33 / 18 | 48 / 24 | 49 / 22 | extracted |
+| Full-scale settling to 0.5 LSB | from the start of the transition (ns) | <= 2.0 | 1.420 | 1.187 | 1.715 | 1.425 | extracted |
+| | from the CLK edge (ns) | | 1.581 | 1.433 | 1.969 | 1.546 | extracted |
+| Full-scale current | I_FS (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.981 | extracted |
 | Full-scale current, array alone | I_FS (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted with resistance |
-| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 68.8 | 63.9 | 67.8 | 69.7 | extracted |
-| Analog power (VDDA and VDDS), full-scale sine | P_A (mW) | <= 14 at tt | 12.04 | 9.89 | 9.97 | 16.49 | extracted |
-| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.055 | | | | extracted |
+| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 69.7 | 67.6 | 67.9 | 69.8 | extracted |
+| Analog power (VDDA and VDDS), full-scale sine | P_A (mW) | <= 14 at tt | 7.63 | 6.40 | 6.50 | 12.35 | extracted |
+| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.058 | | | | extracted |
 | Bias loop phase margin, -40 / 125 C | (deg) | >= 60 | 71.5 / 83.2 | 79.0 / 86.5 | 79.0 / 86.5 | 65.5 / 79.6 | schematic |
 | Bias start-up, -40 / 125 C | (us) | <= 10 | 2.78 / 4.00 | 4.74 / 7.16 | 4.74 / 7.16 | 1.72 / 2.49 | schematic |
 
-Settling is missed at every corner. The full-scale step draws about 13 pC of switch-gate charge
-from VDDS more than a held cycle, and the register supply's shift moves the ON switches' gates and
-common nodes and the CK delay under a clock feedthrough of about 25 LSB. The switching transition
-also rings the whole die against the board. The output stays 1 to 5 LSB off its final waveform
-for a period and about 1 LSB in the next; with every bond wire made ideal it settles in 1.53 ns
-(`runs/settle_package.md`). Resistive feeds of VDDS and a doubled bank came to 1.68 and 2.14 ns at
-tt in hand runs and were not taken into the design. It stands in `signoff/pending`.
+Settling is counted to the last time the output is more than 0.5 LSB from its final waveform. The
+transition starts where the output first leaves the initial code's waveform after the CLK edge, 0.12
+to 0.28 ns after it, so the figure from the CLK edge is the larger one. Each figure is the worse of
+the step up and the step down. Before the edge the output already moves (33 to 55 LSB peak, 0.022 to
+0.034 pV s net area) when the masters and the data lines take the new code, because VSSS moves
+against the board and the ON switch gates sit on VSSS (`runs/settle_vsss.md`); this stands in
+`signoff/pending`.
 
-The specification states analog power at typical only. The 16.49 mW at ff_hot includes about 1.8 mW
-of gate leakage in the decoupling banks at 1.32 V and 125 C. The ramp is specified at typical, and
-the sine is the every-corner function row. The largest spur of the sine is the fourth harmonic
-(203.1 MHz) at tt and ss_hot, the second (101.6 MHz) at ss_cold and the third (152.3 MHz) at
-ff_hot.
+The specification states analog power at typical only. At ff_hot the decoupling banks leak through their
+gates at 1.32 V and 125 C: the banks added for settling raised pa_mw there by 1.9 mW, and the earlier
+half of the banks took about 1.8 mW (`runs/decoupling_sizing.md`). The ramp is specified at typical, and
+the sine is the every-corner function row. The largest spur of the transistors' sine is beside the
+tone at tt, ss_cold (46.9 MHz) and ss_hot (54.7 MHz), and the third harmonic (152.3 MHz) at ff_hot.
+The spurs beside the tone come from VSW settling through the 296 ns record: the sine starts from the
+reset code's operating point, and its gate charge pulls VSW 28 to 35 mV down over the first 200 ns,
+which changes the OFF switches' leak and so the output's amplitude. A burst that starts from a held
+code sees the same drift.
 
-With the macro behind the package, each die rail moves against the board by 158 to 544 mV peak to
+Each output's capacitance is 0.95 pF with every cell steered away from it. It falls by about 1.7 fF
+for each unary cell steered onto it, to 0.85 pF at full scale. A conducting switch hides its drain
+junction and its wiring to the cell's common node behind its own channel, and these outweigh the
+larger gate overlap of a conducting switch, so the per-cell figure is negative on the extracted array
+although it is positive on the schematic (`runs/cell_capacitance.md`).
+
+With the macro behind the package, each die rail moves against the board by 134 to 247 mV peak to
 peak on the full-scale steps, almost all of it common to every rail. The supply pairs stay closer:
 
 | Ripple, peak to peak (mV) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VDDS-VSSS, full-scale steps / sine | 25.5 / 10.5 | 20.6 / 8.0 | 24.1 / 8.6 | 31.7 / 13.2 |
-| VDDA-VSSA, full-scale steps / sine | 5.5 / 2.6 | 4.8 / 1.9 | 6.4 / 2.4 | 6.9 / 2.9 |
-| VDDA-VSSS, full-scale steps / sine | 13.2 / 5.1 | 12.7 / 4.7 | 14.0 / 4.5 | 14.5 / 5.6 |
+| VDDS-VSSS, full-scale steps / sine | 3.3 / 1.5 | 2.6 / 1.2 | 3.0 / 1.3 | 4.2 / 1.9 |
+| VDDA-VSSA, full-scale steps / sine | 4.1 / 1.5 | 3.1 / 1.2 | 3.5 / 1.5 | 4.5 / 1.6 |
+| VDDA-VSSS, full-scale steps / sine | 2.4 / 0.9 | 2.0 / 0.8 | 2.4 / 0.9 | 2.7 / 1.1 |
+| VSW-VSSS, full-scale steps / sine | 7.3 / 23.1 | 12.7 / 16.2 | 7.2 / 30.5 | 8.1 / 29.4 |
 
-With ideal supplies and the capacitance-only array (commit 5172157) the same rows read 0.148 pV s,
-1.590 ns, 4.002 mA, 67.9 dBc, 11.93 mW and 0.040 LSB at tt (`runs/package_tt.md`).
+With ideal supplies and the capacitance-only array (commit 5172157) the earlier full-swing design
+read 0.148 pV s, 1.590 ns, 4.002 mA, 67.9 dBc, 11.93 mW and 0.040 LSB at tt (`runs/package_tt.md`).
 
 ### Model rows
 
@@ -149,26 +161,27 @@ sample (the 67 cell currents with the sample's mismatch and without it, the outp
 50.78 MHz, and one-cell flips of each weight through their own registers), then plays the test sine
 through the model and draws 1000 arrays at the sample's unit sigma, each centred on the corner's
 cell currents without mismatch. The block runs use the merged array with the resistance of its
-supply, output and source lanes. SFDR, yield and unit sigma are from the CI run of commit de964be,
+supply, output and source lanes. SFDR, yield and unit sigma are from the CI run of commit 3be5b0c,
 two fixed-seed samples at each corner and three at tt (`runs/signoff_ci.md`). The INL and DNL
 percentiles are from the three samples a corner of commit f6990f0, on the capacitance-only array
 (`runs/model.md`), and were not rerun.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| SFDR | sfdr (dBc), worst of the samples | >= 55 (stretch 62) | 65.67 | 60.16 | 65.14 | 71.03 | model |
+| SFDR | sfdr (dBc), worst of the samples | >= 55 (stretch 62) | 68.06 | 71.51 | 71.31 | 71.44 | model |
 | Linearity | draws within INL 1.5 and DNL 0.5 LSB (%) | >= 95 | 100 | 100 | 100 | 100 | model |
 | | 95th percentile of max INL (LSB) | | 0.50 to 0.58 | 0.56 to 0.65 | 0.44 to 0.51 | 0.44 to 0.52 | model |
 | | 95th percentile of max DNL (LSB) | | 0.21 to 0.24 | 0.23 to 0.27 | 0.18 to 0.21 | 0.18 to 0.22 | model |
-| Unit sigma | (%) | | 1.19 to 1.39 | 1.40 to 1.56 | 1.10 to 1.22 | 1.12 to 1.24 | extracted, mismatch |
+| Unit sigma | (%) | | 1.19 to 1.39 | 1.39 to 1.55 | 1.10 to 1.22 | 1.12 to 1.24 | extracted, mismatch |
 
-The stretch goal of 62 dBc is missed at ss_cold on both samples (60.16 and 60.62 dBc) and met
-elsewhere. At typical the model gives 66.21 dBc on the sine bench's codes against 68.80 dBc from the
-transistors behind the package, a gap of 2.59 dB against the limit of 3 dB. The model's largest spur
-is the second harmonic and the transistors' the fourth. The gap is 3.43, 2.25 and 1.38 dB at
-ss_cold, ss_hot and ff_hot, where no row judges it (`runs/signoff_ci.md`). Two builds of one commit
-gave model SFDRs 1.1 dB apart at tt before the arrays' extraction was made repeatable
-(`runs/extraction_repeat.md`).
+The stretch goal of 62 dBc is met at every corner. At typical the model gives 68.95 dBc on the sine
+bench's codes against 69.66 dBc from the transistors behind the package, a gap of 0.71 dB against
+the limit of 3 dB. The gap is 3.99, 3.50 and 1.66 dB at ss_cold, ss_hot and ff_hot, where no row
+judges it. At the two slow corners the transistors' largest spur is the one beside the tone from
+VSW's drift, which the model does not hold, while the model's largest spur is the second harmonic.
+In a reference run with reltol 1e-4 and a 10 ps step the transistors' SFDR moved by 0.09 dB at tt and
+0.32 dB at ss_cold, but the model's figure at tt moved from 68.95 to 66.33 dBc
+(`runs/convergence.md`). Both stand in `signoff/pending`.
 
 The unit-cell mismatch run of the array on its bias chain, 30 draws at tt and 10 at each other
 corner (`runs/mismatch.md`), gives a unit sigma of 1.42 % at tt, 1.53 % at ss_cold and 1.20 to 1.22 %
@@ -215,7 +228,7 @@ arrays read the same within the build-to-build spread of that time.
 
 ## Curves
 
-The curves below are drawn from the records of the CI run of commit de964be at typical, behind the
+The curves below are drawn from the records of the CI run of commit 3be5b0c at typical, behind the
 package, with the extracted array and its wire resistance (`runs/plots_tt.md`).
 
 Mid-code transition at typical, extracted (`runs/plots_tt.md`):
@@ -238,23 +251,23 @@ draws at its unit sigma (`runs/plots_tt.md`):
 
 ## Not met
 
-These are measured, not met and listed in `signoff/pending`. Settling is a row of the
-specification's limits, and it is missed at every corner behind the package. The other items are
-aims of the plan.
+Every row of the specification's limits is met at every corner. The items below are aims of the
+plan, measured and not met, and they are listed in `signoff/pending`.
 
 | Item | Aim | Best figure | Record |
 |---|---|---|---|
-| Full-scale settling behind the package | 2.0 ns | 3.625 ns at ss_cold; 1.68 / 2.14 ns at tt in a hand run with resistive VDDS feeds | `runs/signoff_ci.md`, `runs/settle_package.md` |
-| Output movement before the switching edge | 0.5 LSB | 37.6 LSB at ss_hot behind the package (1.13 LSB at tt with ideal supplies); net area up to 0.149 pV s at tt, 0.225 at ff_hot | `runs/signoff_ci.md`, `runs/data_source.md`, `runs/switch_conduction.md` |
-| One switch of each cell conducting through a transition | least current >= 50 %, common-node dip <= 50 mV | 16.6 % and 86 mV (1 LSB cell, ss_hot); cell 31 0.15 to 4.35 % and 187 to 245 mV | `runs/switch_conduction.md` |
-| Cell register setup | 100 ps | 150 ps at tt, 200 ps at ss_hot | `runs/latch_timing.md` |
-| CK to switch crossing | 150 ps at ss_hot | 308 ps at ss_hot | `runs/latch_timing.md` |
-| CK to CKB skew | 10 ps | -13 ps at ss_cold, -15 ps at ss_hot | `runs/clkdrv_skew.md` |
-| Clock driver power | 0.9 mW at tt | 2.26 mW at tt | `runs/clkdrv_skew.md` |
-| Power-up of the whole macro | a recorded run at tt and ss_cold | tt: valid output 3.54 us after the supplies reach 90 %, on a record stopped at 5.0 us; ss_cold stopped at 4.5 us before the output came up | `runs/powerup.md` |
-| Supply order (VDDS before the clock) | a recorded run of each order | VDDS last at tt: within 0.5 LSB 0.107 us after VDDS reaches 90 %; VDDA last: run stopped at 5.0 us before the output settled | `runs/supply_order.md` |
-| CPU time of the whole sign-off | 120 minutes, at most 15 % over the ideal-supply sign-off, CI within 30 minutes on 8 cores | 157 to 169 minutes in the last three CI runs, 2.9 to 19.5 % over the baseline's measures; CI 40 to 44 minutes | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
+| Output movement before the switching edge | 0.5 LSB | 32.5 LSB at ss_hot, net area 0.022 to 0.034 pV s; 0.14 LSB with ideal VSSS bond wires | `runs/signoff_ci.md`, `runs/settle_vsss.md` |
+| Model against transistors at every corner | 3 dB | 0.71 and 1.66 dB at tt and ff_hot; 3.99 and 3.50 dB at ss_cold and ss_hot | `runs/signoff_ci.md` |
+| Model converged with the simulator's tolerance | a reference run within 1 dB | transistors 0.09 and 0.32 dB; model 2.6 dB at tt | `runs/convergence.md` |
+| VSW under a busy code | VSW held | falls 28 to 35 mV over the first 200 ns of the sine; 3.6 mA moves it 14 to 17 mV at 125 C on the ff corners | `runs/signoff_ci.md`, `runs/swref.md` |
+| Cell register setup | 100 ps | about 150 ps at tt, 200 ps at ss_hot | `runs/register_drive.md` |
+| CK to switch crossing | 150 ps at ss_hot | 237 to 283 ps at ss_hot | `runs/register_drive.md` |
+| CK to CKB skew | 10 ps | -10.4 ps at ff_hot_low | `runs/register_drive.md` |
+| Register and clock driver power | about 1.0 and 0.9 mW at tt | 1.80 and 1.22 mW at tt | `runs/register_drive.md` |
+| Power-up of the whole macro | a recorded run at tt and ss_cold | tt: valid output 3.54 us after the supplies reach 90 %, on a record stopped at 5.0 us; ss_cold stopped at 4.5 us before the output came up; both before the switch OFF level | `runs/powerup.md` |
+| Supply order (VDDS before the clock) | a recorded run of each order | VDDS last at tt: within 0.5 LSB 0.107 us after VDDS reaches 90 %; VDDA last: stopped at 5.0 us before the output settled; both before the switch OFF level | `runs/supply_order.md` |
+| CPU time of the whole sign-off | 120 minutes, CI within 30 minutes on 8 cores and 70 minutes on two | 169 minutes, CI 40.0 minutes on 8 cores; the two-core run is in the record | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
 
-The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch and
-SFDR rows with them at every corner. The stretch goals are a glitch of 0.5 pV s, met at
-every corner, and a model SFDR of 62 dBc, missed at ss_cold.
+The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch,
+settling and SFDR rows with them at every corner. The stretch goals, a glitch of 0.5 pV s and a model
+SFDR of 62 dBc, are met at every corner.

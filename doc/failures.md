@@ -286,24 +286,19 @@ showed them.
 
 ## Open
 
-- **Output movement before the switching edge (C2).** The step bench's pre_edge_lsb was 1.2 to 2.4
-  LSB at the four corners against 0.5 LSB with ideal supplies, and is 29 to 66 LSB behind the
-  package, with the first register 3.1 to 5.4 LSB. The register alone
-  moves its switch gates by 0.12 to 0.38 mV on a new code, so the deviation comes from all 67
-  registers together, most likely a data-dependent shift of the clock edges and of the feedthrough
-  that every register makes as set or reset falls. Three attempts are recorded in
-  runs/latch_step.md; it stands in signoff/pending.
-- **Cell register budgets.** Setup needs 150 ps at tt and 200 ps at ss_hot against 100 ps, CK to
-  crossing is 308 ps at ss_hot against 150 ps, CKB falls 13 to 15 ps ahead of CK at the slow corners,
-  the clock driver takes 2.26 mW at tt against 0.9 mW because each register puts 25.5 fF on CKB,
-  and each register draws 36 uW with static data (runs/latch_timing.md, runs/clkdrv_skew.md). Hold
-  is met. In signoff/pending.
-- **Simulation cost.** A sine run takes 24 to 30 minutes and the ramp 25 to 28 minutes, over the 15
-  minutes a run aimed at, the whole sign-off 208 to 223 CPU minutes against 120, and CI 38 to 42
-  minutes on 8 cores against 30 (runs/signoff_ci.md, commits 1f464bc, 60d2cdb and d57598f). The 67 registers (24 MOS each) and their
-  clock edges are most of it; a 50 ps maximum step saved 10 % of the sine. A draft register of 16
-  MOS cut the load time an iteration by 19 % but took 11 % more iterations, so a whole-DAC run took
-  no less time. CI cannot go below the longest sine run, the fault runs and the other CI steps,
-  about 34 minutes on this machine. Seven attempts are in runs/simulation_cost.md. Behind the
-  package the whole sign-off of de964be took 188 CPU minutes, 23.0 % more than 5172157 on the same machine, although the stand-in for the datapath's output cells takes 15 to 21 %
-  off a glitch or step run (runs/simulation_cost.md, runs/data_source.md). In signoff/pending.
+- **Output movement before the switching edge (C2).** The step bench's pre_edge_lsb is 33 to 55 LSB
+  behind the package (net area 0.022 to 0.034 pV s). When the masters and the data lines take a new
+  code, VSSS moves against the board, and the ON gates on VSSS drag the common nodes. With the VSSS
+  bond wires made almost ideal it reads 0.14 LSB (runs/settle_vsss.md). The earlier attempts are in
+  runs/latch_step.md. In signoff/pending.
+- **Cell register budgets.** Setup needs about 150 ps at tt and 200 ps at ss_hot against 100 ps, CK
+  to crossing is 237 to 283 ps at ss_hot against 150 ps, the skew is -10.4 ps at ff_hot_low, and the
+  registers take 1.80 mW and the clock driver 1.22 mW at tt (runs/register_drive.md). Hold is met.
+  In signoff/pending.
+- **Model at the slow corners and its convergence.** The model is 4.0 and 3.5 dB from the
+  transistors at ss_cold and ss_hot, where the transistors' largest spur comes from VSW's drift, and
+  its own figure at tt moved 2.6 dB with reltol 1e-4 (runs/convergence.md). In signoff/pending.
+- **Simulation cost.** The whole sign-off of dac.toml took 169 CPU minutes in the CI run of 3be5b0c
+  against 120, and CI 40 minutes on 8 cores against 30. The sine runs (25 to 30 minutes each) set
+  the wall time, and every model sample now makes its own block runs (runs/model_block_runs.md).
+  Earlier attempts are in runs/simulation_cost.md. In signoff/pending.

@@ -58,3 +58,19 @@ The plot scripts printed the same figures as the CI run: glitch_pvs 0.1454, sett
 sfdr_tran_dbc 68.80 with the model at 66.21 dBc, and for sample 1 max INL 0.33 and DNL 0.15 LSB with
 a yield of 100 % (95th percentiles 0.54 and 0.23 LSB). The step plot shows the error staying outside
 the 0.5 LSB band into the second period after either step.
+
+## Plots of commit 3be5b0c
+
+All four plots were redrawn from the records of the CI run of commit 3be5b0c in its clean clone
+(runs/signoff_ci.md), with R=build/signoff/dac/spec in that clone:
+
+```
+python3 -m meas.plots glitch $R/glitch/tt/glitch.txt doc/glitch_tt.png --title "extracted array, tt"
+python3 -m meas.plots step $R/step/tt/step.txt doc/step_tt.png --title "extracted array, tt"
+python3 -m meas.plots spectrum $R/sine/tt/sine.txt doc/spectrum_tt.png --title "extracted array, tt"
+python3 -m meas.plots linearity $R/model/tt_sample_1 doc/linearity_tt.png --title "model, tt sample 1"
+```
+
+They print the CI figures: glitch 0.0512 pV s, settle 1.42 ns (up) and 1.242 ns (down), transistor
+SFDR 69.66 dBc with the model at 68.95 dBc, and for model sample 1 max INL 0.33 and DNL 0.14 LSB with
+a yield of 100 % (95th percentiles 0.54 and 0.23 LSB).

@@ -406,3 +406,79 @@ spur is near the second harmonic (101.6 to 105.5 MHz). No run has yet shown how 
 3.5 dB gap at ss_cold and ss_hot the drift makes.
 
 Verdict: CI green. signoff/dac_array.toml signed off; signoff/dac.toml open on settle at ss_hot.
+
+## CI of 3be5b0c: the added VDDS and VDDA-VSSS banks
+
+Commit 3be5b0c (a second dac_decap_vdds and three dac_decap_vdda on VDDA-VSSS, runs/settle_vsss.md),
+cloned and run as above, with the two convergence sines of runs/convergence.md sharing the machine
+for the first half. .ci/run exited with status 2 after 40.0 minutes of wall time (10,907 s of user
+CPU), 140 tests passed.
+
+signoff/dac_array.toml: SIGNOFF PASS, 575.5 s user CPU, 198 s wall.
+
+signoff/dac.toml: SIGNOFF FAIL. Every one of the 16 spec rows was met at every corner and both
+faults were caught. The failing item was signoff/pending itself: its row dac:spec:settle named a row
+that no longer fails ("nothing fails under the pending row dac:spec:settle: remove the row"). The
+row was removed in the next commit. 10,118.6 s user CPU (169 minutes), 41.5 s system, 1,991 s wall.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| glitch | glitch_pvs (pV s) | <= 1.0 | 0.0512 | 0.0601 | 0.0742 | 0.0497 |
+| | reverse glitch (pV s) | | 0.0407 | 0.0338 | 0.0551 | 0.0432 |
+| | peak_mv / energy_pvs | | 0.603 / 0.0808 | 0.521 / 0.1033 | 0.638 / 0.1461 | 0.687 / 0.0790 |
+| | cell 31 least current (%) / dip (mV) | aim >= 50 / <= 50 | 75.4 / 43.0 | 86.0 / 32.9 | 76.5 / 47.6 | 59.5 / 48.9 |
+| | 1 LSB cell least current (%) / dip (mV) | aim >= 50 / <= 50 | 85.9 / 20.8 | 85.9 / 17.6 | 86.2 / 24.2 | 75.3 / 22.0 |
+| glitch_equal_fingers | glitch, reverse, peak, energy | reported | 0.0613, 0.0507, 0.600, 0.0894 | | | |
+| settle | settle_ns (up / down) | <= 2.0 | 1.420 / 1.242 | 1.187 / 1.084 | 1.715 / 1.652 | 1.425 / 1.233 |
+| | settle_clk_ns (up / down) | | 1.581 / 1.415 | 1.433 / 1.364 | 1.969 / 1.917 | 1.546 / 1.350 |
+| | pre_edge_lsb / net area (pV s) | | 54.3 / 0.032 | 39.3 / 0.022 | 32.5 / 0.034 | 54.7 / 0.026 |
+| | ioutn_at_fs_ua | | 4.31 | 8.85 | 4.99 | 3.15 |
+| full_scale | ifs_ma | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.981 |
+| sine | sfdr_tran_dbc (largest spur, MHz) | >= 55 | 69.66 (46.9) | 67.64 (46.9) | 67.86 (54.7) | 69.84 (152.3) |
+| | fs_drift_pct | | 0.006 | 0.001 | 0.001 | 0.009 |
+| power | pa_mw (VDDA and VDDS) | <= 14, tt | 7.63 | 6.40 | 6.50 | 12.35 |
+| model_agreement | sfdr_gap_db (model dBc) | <= 3, tt | 0.71 (68.95) | 3.99 (71.63) | 3.50 (71.36) | 1.66 (71.50) |
+| ramp | err_lsb | <= 0.5, tt | 0.058 | | | |
+| bias_stability, bias_startup | as 2eae79b | | 71.5 deg, 4.00 us | 79.0, 7.16 | 79.0, 7.16 | 65.5, 2.49 |
+| sfdr | model sfdr_dbc, samples 1 and 2 | >= 55 (stretch 62) | 68.06, 69.53 | 72.13, 71.51 | 71.38, 71.31 | 72.15, 71.44 |
+| linearity | lin_yield_pct, three samples | >= 95 | 100 | | | |
+| datapath, setup, hold, route, D timing | | | 0, 0.066, 0.112, 0, 0 | | | |
+
+The model figures equal those of 2eae79b, because the model's block runs do not include the
+decoupling. The third model sample at tt read 70.91 dBc.
+
+Supply ripple, peak to peak in mV (step bench, full-scale steps / sine bench):
+
+| corner | VDDA to board | VDDS-VSSS | VDDA-VSSA | VDDA-VSSS | VSW-VSSS |
+|---|---|---|---|---|---|
+| tt | 221 / 66 | 3.3 / 1.5 | 4.1 / 1.5 | 2.4 / 0.9 | 7.3 / 23.1 |
+| ss_cold | 134 / 42 | 2.6 / 1.2 | 3.1 / 1.2 | 2.0 / 0.8 | 12.7 / 16.2 |
+| ss_hot | 134 / 41 | 3.0 / 1.3 | 3.5 / 1.5 | 2.4 / 0.9 | 7.2 / 30.5 |
+| ff_hot | 247 / 78 | 4.2 / 1.9 | 4.5 / 1.6 | 2.7 / 1.1 | 8.1 / 29.4 |
+
+Against 2eae79b the extra banks halved the VDDS-VSSS ripple and took VDDA-VSSS to a third, and the
+analog power at tt rose by 0.15 mW (gate leakage of the banks; 1.9 mW at ff_hot). Verdict: CI
+failed on the stale pending row; every row met.
+
+## CI of 5b1829d: SIGNOFF PASS on both configurations
+
+Commit 5b1829d (3be5b0c with the settling and switch-conduction rows taken out of signoff/pending and
+the new open items added; no circuit, bench or measure changed), cloned into an empty folder and run
+as CI runs it with an empty HOME, pinned to cores 2 to 7 because the two-core run below held cores 0
+and 1 at the same time:
+
+    git clone -q /work/main /tmp/ci3 && cd /tmp/ci3 && HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 2-7 bash .ci/run
+
+Exit code 0 in 43.2 minutes of wall time on six cores (11,320 s of user CPU for the whole CI), 140
+tests passed.
+
+- signoff/dac_array.toml: SIGNOFF PASS, 537.6 s user CPU, 178 s wall.
+- signoff/dac.toml: SIGNOFF PASS, 16 of 16 spec items and both faults; 10,550.6 s user CPU (176
+  minutes), 44.8 s system, 2,186 s wall.
+
+Every figure in spec/values.csv equals that of 3be5b0c above (compared with diff). The CPU of the
+sign-off of dac.toml in the last three runs is 10,931 s (2eae79b), 10,119 s (3be5b0c) and 10,551 s
+(5b1829d), 169 to 182 minutes against the 120 aimed at, and 10 to 29 % over the measures of commit
+5172157 on this machine (9,184 and 8,475 s, runs/simulation_cost.md).
+
+Verdict: CI green. Both configurations signed off.
