@@ -112,7 +112,8 @@ LSB before the switching edge (VSSS against the board, `runs/settle_vsss.md`), t
 record, the model's figure moved 2.6 dB at tt with a tighter simulator tolerance
 (`runs/convergence.md`), the cell register and clock driver miss their budgets, the power-up and
 supply-order runs predate the switch OFF level, signoff's own extraction does not repeat from run to
-run (`runs/extraction_repeat.md`), and the whole sign-off costs 169 CPU minutes against 120.
+run (`runs/extraction_repeat.md`), and the whole sign-off costs 169 to 182 CPU minutes against 120, with CI taking 100 minutes on two
+cores against 70.
 `doc/design_review.rst` keeps the review findings and what covers each, and `doc/failures.md` the
 design failures met.
 

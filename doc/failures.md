@@ -299,6 +299,6 @@ showed them.
   transistors at ss_cold and ss_hot, where the transistors' largest spur comes from VSW's drift, and
   its own figure at tt moved 2.6 dB with reltol 1e-4 (runs/convergence.md). In signoff/pending.
 - **Simulation cost.** The whole sign-off of dac.toml took 169 CPU minutes in the CI run of 3be5b0c
-  against 120, and CI 40 minutes on 8 cores against 30. The sine runs (25 to 30 minutes each) set
+  against 120, CI 40 minutes on 8 cores against 30, and 100 minutes pinned to two cores against 70. The sine runs (25 to 30 minutes each) set
   the wall time, and every model sample now makes its own block runs (runs/model_block_runs.md).
   Earlier attempts are in runs/simulation_cost.md. In signoff/pending.

@@ -29,3 +29,13 @@ The sine bench's model half ran in the same copies, so its block runs also used 
 ss_cold the model read 71.63 dBc, as in CI. At tt it read 66.33 dBc against 68.95 dBc in CI, so the
 reference run's sfdr_gap_db at tt was 3.51 dB against 0.98 dB in CI. Which of the model's block runs
 moves with the tolerance has not been run; the item stands in signoff/pending (model_convergence).
+
+## The model's parameters in the two tt runs
+
+Compared afterwards with `diff`, the reference run's model_parameters.txt differs from that of the
+CI run of 3be5b0c (whose model half is the same as 2eae79b's) only in the one-cell flip rows; the
+cell currents (model_cells_nominal.txt) and the codes are the same files. The flips' delays moved by
+0.3 to 0.6 %, their charges by 0.3 to 3.7 % (largest for charge_up_3, -0.923 against -0.890 fC), and
+the data-edge charges, which are below 3e-18 C, by up to their own size. So a change of a few per
+cent in the flip charges moved the model's SFDR at tt by 2.6 dB. Which parameter carries it was not
+run.

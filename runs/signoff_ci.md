@@ -482,3 +482,17 @@ sign-off of dac.toml in the last three runs is 10,931 s (2eae79b), 10,119 s (3be
 5172157 on this machine (9,184 and 8,475 s, runs/simulation_cost.md).
 
 Verdict: CI green. Both configurations signed off.
+
+## Two-core run of 5b1829d
+
+The whole CI of commit 5b1829d in its own clean clone, pinned to cores 0 and 1, started at the same
+time as the six-core run above, which held cores 2 to 7 for its first 43 minutes:
+
+    git clone -q /work/main /tmp/ci2c && cd /tmp/ci2c && HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run
+
+Exit code 0 in 100.1 minutes of wall time (11,192 s of user CPU), 140 tests passed.
+signoff/dac_array.toml: SIGNOFF PASS, 528.8 s user CPU, 311 s wall. signoff/dac.toml: SIGNOFF PASS,
+10,442.1 s user CPU, 5,476 s wall (91.3 minutes); every figure in spec/values.csv equals that of
+3be5b0c. Against the 70 minutes aimed at for CI on two cores this is 30 minutes over; the sign-off
+of dac.toml alone takes 91 minutes there. Verdict: CI green on two cores; the two-core time is
+missed and stands in signoff/pending (simulation_cost).
