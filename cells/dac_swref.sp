@@ -62,5 +62,8 @@ XCG VSS gate VSS VSS sg13_lv_nmos w=40u l=20u ng=2 $ about 10 pF
 
 * output
 XMF VDD gate VSW VSS sg13_lv_nmos w=300u l=0.3u ng=60 $ wide, keeps the gate below 0.9 V at 3.6 mA and ss_hot
-XRL1 VSW VSS VSS rppd w=2u l=22u b=0 $ bleed, about 100 uA
+* The bleed sets the follower's standing current against the gates' charge: a busy code adds about
+* 0.2 mA at once, which the loop takes back only over microseconds. At 1 mA the follower's VGS moves
+* 5 to 7 mV for it, against 18 to 23 mV at 100 uA (runs/swref.md, the bleed).
+XRL1 VSW VSS VSS rppd w=20u l=22u b=0 $ bleed, about 1 mA at tt
 .ends dac_swref_servo

@@ -621,10 +621,12 @@ level (``cells/dac_swref.sp``).
    * - W3
      - An on-chip regulator for the OFF level needs a bleed, compensation and a start-up.
      - serious
-     - 100 uA poly bleed on the follower, about 10 pF on its gate as the dominant pole, and a
+     - 1 mA poly bleed on the follower (100 uA at first, which let a busy code pull VSW down 28 to
+       35 mV before the loop answered), about 10 pF on its gate as the dominant pole, and a
        resistor bias with no zero-current state.
-     - ``swref_loop``: phase margin 73 degrees or more at 0 to 3.6 mA; ``swref_startup``: within
-       10 mV 1.34 to 2.58 us after the ramp starts, at six corners (``runs/swref.md``).
+     - ``swref_loop``: phase margin 81.6 degrees or more at 0 to 3.6 mA; ``swref_startup``: within
+       10 mV 1.69 to 3.86 us after the ramp starts; ``swref_load``: 4.6 to 6.8 mV over the first
+       250 ns of a busy code, at six corners (``runs/swref.md``, the bleed).
    * - W4
      - The rising gates of a full-scale step take 4.9 to 7.2 pC from the OFF level, which needs 250
        to 360 pF to hold it.

@@ -47,7 +47,7 @@ and sample. The datapath goes through the kit's stock OpenROAD flow (`flow/`).
 | dac_clkdrv | cells/dac_clkdrv.sp | CK and CKB for the 67 registers, CKD for the datapath |
 | dac_decap_vdds | cells/dac_decap_vdds.sp | 605 pF of MOS capacitance and 1.81 nF behind 1.28 ohm; two from VDDS to VSSS |
 | dac_decap_vdda | cells/dac_decap_vdda.sp | 101 pF and 302 pF behind 2.2 ohm; one from VDDA to VSSA, three from VDDA to VSSS |
-| dac_swref | cells/dac_swref.sp | OFF level VSW of the switch gates: leak servo on a replica switch pair, NMOS follower from VDDS, 100 uA bleed |
+| dac_swref | cells/dac_swref.sp | OFF level VSW of the switch gates: leak servo on a replica switch pair, NMOS follower from VDDS, 1 mA bleed |
 | dac_decap_vsw | cells/dac_decap_vsw.sp | 52,000 um^2 of NMOS with MIM above, VSW to VSSS |
 | dac_array | cells/dac_array.sp | 63 unary and 4 binary cells, fingered switches, dummy gate load |
 | dac_array_eqf | cells/dac_array_eqf.sp | the array with both fingers at 0.22 um, for comparison |

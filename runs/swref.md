@@ -100,3 +100,76 @@ Every aim is met at every corner. The margins are smallest in three places:
 With the package (1 nH and 0.1 ohm a VDDS pin) the follower's drain sees the VDDS ripple that the
 VDDS bank leaves. The follower and the bias resistor pass a part of it to VSW. The DC drop at 1 mA
 adds about 0.1 mV. Neither was simulated here.
+
+## The bleed at 1 mA (commit following 7de2e85)
+
+In the sine bench of the CI run of 3be5b0c, VSW-VSSS fell 28 mV at tt and 35 mV at ss_hot over the
+first 200 ns of the record and only then turned back (runs/signoff_ci.md). The follower carried
+100 uA of bleed, in weak inversion, so the mean gate charge of a busy code (about 0.2 mA) came
+out of its VGS at once, and the loop (crossover 0.1 to 0.25 MHz) took it back only over
+microseconds. The OFF switches' leak rose with it and the output's amplitude drifted through the
+record: the transistors' largest spur at tt, ss_cold and ss_hot was the bin beside the tone, which
+the model does not hold (sfdr_gap_db 3.99 and 3.50 dB at ss_cold and ss_hot).
+
+swref_load now also prints `sine_early_dip_mv`: VSW's lowest point over the first 250 ns of its
+0.2 mA test sine, against its level just before. Two copies of commit 7de2e85, each with the bleed
+widened and nothing else changed, were run beside the committed cell, each from its own tree after
+`make build`:
+
+    signoff sim benches/blocks.toml swref_load --corner CORNER --out build/sim_load_CORNER
+
+| bleed (XRL1) | tt | ss_cold | ss_hot | ff_hot | ff_hot_low | ff_cold_high |
+|---|---|---|---|---|---|---|
+| 2 um x 22 um, about 100 uA (7de2e85) | 19.6 | 22.6 | 21.7 | 17.9 | not run | not run |
+| 12 um x 22 um, about 0.6 mA | 6.9 | 8.7 | not run | not run | not run | not run |
+| 20 um x 22 um, about 1 mA (kept) | 5.2 | 6.8 | 5.9 | 4.8 | 4.9 | 4.6 |
+
+The figures are `sine_early_dip_mv` in mV. The 1 mA bleed was kept: the dip falls to a quarter,
+for 1.1 mW at tt. The four swref benches were then run with it at the six corners, as in the
+section "Runs" above (swref_leak not again, since the loop's target is the same replica ratio):
+
+| figure | aim | tt | ss_cold | ss_hot | ff_hot | ff_hot_low | ff_cold_high |
+|---|---|---|---|---|---|---|---|
+| VSW, no load (V) | | 0.292 | 0.221 | 0.358 | 0.396 | 0.384 | 0.258 |
+| step of 2 pC, 2 ns after its start (mV) | at most 10 | 3.6 | 8.0 | 3.3 | 2.9 | 2.9 | 3.8 |
+| test sine, first 250 ns dip (mV) | | 5.2 | 6.8 | 5.9 | 4.8 | 4.9 | 4.6 |
+| 0.2 mA test-sine load, mean shift (mV) | | -0.3 | -0.3 | -1.1 | -0.6 | -0.9 | -0.1 |
+| 1 mA toggling load, mean shift (mV) | at most 10 | -0.7 | -0.0 | -3.2 | -3.6 | -4.7 | -0.3 |
+| 1 mA toggling load, ripple peak to peak (mV) | | 4.1 | 9.6 | 5.2 | 3.3 | 3.7 | 4.1 |
+| phase margin, 0 to 3.6 mA (degrees) | at least 45 | 82.8 to 83.4 | 82.8 to 83.0 | 84.5 to 87.3 | 87.9 to 90.1 | 90.2 to 93.2 | 81.6 to 82.1 |
+| crossover, no load / 3.6 mA (MHz) | | 0.16 / 0.17 | 0.16 / 0.17 | 0.10 / 0.11 | 0.15 / 0.19 | 0.12 / 0.15 | 0.23 / 0.26 |
+| DC loop gain, no load / 3.6 mA (dB) | | 39 / 34 | 50 / 47 | 36 / 24 | 21 / 17 | 19 / 15 | 39 / 35 |
+| DC shift, 1 mA / 3.6 mA constant (mV) | | -0.4 / -1.4 | -0.1 / -0.3 | -0.8 / -3.3 | -3.4 / -10.7 | -4.1 / -12.8 | -0.4 / -1.1 |
+| start-up, last time outside 10 mV of final (us) | within 5 | 2.38 | 2.35 | 3.86 | 2.55 | 3.18 | 1.69 |
+| start-up overshoot (mV) | | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| standing power, no load (mW) | | 1.25 | 0.78 | 1.22 | 2.03 | 1.60 | 1.37 |
+
+The DC loop gain is 3 to 6 dB lower than with 100 uA, but the follower's VGS moves less for the same
+load, so the DC shifts at 3.6 mA fell from 13.7 and 16.8 mV to 10.7 and 12.8 mV at ff_hot and
+ff_hot_low. Start-up takes up to 1.3 us longer (3.86 us at ss_hot), inside its 5 us aim. The
+earlier aim of 0.3 mW of standing power at tt is given up for the follower's current: the analog
+power at tt stays inside the 10 mW aimed at for the whole macro (below).
+
+Whole-DAC sine with the 1 mA bleed, the same copy after `make build`:
+
+    signoff sim signoff/dac.toml sine --corner CORNER --out build/sim_sine_CORNER
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sfdr_tran_dbc (largest spur, MHz) | 71.68 (105.5) | 69.41 (101.6) | 70.99 (101.6) | 69.63 (152.3) |
+| the same in the CI run of 3be5b0c | 69.66 (46.9) | 67.64 (46.9) | 67.86 (54.7) | 69.84 (152.3) |
+| sfdr_model_dbc | 68.92 | 71.62 | 71.36 | 71.50 |
+| sfdr_gap_db | 2.76 | 2.21 | 0.37 | 1.87 |
+| the same in the CI run of 3be5b0c | 0.71 | 3.99 | 3.50 | 1.66 |
+| vsw_vsss_pp_mv | 4.35 | 3.46 | 5.96 | 5.97 |
+| the same in the CI run of 3be5b0c | 23.1 | 16.2 | 30.5 | 29.4 |
+| pa_mw | 8.75 | 7.08 | 7.62 | 14.17 |
+
+The spurs beside the tone are gone at every corner; the transistors' largest spur is now the second
+or third harmonic, as the model's is. sfdr_gap_db is within 3 dB at every corner. At tt the gap grew
+from 0.71 to 2.76 dB because the transistors gained 2.0 dB and the model, whose block runs hold no
+package and no decoupling, did not move; the model's figure at tt is the one that moves with the
+solver's tolerance (runs/convergence.md). The step and glitch benches at ss_hot, the corners of the
+largest settling and dip, read settle_ns 1.707 (1.715 in CI of 3be5b0c), pre_edge_lsb 32.6 (32.5),
+glitch_pvs 0.0743 (0.0742) and com_dip_mv 47.7 (47.6). The analog power rises by 1.1 mW at tt and
+1.8 mW at ff_hot, where it reads 14.17 mW; the power row is judged at tt.
