@@ -668,3 +668,81 @@ level (``cells/dac_swref.sp``).
      - minor
      - The servo lowers the OFF level at cold (0.22 V at ss_cold).
      - ``cell_drive`` at ss_cold: least current 85 %, dip 33 mV (``runs/register_drive.md``).
+
+Review of the model's edges
+---------------------------
+
+The model's instant moves were found to set its SFDR by where they fall between the spectrum's
+samples (``runs/convergence.md``, the model's edges). The change that gives each flip a measured
+edge was read by one reader who had only the specification, the plan and the diff of ``model/``,
+``meas/`` and ``tests/``. The first cut had already been played on scratch parameter files; the
+review came before it was committed or run in the sign-off, and its findings were taken in before
+that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The plan's model gives each switching event a charge impulse. The change spreads the charge
+       over a ramp and adds a measured edge time, and the model agreement row now rests on it: with
+       instant moves the converged flips give 66.33 dBc at tt against 71.47 dBc from the transistors.
+     - blocking
+     - The departure is stated here and in the datasheet's model rows. The plan's text is not ours
+       and is unchanged.
+     - ``runs/convergence.md``: instant moves 66.33 to 68.92 dBc at tt with the solver setting and
+       64.50 to 71.55 dBc with a common delay shift of -2.2 to +2.2 ps; 71.52 to 71.53 dBc at
+       320 points a period.
+   * - M2
+     - A ramp that would start before its clock edge stops the model, and the margin was not shown
+       at the corners.
+     - serious
+     - The stop is kept, since a clipped ramp would no longer be centred on the measured delay.
+     - Least time from the clock edge to a ramp's start: 349, 505, 523 and 302 ps at tt, ss_cold,
+       ss_hot and ff_hot (``runs/convergence.md``).
+   * - M3
+     - A ramp rounded to the simulator's precision left part of its current behind at every flip.
+     - serious
+     - Each ramp lasts a whole number of femtoseconds, and its slope is taken from that length.
+     - ``test_ramps_leave_no_current_behind``: a held code after 400 full-scale toggles reads one
+       LSB to 1e-6 (0.8 % of it before the fix).
+   * - M4
+     - The 10 to 90 % time includes the switching-charge pulse and the clock kicks, and the model
+       spreads the same charge over it again.
+     - serious
+     - None to the measure. The area is delivered once; only the shape is shared.
+     - The model SFDR with every edge halved and doubled: within 0.02 dB at tt, ss_hot and ff_hot,
+       -1.7 and +0.7 dB at ss_cold (``runs/convergence.md``). No test with pulses present was added,
+       since no known answer for it was worked out.
+   * - M5
+     - The flips deck's load was not stated, and an output pole in the edge would be counted twice.
+     - serious
+     - None needed. The flips deck holds both outputs at 0.05 V with voltage sources and records
+       their current, so no output pole is in the edge.
+     - ``model/blocks.py`` (the flips deck), read.
+   * - M6
+     - The test of a ramp before the clock edge would pass on any failure of the model.
+     - serious
+     - The tests of both stops read the model's own message in its log.
+     - ``tests/test_model.py``.
+   * - M7
+     - The admittance moves at the ramp's start, up to about 106 ps before the midpoint, and no
+       check stopped a ramp past the next clock edge or a negative edge.
+     - minor
+     - The model's header says where the admittance moves. A ramp past the next clock edge stops the
+       model, and a negative edge is refused by the parameter check and by the model.
+     - ``tests/test_model.py``: a late ramp and a negative edge fail.
+   * - M8
+     - The tt case file mixes the parameters of one run with edge rows of another.
+     - minor
+     - Not changed. The file's comment says where its edge rows come from.
+     - ``tests/cases/model_parameters_tt.txt``.
+
+The reader also asked for a ramp through the output RC against its closed form, equal glitch area
+at zero and 100 ps edges, overlapping ramps of different lengths and an exponential edge of known
+10 to 90 % time as tests. These were not added.

@@ -1,4 +1,5 @@
-"""One-cell flips: midpoint delay, switching charge and data charge of the differential output current."""
+"""One-cell flips: midpoint delay, 10 to 90 % time, switching charge and data charge of the differential
+output current."""
 
 import numpy as np
 
@@ -18,9 +19,10 @@ def flip(time, current, start, edge, stop, direction, size, before_start, after_
     is in. before_start and after_start are the starts of idle windows, a whole number of periods
     earlier, that hold the cells in the states before and after the flip; their currents are the
     reference on either side of the midpoint. direction is +1 when the cell moves to IOUTP and -1
-    back, size the expected step. Returns the midpoint delay from the edge, the switching charge
-    (after the edge, against the references switched at the midpoint), the data charge (before the
-    edge) and the step."""
+    back, size the expected step. Returns the midpoint delay from the edge, the 10 to 90 % time (the
+    last rise through 10 % before the midpoint to the first rise through 90 % after it), the
+    switching charge (after the edge, against the references switched at the midpoint), the data
+    charge (before the edge) and the step."""
     if not start < edge < stop:
         raise MeasurementError(f"the edge {edge:.4g} s is outside its window")
     length = stop - start
@@ -62,12 +64,29 @@ def flip(time, current, start, edge, stop, direction, size, before_start, after_
     if crossing > edge + LATEST or crossing > stop - LEVEL_SPAN:
         raise MeasurementError(f"the flip at {edge:.4g} s crosses its midpoint {crossing - edge:.4g} s late")
 
+    def through(level, candidates):
+        index = candidates[0] if level > 0.5 else candidates[-1]
+        return grid[index] + (level * abs(step) - rise[index]) * GRID / (rise[index + 1] - rise[index])
+
+    low = rise > 0.1 * abs(step)
+    low_crossings = np.nonzero(~low[:-1] & low[1:] & inside[1:])[0]
+    low_crossings = low_crossings[low_crossings <= index]
+    high = rise > 0.9 * abs(step)
+    high_crossings = np.nonzero(~high[:-1] & high[1:])[0]
+    high_crossings = high_crossings[(high_crossings >= index) & (grid[high_crossings] < stop - LEVEL_SPAN)]
+    if len(low_crossings) == 0:
+        raise MeasurementError(f"the flip at {edge:.4g} s does not rise through 10 % after the edge")
+    if len(high_crossings) == 0:
+        raise MeasurementError(f"the flip at {edge:.4g} s does not rise through 90 % after its midpoint")
+    edge_time = through(0.9, high_crossings) - through(0.1, low_crossings)
+
     def charge(lower, upper, reference):
         part = (grid >= lower) & (grid <= upper)
         return float(np.trapezoid((signal - reference)[part], grid[part]))
 
     return {
         "delay": crossing - edge,
+        "edge": edge_time,
         "charge": charge(edge, stop, np.where(grid > crossing, after, before)),
         "data_charge": charge(start, edge, before),
         "step": step,

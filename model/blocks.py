@@ -265,7 +265,8 @@ def flips_deck(header, netlist):
 
 
 def flip_parameters(path, currents):
-    """Delay, switching charge and data charge of each weight and direction, from the flips record."""
+    """Delay, 10 to 90 % time, switching charge and data charge of each weight and direction, from the
+    flips record."""
     record = read_record(path, ["i_diff"])
     time, current = record["time"], record["i_diff"]
     idle_start = window(IDLE_EDGE)[0]
@@ -279,6 +280,7 @@ def flip_parameters(path, currents):
                                 *references)
             suffix = "up" if up else "down"
             tables[f"delay_{suffix}"].append(result["delay"])
+            tables[f"edge_{suffix}"].append(result["edge"])
             # down charges are stored as seen by a cell moving to IOUTP, so equal values mean no asymmetry
             sign = 1 if up else -1
             tables[f"charge_{suffix}"].append(sign * result["charge"])
@@ -332,5 +334,6 @@ def summary(parameters):
         for direction in ("up", "down"):
             figures[f"q{weight}_{direction}_fc"] = parameters[f"charge_{direction}_{row}"] * 1e15
             figures[f"t{weight}_{direction}_ps"] = parameters[f"delay_{direction}_{row}"] * 1e12
+            figures[f"e{weight}_{direction}_ps"] = parameters[f"edge_{direction}_{row}"] * 1e12
             figures[f"qdata{weight}_{direction}_fc"] = parameters[f"data_charge_{direction}_{row}"] * 1e15
     return figures

@@ -26,8 +26,13 @@ endmodule
 // The 67 cells steer their measured currents between two output nodes, each loaded by the bench's
 // RC, the array's own admittance and the on-state admittance of the cells it receives, so the pole
 // and the output conductance move with the code. A switching cell moves its current a measured
-// delay after the clock edge and leaves a measured charge by its weight and direction. In static use
-// the model writes the settled differential current of every code for each of many drawn arrays.
+// delay after the clock edge and leaves a measured charge by its weight and direction. The move is a
+// linear ramp centred on that delay, as long as the flip's measured 10 to 90 % time over 0.8, and the
+// charge flows as a constant current over the same ramp: an instant step and an instant charge would
+// put the output's edges between the 32 samples a period and make the spectrum hang on where they
+// fall (runs/convergence.md, the model's edges). A zero edge time keeps the instant move. The cell's
+// output admittance moves at the ramp's start. In static use the model writes the settled
+// differential current of every code for each of many drawn arrays.
 module dac_model;
 
     localparam int CELLS = 67;
@@ -46,6 +51,7 @@ module dac_model;
     real delay_up [WEIGHTS], delay_down [WEIGHTS];
     real charge_up [WEIGHTS], charge_down [WEIGHTS];
     real data_charge_up [WEIGHTS], data_charge_down [WEIGHTS];
+    real edge_up [WEIGHTS], edge_down [WEIGHTS];
 
     // weight of each cell in LSB and its row in the flip tables (1, 2, 4, 8, 16 LSB)
     function automatic int weight_lsb(input int k);
@@ -57,7 +63,7 @@ module dac_model;
     endfunction
 
     // parameter file, one "name value" line each
-    localparam int PARAMETERS = CELLS + 6 * WEIGHTS + 8;
+    localparam int PARAMETERS = CELLS + 8 * WEIGHTS + 8;
 
     task automatic read_parameters(input string path);
         int file, found, index, slot;
@@ -93,8 +99,14 @@ module dac_model;
             end else if ($sscanf(name, "data_charge_down_%d", index) == 1 && index >= 0 && index < WEIGHTS) begin
                 data_charge_down[index] = value;
                 slot = CELLS + 5 * WEIGHTS + index;
+            end else if ($sscanf(name, "edge_up_%d", index) == 1 && index >= 0 && index < WEIGHTS) begin
+                edge_up[index] = value;
+                slot = CELLS + 6 * WEIGHTS + index;
+            end else if ($sscanf(name, "edge_down_%d", index) == 1 && index >= 0 && index < WEIGHTS) begin
+                edge_down[index] = value;
+                slot = CELLS + 7 * WEIGHTS + index;
             end else begin
-                index = CELLS + 6 * WEIGHTS;
+                index = CELLS + 8 * WEIGHTS;
                 if (name == "period") begin period = value; slot = index; end
                 else if (name == "data_delay") begin data_delay = value; slot = index + 1; end
                 else if (name == "load_conductance") begin load_conductance = value; slot = index + 2; end
@@ -113,26 +125,35 @@ module dac_model;
             if (!seen[p]) $fatal(1, "%s: parameter %0d of %0d is missing", path, p, PARAMETERS);
         if (period <= 0 || load_conductance <= 0)
             $fatal(1, "%s: the period and the load conductance must be positive", path);
+        for (int w = 0; w < WEIGHTS; w++)
+            if (edge_up[w] < 0 || edge_down[w] < 0) $fatal(1, "%s: an edge time is negative", path);
     endtask
 
     // output nodes
-    // Between events every input is constant, so each side relaxes exactly towards I/G with C/G.
+    // Between events each side's current is constant or a linear ramp, so each side relaxes exactly:
+    // towards I/G with C/G, lagging a ramp of slope S by S C / G^2.
     real v_p, v_n;
     real current_p, current_n;
+    real slope_p, slope_n;
     real conductance_p, conductance_n;
     real capacitance_p, capacitance_n;
     real settled_at;
 
-    function automatic real relax(input real v, input real i, input real g, input real c, input real span);
-        if (c <= 0) return i / g;
-        return i / g + (v - i / g) * $exp(-span * g / c);
+    function automatic real relax(input real v, input real i, input real s, input real g, input real c,
+                                  input real span);
+        real lag;
+        if (c <= 0) return (i + s * span) / g;
+        lag = s * c / g / g;
+        return (i + s * span) / g - lag + (v - i / g + lag) * $exp(-span * g / c);
     endfunction
 
     task automatic advance;
         real span;
         span = $realtime * 1e-12 - settled_at;
-        v_p = relax(v_p, current_p, conductance_p, capacitance_p, span);
-        v_n = relax(v_n, current_n, conductance_n, capacitance_n, span);
+        v_p = relax(v_p, current_p, slope_p, conductance_p, capacitance_p, span);
+        v_n = relax(v_n, current_n, slope_n, conductance_n, capacitance_n, span);
+        current_p = current_p + slope_p * span;
+        current_n = current_n + slope_n * span;
         settled_at = $realtime * 1e-12;
     endtask
 
@@ -144,13 +165,27 @@ module dac_model;
         v_n = v_n - charge / 2 / capacitance_n;
     endtask
 
-    // cell k moves to IOUTP (up) or to IOUTN
-    task automatic steer(input int k, input logic up);
+    // cell k's ramp to IOUTP (up) or to IOUTN over `ramp` seconds, with its charge as a constant current;
+    // begin (on = 1) at the ramp's start, end (on = 0) at its end
+    task automatic ramp_current(input int k, input logic up, input real charge, input real ramp, input bit on);
+        real sign;
+        sign = (up ? 1.0 : -1.0) * (on ? 1.0 : -1.0);
+        slope_p = slope_p + sign * current[k] / ramp;
+        slope_n = slope_n - sign * current[k] / ramp;
+        sign = on ? 1.0 : -1.0;
+        current_p = current_p + sign * charge / 2 / ramp;
+        current_n = current_n - sign * charge / 2 / ramp;
+    endtask
+
+    // cell k moves to IOUTP (up) or to IOUTN: its output admittance, and its current unless it ramps
+    task automatic steer(input int k, input logic up, input bit with_current);
         real share, sign;
         share = weight_lsb(k) / 16.0;
         sign = up ? 1.0 : -1.0;
-        current_p = current_p + sign * current[k];
-        current_n = current_n - sign * current[k];
+        if (with_current) begin
+            current_p = current_p + sign * current[k];
+            current_n = current_n - sign * current[k];
+        end
         conductance_p = conductance_p + sign * share * cell_conductance;
         conductance_n = conductance_n - sign * share * cell_conductance;
         capacitance_p = capacitance_p + sign * share * cell_capacitance;
@@ -179,18 +214,35 @@ module dac_model;
     generate
         for (k = 0; k < CELLS; k = k + 1) begin : switching_cell
             logic up, data_up;
-            real wait_for;
+            real wait_for, ramp, charge;
 
             always @(posedge clk) begin
                 if (target[k] !== on[k]) begin
                     up = target[k];
                     on[k] = up;
                     wait_for = up ? delay_up[weight_row(k)] : delay_down[weight_row(k)];
-                    #(wait_for * 1e12);
-                    advance();
-                    steer(k, up);
+                    // whole femtoseconds, so the ramp lasts exactly as long as its slope assumes
+                    ramp = (up ? edge_up[weight_row(k)] : edge_down[weight_row(k)]) / 0.8;
+                    ramp = $floor(ramp * 1e15 + 0.5) / 1e15;
                     // down charges are stored as a cell moving to IOUTP sees them
-                    inject(up ? charge_up[weight_row(k)] : -charge_down[weight_row(k)]);
+                    charge = up ? charge_up[weight_row(k)] : -charge_down[weight_row(k)];
+                    if (ramp <= 0) begin
+                        #(wait_for * 1e12);
+                        advance();
+                        steer(k, up, 1);
+                        inject(charge);
+                    end else begin
+                        if (ramp / 2 >= wait_for) $fatal(1, "cell %0d: its ramp starts before the clock edge", k);
+                        if (wait_for + ramp / 2 >= period)
+                            $fatal(1, "cell %0d: its ramp ends after the next clock edge", k);
+                        #((wait_for - ramp / 2) * 1e12);
+                        advance();
+                        steer(k, up, 0);
+                        ramp_current(k, up, charge, ramp, 1);
+                        #(ramp * 1e12);
+                        advance();
+                        ramp_current(k, up, charge, ramp, 0);
+                    end
                 end
             end
 
@@ -288,6 +340,8 @@ module dac_model;
         conductance_n = conductance_p + (1023 / 16.0) * cell_conductance;
         capacitance_p = load_capacitance + array_capacitance;
         capacitance_n = capacitance_p + (1023 / 16.0) * cell_capacitance;
+        slope_p = 0;
+        slope_n = 0;
         v_p = 0;
         v_n = current_n / conductance_n;
         settled_at = 0;

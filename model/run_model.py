@@ -14,7 +14,8 @@ SOURCE = os.path.join(ROOT, "model", "dac_model.sv")
 
 CELLS = static.UNARY + len(static.BINARY_WEIGHTS)
 FLIP_WEIGHTS = (1, 2, 4, 8, 16)
-FLIP_TABLES = ("delay_up", "delay_down", "charge_up", "charge_down", "data_charge_up", "data_charge_down")
+FLIP_TABLES = ("delay_up", "delay_down", "charge_up", "charge_down", "data_charge_up", "data_charge_down",
+               "edge_up", "edge_down")
 SCALARS = ("period", "data_delay", "load_conductance", "load_capacitance", "array_conductance",
            "array_capacitance", "cell_conductance", "cell_capacitance")
 
@@ -87,6 +88,9 @@ def check(parameters, path):
         raise MeasurementError(f"{path}: the period and the load conductance must be positive")
     if any(parameters[f"current_{k}"] <= 0 for k in range(CELLS)):
         raise MeasurementError(f"{path}: a cell carries no current")
+    edges = [parameters[f"{table}_{row}"] for table in ("edge_up", "edge_down") for row in range(len(FLIP_WEIGHTS))]
+    if any(edge < 0 for edge in edges):
+        raise MeasurementError(f"{path}: an edge time is negative")
 
 
 def compile_model(folder):

@@ -34,15 +34,27 @@ def pulse(time, centre, charge, width=40e-12):
     return charge / (width * np.sqrt(np.pi)) * np.exp(-((time - centre) / width) ** 2)
 
 
-def record(up_delay=DELAY, down_delay=DELAY, up_size=SIZE, down_size=SIZE, down_charge=-CHARGE):
+def ramp(time, centre, width):
+    """0 to 1: a step at centre, or a linear ramp of that width centred on it."""
+    if width == 0:
+        return (time > centre).astype(float)
+    return np.clip((time - centre + width / 2) / width, 0.0, 1.0)
+
+
+def record(up_delay=DELAY, down_delay=DELAY, up_size=SIZE, down_size=SIZE, down_charge=-CHARGE, up_ramp=0.0,
+           down_ramp=0.0, up_reach=1.0, charges=True):
     time = np.arange(0, 9 * PERIOD + 0.6e-9, STEP)
     up_at = UP * PERIOD + up_delay
     down_at = DOWN * PERIOD + down_delay
     state = (time > up_at) & (time <= down_at)
-    current = -60e-6 + up_size * (time > up_at) - down_size * (time > down_at)
+    # up_reach below 1 leaves the rest of the up flip to 0.1 ns before the next idle window
+    rest = (1 - up_reach) * (time > (IDLE_P - 1) * PERIOD + 0.4e-9)
+    current = (-60e-6 + up_size * (up_reach * ramp(time, up_at, up_ramp) + rest)
+               - down_size * ramp(time, down_at, down_ramp))
     current = current + np.where(state, kicks(time, True), kicks(time, False))
-    current += pulse(time, up_at + 20e-12, CHARGE) + pulse(time, down_at + 20e-12, down_charge)
-    current += pulse(time, (UP - 1) * PERIOD + 1.3e-9, DATA_CHARGE)
+    if charges:
+        current += pulse(time, up_at + 20e-12, CHARGE) + pulse(time, down_at + 20e-12, down_charge)
+        current += pulse(time, (UP - 1) * PERIOD + 1.3e-9, DATA_CHARGE)
     return time, current
 
 
@@ -64,6 +76,30 @@ def test_known_delay_and_charges_of_both_directions():
     assert up["data_charge"] == pytest.approx(DATA_CHARGE, rel=0.01)
     assert down["data_charge"] == pytest.approx(0, abs=1e-17)
     assert up["step"] == pytest.approx(SIZE, rel=1e-3)
+
+
+def test_known_edge_times_in_both_orders():
+    # a linear ramp of width T rises from 10 to 90 % in 0.8 T, and is centred on its midpoint; the
+    # switching charges are left out, since their pulses are part of the flip's rise
+    for up_ramp, down_ramp in ((150e-12, 250e-12), (250e-12, 150e-12)):
+        time, current = record(down_delay=560e-12, up_ramp=up_ramp, down_ramp=down_ramp, charges=False)
+        up = measure(time, current, UP, 1)
+        down = measure(time, current, DOWN, -1)
+        assert up["edge"] == pytest.approx(0.8 * up_ramp, abs=3e-12)
+        assert down["edge"] == pytest.approx(0.8 * down_ramp, abs=3e-12)
+        assert up["delay"] == pytest.approx(DELAY, abs=2e-12)
+        assert down["delay"] == pytest.approx(560e-12, abs=2e-12)
+
+
+def test_an_instant_step_has_an_edge_of_one_grid_step():
+    time, current = record(charges=False)
+    assert 0 <= measure(time, current, UP, 1)["edge"] <= 2e-12
+
+
+def test_a_flip_that_stops_short_of_90_percent_fails():
+    time, current = record(up_ramp=150e-12, up_reach=0.85, charges=False)
+    with pytest.raises(MeasurementError):
+        measure(time, current, UP, 1)
 
 
 def test_state_dependent_kicks_leave_no_charge():

@@ -79,6 +79,62 @@ def test_the_output_pole_and_a_switching_charge_lower_the_sfdr(tmp_path, image):
     assert figures["spur_mhz"] == pytest.approx(101.5625)
 
 
+def test_with_edges_a_common_delay_moves_nothing(tmp_path, image):
+    # Every flip 2 ps later is the same output 2 ps later. With instant moves the 32-point spectrum
+    # hangs on where the moves fall between its samples; with 100 ps edges it must not.
+    weights = run_model.FLIP_WEIGHTS
+    spread = {}
+    for edge in (0.0, 100e-12):
+        figures = []
+        for shift in (-2e-12, 0.0, 2e-12):
+            parameters = ideal_parameters(
+                load_capacitance=2e-12, array_capacitance=1e-12,
+                **{f"charge_up_{row}": 2e-15 * w / 16 for row, w in enumerate(weights)},
+                **{f"charge_down_{row}": -2e-15 * w / 16 for row, w in enumerate(weights)},
+                **{f"delay_up_{row}": 400e-12 + shift for row in range(len(weights))},
+                **{f"delay_down_{row}": 430e-12 + shift for row in range(len(weights))},
+                **{f"edge_up_{row}": edge for row in range(len(weights))},
+                **{f"edge_down_{row}": edge for row in range(len(weights))})
+            result, _ = run_model.sine_sfdr(write(tmp_path, parameters, "shifted.txt"), str(tmp_path), image)
+            figures.append(result["sfdr_dbc"])
+        spread[edge] = max(figures) - min(figures)
+    assert spread[0.0] > 0.2
+    assert spread[100e-12] < 0.01
+
+
+def test_a_ramp_that_starts_before_the_clock_edge_stops_the_model(tmp_path, image):
+    parameters = ideal_parameters(**{f"edge_up_{row}": 10e-12 for row in range(len(run_model.FLIP_WEIGHTS))})
+    with pytest.raises(MeasurementError):
+        run_model.sine_sfdr(write(tmp_path, parameters), str(tmp_path), image)
+    assert "its ramp starts before the clock edge" in (tmp_path / "model_play.log").read_text()
+
+
+def test_a_ramp_that_ends_after_the_next_clock_edge_stops_the_model(tmp_path, image):
+    late = {f"delay_down_{row}": 1.9e-9 for row in range(len(run_model.FLIP_WEIGHTS))}
+    late.update({f"edge_down_{row}": 200e-12 for row in range(len(run_model.FLIP_WEIGHTS))})
+    with pytest.raises(MeasurementError):
+        run_model.sine_sfdr(write(tmp_path, ideal_parameters(**late)), str(tmp_path), image)
+    assert "its ramp ends after the next clock edge" in (tmp_path / "model_play.log").read_text()
+
+
+def test_a_negative_edge_time_fails():
+    with pytest.raises(MeasurementError):
+        run_model.check(ideal_parameters(edge_down_2=-1e-12), "ideal")
+
+
+def test_ramps_leave_no_current_behind(tmp_path, image):
+    # 400 full-scale toggles with unequal edges up and down, then code 512 held: the output must be
+    # exactly one LSB into 25 ohm, so no ramp may leave a part of its current behind
+    weights = range(len(run_model.FLIP_WEIGHTS))
+    parameters = ideal_parameters(**{f"delay_up_{row}": 400e-12 for row in weights},
+                                  **{f"delay_down_{row}": 430e-12 for row in weights},
+                                  **{f"edge_up_{row}": 97.3331e-12 for row in weights},
+                                  **{f"edge_down_{row}": 151.7777e-12 for row in weights})
+    codes = [0, 1023] * 200 + [512] * 12
+    samples = run_model.play(write(tmp_path, parameters), codes, str(tmp_path), len(codes) - 8, 4, image=image)
+    assert samples == pytest.approx(UNIT * 25, rel=1e-6)
+
+
 def test_tt_parameters_meet_the_linearity_row(tmp_path, image):
     parameters = run_model.read_parameters(TT_PARAMETERS)
     figures = run_model.linearity_yield(write(tmp_path, parameters), nominal_of(parameters), MEASURED_SIGMA_PCT,

@@ -281,8 +281,18 @@ showed them.
   are now built one at a time.
 - **VSW sags under a busy code.** In the sine record VSW falls 28 to 35 mV over the first 200 ns
   and only then turns back, because the follower takes the gate charge at once and the loop corrects
-  it over microseconds. The output's amplitude drifts with it, which sets the transistors' largest
-  spur beside the tone at tt, ss_cold and ss_hot (open, runs/signoff_ci.md).
+  it over microseconds. The output's amplitude drifts with it, which set the transistors' largest
+  spur beside the tone at tt, ss_cold and ss_hot. The follower's bleed went from 100 uA to 1 mA, so
+  its VGS moves 5 to 7 mV for the same load (runs/swref.md, the bleed).
+- **Model set by where its jumps fell between samples.** The model moved each cell's current as an
+  instant step and its switching charge as an instant jump, and the spectrum samples 32 points a
+  period, so a common 2 ps shift of every delay moved the model's SFDR at tt by 2.5 dB, and the
+  flips runs' tolerance by 2.6 dB. Each flip is now a ramp of its measured 10 to 90 % time with its
+  charge spread over it (runs/convergence.md, the model's edges).
+- **Ramps left current behind.** The first ramped model took its slope from the exact ramp length
+  while the simulator rounded the wait to a femtosecond, so every flip left a little current, and a
+  held code after 400 full-scale toggles read 0.8 % of its value. The ramp is now a whole number of
+  femtoseconds.
 
 ## Open
 
@@ -295,9 +305,6 @@ showed them.
   to crossing is 237 to 283 ps at ss_hot against 150 ps, the skew is -10.4 ps at ff_hot_low, and the
   registers take 1.80 mW and the clock driver 1.22 mW at tt (runs/register_drive.md). Hold is met.
   In signoff/pending.
-- **Model at the slow corners and its convergence.** The model is 4.0 and 3.5 dB from the
-  transistors at ss_cold and ss_hot, where the transistors' largest spur comes from VSW's drift, and
-  its own figure at tt moved 2.6 dB with reltol 1e-4 (runs/convergence.md). In signoff/pending.
 - **Simulation cost.** The whole sign-off of dac.toml took 169 CPU minutes in the CI run of 3be5b0c
   against 120, CI 40 minutes on 8 cores against 30, and 100 minutes pinned to two cores against 70. The sine runs (25 to 30 minutes each) set
   the wall time, and every model sample now makes its own block runs (runs/model_block_runs.md).

@@ -39,3 +39,92 @@ cell currents (model_cells_nominal.txt) and the codes are the same files. The fl
 the data-edge charges, which are below 3e-18 C, by up to their own size. So a change of a few per
 cent in the flip charges moved the model's SFDR at tt by 2.6 dB. Which parameter carries it was not
 run.
+
+## The reference again with the 1 mA bleed (commit b98ba80)
+
+A copy of the tree of b98ba80 (its circuits; built in the copy before the commit), edited as above
+(reltol=1e-4, `patience = 10`, `tran 5p {stop} 0 10p`), run beside the CI-option copies of
+runs/simulation_cost.md (attempts 8 and 9) and, for its last half, the CI run of b98ba80:
+
+    signoff sim signoff/dac.toml sine --corner tt --out build/sim_sine_tt
+    signoff sim signoff/dac.toml sine --corner ss_cold --out build/sim_sine_ss_cold
+
+| corner | reference sfdr_tran_dbc (spur) | CI options, the same circuits (spur) | difference | reference model | CI options model |
+|---|---|---|---|---|---|
+| tt | 71.47 (152.3 MHz) | 71.68 (105.5 MHz) | 0.21 dB | 66.33 | 68.92 |
+
+The CI-option figures at tt are those of runs/swref.md (the bleed), from a copy with the same
+circuits. The transistors' SFDR is within 1 dB of the reference. The model again reads 66.33 dBc
+at tt under reltol 1e-4, so the reference run's sfdr_gap_db at tt is 5.14 dB.
+
+### Which of the model's parameters carries it
+
+The model was played on the sine's codes with the CI-option parameter file of the tt sine run and,
+in turn, each group and each single row of the reference run's file put in its place
+(`run_model.sine_sfdr` on a mixed file, from a scratch script outside the tree; seconds a play).
+Only the flips of the unary cell (weight 16) move the model's SFDR by more than 0.05 dB:
+
+| parameters taken from the reference run | value, CI options to reference | model SFDR (dBc) |
+|---|---|---|
+| none | | 68.92 |
+| delay_up of the unary flip | 422.7 to 420.5 ps | 65.21 |
+| delay_down of the unary flip | 452.6 to 450.5 ps | 70.92 |
+| charge_up of the unary flip | -0.890 to -0.899 fC | 69.07 |
+| charge_down of the unary flip | 2.733 to 2.701 fC | 68.60 |
+| every flip of weight 1 to 8, the currents, the admittance | | 68.90 to 68.95 |
+| all | | 66.33 |
+
+The same play against the parameter file of the trapezoidal copy (attempt 9 of
+runs/simulation_cost.md) found the unary flip again: its charge_up went from -0.890 to -0.267 fC
+under the trapezoidal method, and that row alone took the model to 62.24 dBc; its delay_up moved
+3.4 ps, and alone took it to 71.60 dBc.
+
+So the model's SFDR at tt hangs on the unary cell's up-flip to within a picosecond and a tenth of a
+femtocoulomb: 2.2 ps of its midpoint delay moves it by 3.7 dB. The flips deck runs at the sign-off's
+reltol 1e-3 with a 10 ps largest step, and the midpoint is read on the record's points, so its
+delays move by 1.5 to 2.5 ps with the tolerance. The transistors' SFDR does not move with the
+tolerance, so the model's second harmonic (its largest spur, 101.6 MHz) comes from a near balance of
+its flip terms that the transistors do not share. The item stays in signoff/pending
+(model_convergence).
+
+## The model's edges
+
+The play above left the question of why a picosecond matters so much. A common shift of every flip
+delay is a pure delay of the output and must not change a spectrum, yet in the model it did: with the
+CI-option parameters of the tt sine, shifts of -2.2, -1.0, +1.0 and +2.2 ps read 66.47, 67.71, 70.35
+and 71.55 dBc against 68.92 dBc unshifted. The model moved each cell's current as an instant step and
+added its switching charge as an instant jump of the output nodes, so the 32 samples a period of the
+spectrum script fall before or after each jump, and the point-sampled spectrum hangs on where they
+fall. The same parameters played at 320 points a period (6.25 ps, a whole number of femtoseconds, the
+model's time step) read 71.52 to 71.53 dBc whatever the shift, and every tenth point of that record,
+taken at each of its ten offsets, read 59.3 to 71.6 dBc.
+
+So the model now moves each cell's current as a linear ramp centred on its midpoint delay, as long as
+the flip's 10 to 90 % time over 0.8, and delivers its switching charge as a constant current over the
+same ramp. meas/flips.py measures the 10 to 90 % time on the flips record (i_diff into the held
+outputs of the flips deck, so the output's pole is not in it), and the parameters carry it as
+edge_up and edge_down by weight. The design review's reader of the change (doc/design_review.rst,
+M1) asked for the ramp to last a whole number of femtoseconds, since a rounded ramp left part of its
+current behind at every flip (a held code after 400 full-scale toggles read 0.8 % of its value
+before the rounding was added, and reads it to 1e-6 now), for the margins below, and for the
+sensitivity to the edge.
+
+The model was played again on the sine runs' own parameter files with the edge rows read from the same
+runs' flips records (scratch script outside the tree, the committed model and meas.flips):
+
+| run of the circuits of b98ba80 | model SFDR, edges x0.5 / x1 / x2 (dBc) | largest spur | transistors (dBc) | least time from the clock edge to a ramp's start |
+|---|---|---|---|---|
+| tt, CI options | 71.52 / 71.53 / 71.54 | 105.5 MHz | 71.68 | 349 ps |
+| tt, reltol 1e-4 and 10 ps (reference above) | 71.53 / 71.53 / 71.54 | 105.5 MHz | 71.47 | 347 ps |
+| tt, trap with chgtol 1e-13 (runs/simulation_cost.md, attempt 9) | 71.53 / 71.53 / 71.54 | 105.5 MHz | 71.34 | 349 ps |
+| tt, gear with chgtol 1e-13 (attempt 8) | 71.52 / 71.53 / 71.54 | 105.5 MHz | 69.53 | 349 ps |
+| ss_cold, CI options | 67.44 / 69.15 / 69.87 | 101.6 MHz | 69.41 | 505 ps |
+| ss_hot, CI options | 71.52 / 71.51 / 71.53 | 105.5 MHz | 70.99 | 523 ps |
+| ff_hot, CI options | 71.52 / 71.53 / 71.52 | 105.5 MHz | 69.63 | 302 ps |
+
+With its edges the model no longer moves with the flips runs' tolerance (71.53 dBc at tt under every
+setting against 66.33 to 68.92 before), and at tt, ss_hot and ff_hot it sits at the 71.8 dBc that the
+ideal codes give as a zero-order hold, bin 27 (105.5 MHz), where the transistors at tt also sit. At
+ss_cold, where the switching charges are largest, the second harmonic depends on the edge: 1.7 dB
+lower at half the measured edge and 0.7 dB higher at twice it. The sign-off's own figures with the
+edges are those of the CI run of the commit that brings them (runs/signoff_ci.md).

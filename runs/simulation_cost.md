@@ -16,6 +16,8 @@ was 25 to 50 % slower there than in the first. The attempts so far, each with it
 | 5. model's runs without mismatch once per corner | below | model bench at tt 514 s to 211 s; withdrawn, 313 s (record "Model block runs in every run folder") | none |
 | 6. solver tolerances: chgtol, abstol and vntol, trap, maxord | below | glitch up to -23 %, sine -34 % with chgtol 1e-13 | sine SFDR 67.86 to 63.96 dBc with chgtol 1e-13 |
 | 7. a 16-MOS cell register draft, for its cost only | below | glitch run +3 %; load per iteration -19 %, iterations +11 % | not a design: crossing 0.22 V |
+| 8. chgtol 1e-13 again, on the low-swing drive | below | glitch -20 %, sine -16 % | sine SFDR 71.68 to 69.53 dBc with the 1 mA bleed (third harmonic) |
+| 9. method=trap with chgtol 1e-13, sine, glitch and step | below | sine -18 % against attempt 8 | model's SFDR at tt 68.92 to 67.58 dBc, sfdr_gap_db 3.76 dB |
 
 Attempts 1 to 3 were kept. Attempt 5 was kept until a row's figure had to come from its own run
 folder; every run now makes its own block runs (record "Model block runs in every run folder"). The
@@ -283,3 +285,41 @@ three or four hand simulations: 9,449 s of user CPU for signoff/dac.toml (157 mi
 than 8,475 s and 2.9 % more than 9,184 s. The spread of the runs of one set of benches (9,449 to
 10,126 s over the last three CI runs) is as large as the margin judged. The row stays in
 signoff/pending.
+
+## Attempts 8 and 9: chgtol and the trapezoidal method on the low-swing drive
+
+Attempt 6 was made on the full-swing drive, whose cells cut off at every transition. With the
+low-swing drive the cells keep conducting, so the charge tolerance was tried again. Copies of the
+tree, each with its own build, differing only in the [spice] options line of signoff/dac.toml, run
+with `signoff sim signoff/dac.toml BENCH --corner tt --out build/sim_BENCH_tt` (under
+`/usr/bin/time -v` where a whole-command time is given; the transistor part's CPU is the ngspice
+process's, read from `ps` every 20 s, so within 20 s). Up to eight runs shared the machine.
+
+Commit 7de2e85 (the 100 uA bleed), the two copies started together:
+
+| options | glitch CPU (s) | glitch_pvs | sine transistor CPU (s) | sfdr_tran_dbc (spur) | sfdr_gap_db |
+|---|---|---|---|---|---|
+| method=gear reltol=1e-3 klu (as committed) | 348 | 0.05120 | 1,383 | 69.64 (46.9 MHz) | not read |
+| the same with chgtol=1e-13 | 280 | 0.05085 | 1,164 | 69.28 (46.9 MHz) | 0.35 |
+
+The circuits of b98ba80 (the 1 mA bleed, runs/swref.md), three copies started together beside the
+gear sines at ss_hot and ff_hot and the reference sine of runs/convergence.md:
+
+| options | sine transistor CPU (s) | whole command (s) | sfdr_tran_dbc (spur) | sfdr_model_dbc | sfdr_gap_db |
+|---|---|---|---|---|---|
+| gear, as committed (tt, run earlier with other load) | 1,435 | not timed | 71.68 (105.5 MHz) | 68.92 | 2.76 |
+| gear, ss_hot and ff_hot in the same window | 1,149 and 1,329 | 1,282 and 1,441 | | | |
+| gear with chgtol=1e-13 | 1,114 | 1,236 | 69.53 (152.3 MHz) | 68.92 | 0.61 |
+| trap with chgtol=1e-13 | 915 | 1,045 | 71.34 (105.5 MHz) | 67.58 | 3.76 |
+
+The trap copy also ran the glitch (230 s, glitch_pvs 0.0517) and the step (198 s, settle_ns 1.311,
+pre_edge_lsb 57.6) at tt.
+
+Verdict: neither kept. With the spur beside the tone gone, the charge tolerance again raises the
+third harmonic (69.53 against 71.68 dBc, 2.2 dB, against the 1 dB of the convergence aim), as it did
+in attempt 6. The trapezoidal method holds the transistor figure within 0.34 dB and saves about a
+sixth of the sine against the charge tolerance alone, but the model's flip runs, which run under the
+same options, move the model's SFDR at tt by 1.3 dB and sfdr_gap_db to 3.76 dB, over the locked 3 dB.
+Together they took 34 % off the glitch run and about 36 % off the sine's transistor part (915
+against 1,435 s, not in the same window); a third off the 10,119 to 10,931 s of the last CI runs
+would be about 6,700 to 7,300 s, near the 120 minutes, but neither change keeps its figures.
