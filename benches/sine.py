@@ -12,8 +12,9 @@ from meas.records import MeasurementError, print_figures  # noqa: E402
 from model import blocks, run_model  # noqa: E402
 
 # The record ends right after the 128 measured periods: 6 head, 3 latency and 10 lead-in periods from
-# the clock's 1.1 ns start, then 256 ns. A 50 ps maximum step saves 10 % of the run against 20 ps and
-# moved the SFDR by 0.34 dB on the same netlist (runs/sine_tt.md).
+# the clock's 1.1 ns start, then 256 ns. The maximum step is 20 ps: at 50 ps the second harmonic at
+# ss_cold read 1.9 dB above a reference run at reltol 1e-4 and 10 ps, at 20 ps 0.2 dB
+# (runs/convergence.md).
 STOP = "296n"
 
 LEAVES = spicerun.BIAS_LEAVES + ("dac_latch", "dac_clkdrv", "dac_decap_vdda", "dac_decap_vdds", "dac_swref", "dac_decap_vsw")
@@ -30,7 +31,7 @@ DECK = """* sine: whole DAC with its datapath, 10 lead-in and 128 measured perio
 
 .control
 save v(ioutp) v(ioutn) v(clk) i(vdda) i(vdds) v(vdda) v(vssa) v(vdds) v(vsss) v(xdut.vsw) v(fsadj)
-tran 5p {stop} 0 50p
+tran 5p {stop} 0 20p
 let v_diff = v(ioutp) - v(ioutn)
 let v_clk = v(clk)
 let i_vdda = i(vdda)

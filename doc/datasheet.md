@@ -58,7 +58,7 @@ for settling at ss_hot: the ON switch gates sit on VSSS, and VSSS's ring against
 full-scale step reaches the outputs through the cells' common nodes. VDDS must be up before the clock starts, because CLK is received on
 VDDS. That order is stated. With VDDS last at tt the output was within 0.5 LSB of its code 0.107 us
 after VDDS reached 90 % (`runs/supply_order.md`), in a run made before the switch OFF level was
-added and not repeated since. The OFF-level servo alone reaches its level 1.3 to 2.6 us after its
+added and not repeated since. The OFF-level servo alone reaches its level 1.7 to 3.9 us after its
 supply ramp starts (`runs/swref.md`).
 
 ## Operating conditions
@@ -91,7 +91,7 @@ SystemVerilog model with parameters from block runs of the extracted array at th
 
 ### Transistor rows
 
-From the CI run of commit 3be5b0c in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
+From the CI run of commit b98ba80 in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
 behind the package: two bond wires of 1 nH and 0.1 ohm on each of VDDA, VSSA, VDDS and VSSS, with the
 loads, the set resistor and the reference on the board's ground, and the macro's own decoupling. The
 array is extracted with the resistance of its supply, output and source lanes. The glitch bench
@@ -100,40 +100,41 @@ two cells that switch at mid-code with their common-node dips.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.051 | 0.060 | 0.074 | 0.050 | extracted |
-| | reverse, 512 to 511 (pV s) | | 0.041 | 0.034 | 0.055 | 0.043 | extracted |
-| | peak (mV) | | 0.60 | 0.52 | 0.64 | 0.69 | extracted |
-| | energy (pV s) | | 0.081 | 0.103 | 0.146 | 0.079 | extracted |
-| | least switch current, cell 31 (% of its current) | aim >= 50 | 75.4 | 86.0 | 76.5 | 59.5 | extracted |
-| | least switch current, 1 LSB cell (%) | aim >= 50 | 85.9 | 85.9 | 86.2 | 75.3 | extracted |
-| | common-node dip, cell 31 / 1 LSB cell (mV) | aim <= 50 | 43 / 21 | 33 / 18 | 48 / 24 | 49 / 22 | extracted |
-| Full-scale settling to 0.5 LSB | from the start of the transition (ns) | <= 2.0 | 1.420 | 1.187 | 1.715 | 1.425 | extracted |
-| | from the CLK edge (ns) | | 1.581 | 1.433 | 1.969 | 1.546 | extracted |
+| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.051 | 0.060 | 0.074 | 0.049 | extracted |
+| | reverse, 512 to 511 (pV s) | | 0.041 | 0.035 | 0.055 | 0.043 | extracted |
+| | peak (mV) | | 0.61 | 0.53 | 0.64 | 0.68 | extracted |
+| | energy (pV s) | | 0.081 | 0.106 | 0.146 | 0.078 | extracted |
+| | least switch current, cell 31 (% of its current) | aim >= 50 | 74.9 | 85.0 | 76.4 | 60.2 | extracted |
+| | least switch current, 1 LSB cell (%) | aim >= 50 | 85.8 | 85.7 | 86.1 | 75.5 | extracted |
+| | common-node dip, cell 31 / 1 LSB cell (mV) | aim <= 50 | 43 / 21 | 33 / 18 | 48 / 24 | 48 / 22 | extracted |
+| Full-scale settling to 0.5 LSB | from the start of the transition (ns) | <= 2.0 | 1.416 | 1.121 | 1.707 | 1.408 | extracted |
+| | from the CLK edge (ns) | | 1.576 | 1.367 | 1.961 | 1.529 | extracted |
 | Full-scale current | I_FS (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.981 | extracted |
 | Full-scale current, array alone | I_FS (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted with resistance |
-| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 69.7 | 67.6 | 67.9 | 69.8 | extracted |
-| Analog power (VDDA and VDDS), full-scale sine | P_A (mW) | <= 14 at tt | 7.63 | 6.40 | 6.50 | 12.35 | extracted |
-| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.058 | | | | extracted |
+| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 71.7 | 69.4 | 71.0 | 69.6 | extracted |
+| Analog power (VDDA and VDDS), full-scale sine | P_A (mW) | <= 14 at tt | 8.75 | 7.08 | 7.62 | 14.17 | extracted |
+| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.031 | | | | extracted |
 | Bias loop phase margin, -40 / 125 C | (deg) | >= 60 | 71.5 / 83.2 | 79.0 / 86.5 | 79.0 / 86.5 | 65.5 / 79.6 | schematic |
 | Bias start-up, -40 / 125 C | (us) | <= 10 | 2.78 / 4.00 | 4.74 / 7.16 | 4.74 / 7.16 | 1.72 / 2.49 | schematic |
 
 Settling is counted to the last time the output is more than 0.5 LSB from its final waveform. The
 transition starts where the output first leaves the initial code's waveform after the CLK edge, 0.12
 to 0.28 ns after it, so the figure from the CLK edge is the larger one. Each figure is the worse of
-the step up and the step down. Before the edge the output already moves (33 to 55 LSB peak, 0.022 to
-0.034 pV s net area) when the masters and the data lines take the new code, because VSSS moves
+the step up and the step down. Before the edge the output already moves (33 to 55 LSB peak, 0.025 to
+0.031 pV s net area) when the masters and the data lines take the new code, because VSSS moves
 against the board and the ON switch gates sit on VSSS (`runs/settle_vsss.md`); this stands in
 `signoff/pending`.
 
 The specification states analog power at typical only. At ff_hot the decoupling banks leak through their
 gates at 1.32 V and 125 C: the banks added for settling raised pa_mw there by 1.9 mW, and the earlier
-half of the banks took about 1.8 mW (`runs/decoupling_sizing.md`). The ramp is specified at typical, and
-the sine is the every-corner function row. The largest spur of the transistors' sine is beside the
-tone at tt, ss_cold (46.9 MHz) and ss_hot (54.7 MHz), and the third harmonic (152.3 MHz) at ff_hot.
-The spurs beside the tone come from VSW settling through the 296 ns record: the sine starts from the
-reset code's operating point, and its gate charge pulls VSW 28 to 35 mV down over the first 200 ns,
-which changes the OFF switches' leak and so the output's amplitude. A burst that starts from a held
-code sees the same drift.
+half of the banks took about 1.8 mW (`runs/decoupling_sizing.md`). The OFF-level servo's follower
+carries a 1 mA bleed at tt, 2.0 mW of standing power at ff_hot, which is where the analog power
+reaches 14.2 mW, above the figure that the specification sets at typical. The ramp is specified at
+typical, and the sine is the every-corner function row. The largest spur of the transistors' sine is
+bin 27 (105.5 MHz) at tt, where the ideal codes alone give 71.8 dBc as a zero-order hold, the second
+harmonic at ss_cold and ss_hot and the third at ff_hot. A busy code that starts from a held one takes
+VSW 5 to 7 mV down before the servo's loop answers (`runs/swref.md`); with the earlier 100 uA bleed
+it was 28 to 35 mV, which put the largest spur beside the tone.
 
 Each output's capacitance is 0.95 pF with every cell steered away from it. It falls by about 1.7 fF
 for each unary cell steered onto it, to 0.85 pF at full scale. A conducting switch hides its drain
@@ -141,15 +142,15 @@ junction and its wiring to the cell's common node behind its own channel, and th
 larger gate overlap of a conducting switch, so the per-cell figure is negative on the extracted array
 although it is positive on the schematic (`runs/cell_capacitance.md`).
 
-With the macro behind the package, each die rail moves against the board by 134 to 247 mV peak to
+With the macro behind the package, each die rail moves against the board by 134 to 248 mV peak to
 peak on the full-scale steps, almost all of it common to every rail. The supply pairs stay closer:
 
 | Ripple, peak to peak (mV) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VDDS-VSSS, full-scale steps / sine | 3.3 / 1.5 | 2.6 / 1.2 | 3.0 / 1.3 | 4.2 / 1.9 |
-| VDDA-VSSA, full-scale steps / sine | 4.1 / 1.5 | 3.1 / 1.2 | 3.5 / 1.5 | 4.5 / 1.6 |
+| VDDS-VSSS, full-scale steps / sine | 3.3 / 1.5 | 2.6 / 1.2 | 3.0 / 1.3 | 4.1 / 1.9 |
+| VDDA-VSSA, full-scale steps / sine | 4.1 / 1.4 | 3.1 / 1.2 | 3.5 / 1.5 | 4.5 / 1.6 |
 | VDDA-VSSS, full-scale steps / sine | 2.4 / 0.9 | 2.0 / 0.8 | 2.4 / 0.9 | 2.7 / 1.1 |
-| VSW-VSSS, full-scale steps / sine | 7.3 / 23.1 | 12.7 / 16.2 | 7.2 / 30.5 | 8.1 / 29.4 |
+| VSW-VSSS, full-scale steps / sine | 5.6 / 4.3 | 7.9 / 3.5 | 5.7 / 6.0 | 6.4 / 6.0 |
 
 With ideal supplies and the capacitance-only array (commit 5172157) the earlier full-swing design
 read 0.148 pV s, 1.590 ns, 4.002 mA, 67.9 dBc, 11.93 mW and 0.040 LSB at tt (`runs/package_tt.md`).
@@ -207,24 +208,23 @@ part of the analog power above.
 
 The glitch bench was also run with an array whose two fingers are both 0.22 um long, drawn and
 extracted the same way, behind the package at every corner (`runs/glitch_fingers.md`: tt in the CI
-run of commit 2eae79b, the other corners by hand on the same circuits).
+run of commit b98ba80, the other corners by hand on the same circuits).
 
 | Corner | Net area, multi / equal (pV s) | Reverse (pV s) | Peak (mV) | Energy (pV s) |
 |---|---|---|---|---|
-| tt | 0.0517 / 0.0618 | 0.0408 / 0.0508 | 0.603 / 0.596 | 0.0814 / 0.0906 |
-| ss_cold | 0.0604 / 0.0709 | 0.0336 / 0.0439 | 0.524 / 0.526 | 0.1037 / 0.1172 |
-| ss_hot | 0.0743 / 0.0844 | 0.0549 / 0.0649 | 0.636 / 0.630 | 0.1464 / 0.1549 |
-| ff_hot | 0.0500 / 0.0597 | 0.0430 / 0.0527 | 0.682 / 0.680 | 0.0791 / 0.0878 |
+| tt | 0.0514 / 0.0508 | 0.0411 / 0.0406 | 0.609 / 0.578 | 0.0811 / 0.0804 |
+| ss_cold | 0.0604 / 0.0603 | 0.0346 / 0.0345 | 0.531 / 0.513 | 0.1057 / 0.1073 |
+| ss_hot | 0.0743 / 0.0738 | 0.0553 / 0.0549 | 0.639 / 0.617 | 0.1463 / 0.1438 |
+| ff_hot | 0.0491 / 0.0483 | 0.0427 / 0.0422 | 0.681 / 0.648 | 0.0783 / 0.0784 |
 
-The multi-finger array is lower at every corner: 12 to 17 % in net area, 15 to 23 % in the reverse
-glitch and 5 to 11 % in energy, while the peaks are the same within about 1 %. The two finger
-lengths give thresholds 23 to 57 mV apart. The low-swing gates move about 0.3 V in 100 to 200 ps, so
-the short finger turns on 2 to 31 ps before the long one and the long finger turns off 1 to 42 ps
-before the short one, most at ss_cold. The charge that the switches take from the common node and
-the outputs is spread over that time instead of arriving at once, and because one switch of the cell
-conducts throughout, the common node can supply it. With the earlier full-swing drive both switches
-were off at the crossing, the fingers reached half current within 6 ps of each other, and the two
-arrays read the same within the build-to-build spread of that time.
+The equal-finger array is the lower one at every corner, by 0.2 to 1.6 % in net area and 3 to 5 %
+in peak, and the energies are within 1.7 % either way. The two finger lengths still turn on and off
+2 to 42 ps apart, but the multi-finger switching no longer lowers the glitch. With the earlier
+100 uA bleed of the OFF-level servo, VSW sagged under the bench's pattern, and the multi-finger array
+read 12 to 17 % lower in net area. The stiffer OFF level took 13 to 19 % off the equal-finger glitch
+and left the multi-finger one within 2 %, so that advantage came with the sag and not from the
+stagger. Why the sag cost the equal fingers more was not run. With the full-swing drive before it, both switches were off at the
+crossing and the two arrays read the same within the build-to-build spread of that time.
 
 ## Curves
 

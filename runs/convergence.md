@@ -52,10 +52,26 @@ runs/simulation_cost.md (attempts 8 and 9) and, for its last half, the CI run of
 | corner | reference sfdr_tran_dbc (spur) | CI options, the same circuits (spur) | difference | reference model | CI options model |
 |---|---|---|---|---|---|
 | tt | 71.47 (152.3 MHz) | 71.68 (105.5 MHz) | 0.21 dB | 66.33 | 68.92 |
+| ss_cold | 71.30 (152.3 MHz) | 69.41 (101.6 MHz) | 1.89 dB | 71.62 | 71.62 |
 
-The CI-option figures at tt are those of runs/swref.md (the bleed), from a copy with the same
-circuits. The transistors' SFDR is within 1 dB of the reference. The model again reads 66.33 dBc
-at tt under reltol 1e-4, so the reference run's sfdr_gap_db at tt is 5.14 dB.
+The CI-option figures are those of runs/swref.md (the bleed) and of the CI run of b98ba80, on the
+same circuits. User CPU of the reference runs: 2,914 s (tt) and 2,587 s (ss_cold) for the whole
+command. At tt the transistors' SFDR is within 1 dB of the reference. At ss_cold it is not: with the
+spur beside the tone gone, the largest spur under the CI options is the second harmonic, 1.9 dB
+above the reference's largest spur (the third harmonic). The model again reads 66.33 dBc at tt
+under reltol 1e-4, so the reference run's sfdr_gap_db at tt is 5.14 dB (the next sections).
+
+Which of the two settings moves the second harmonic at ss_cold: two more copies of the same tree,
+each changed in one setting, started together beside the CI run of 96107f2 (`patience = 3` in each):
+
+| copy | sfdr_tran_dbc (spur) | against the reference | whole-command user CPU |
+|---|---|---|---|
+| reltol 1e-3, `tran 5p {stop} 0 20p` | 71.12 (152.3 MHz) | 0.18 dB | 1,171 s |
+| reltol 3e-4, `tran 5p {stop} 0 50p` | 71.03 (152.3 MHz) | 0.27 dB | 1,889 s |
+
+Either change brings the figure within 0.3 dB of the reference; the tighter tolerance costs 61 %
+more CPU than the shorter step in the same window. The sine bench now runs at a 20 ps largest step
+(the commit after 96107f2).
 
 ### Which of the model's parameters carries it
 

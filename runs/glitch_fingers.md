@@ -53,3 +53,30 @@ The earlier comparisons (runs/signoff_ci.md, de964be: 0.145 against 0.154 pV s; 
 against 0.143) were within the 7 % spread of two builds of one commit at that time; since then the
 extraction is repeatable (runs/extraction_repeat.md), and the 12 to 17 % here is larger than that
 spread at every corner.
+
+## With the 1 mA bleed (commit b98ba80)
+
+The multi-finger figures and the equal-finger run at tt are from the CI run of b98ba80
+(runs/signoff_ci.md). The equal-finger runs at the other corners were made by hand on a copy of the
+same circuits after `make build`, the three at once beside the CI run of the next commit:
+
+    signoff sim signoff/dac.toml glitch_eqf --corner CORNER --out build/sim_eqf_CORNER
+
+| corner | array | net area | reverse | peak | energy |
+|---|---|---|---|---|---|
+| tt | multi-finger | 0.0514 | 0.0411 | 0.609 | 0.0811 |
+| tt | equal | 0.0508 | 0.0406 | 0.578 | 0.0804 |
+| ss_cold | multi-finger | 0.0604 | 0.0346 | 0.531 | 0.1057 |
+| ss_cold | equal | 0.0603 | 0.0345 | 0.513 | 0.1073 |
+| ss_hot | multi-finger | 0.0743 | 0.0553 | 0.639 | 0.1463 |
+| ss_hot | equal | 0.0738 | 0.0549 | 0.617 | 0.1438 |
+| ff_hot | multi-finger | 0.0491 | 0.0427 | 0.681 | 0.0783 |
+| ff_hot | equal | 0.0483 | 0.0422 | 0.648 | 0.0784 |
+
+With VSW held by the 1 mA bleed the equal-finger array is the lower one at every corner, by 0.2 to
+1.6 % in net area, 0.3 to 1.2 % in the reverse glitch and 3 to 5 % in peak; the energies are within
+1.7 % either way. Against the 100 uA bleed above, the equal-finger glitch fell by 13 to 19 % while
+the multi-finger glitch moved by less than 2 %. So the 12 to 17 % by which the multi-finger array
+was lower came with VSW's sag under the bench's pattern, not from the stagger of its fingers. Why
+the sag cost the equal fingers more was not run; the OFF level is set by a replica of the
+multi-finger switches (runs/swref.md), so the equal-finger array's OFF leak follows VSW differently.

@@ -496,3 +496,61 @@ signoff/dac_array.toml: SIGNOFF PASS, 528.8 s user CPU, 311 s wall. signoff/dac.
 3be5b0c. Against the 70 minutes aimed at for CI on two cores this is 30 minutes over; the sign-off
 of dac.toml alone takes 91 minutes there. Verdict: CI green on two cores; the two-core time is
 missed and stands in signoff/pending (simulation_cost).
+
+## CI of b98ba80: the 1 mA bleed of dac_swref
+
+Commit b98ba80 (the follower's bleed of dac_swref from 100 uA to 1 mA, runs/swref.md), cloned into
+an empty folder and run as CI runs it, with an empty HOME, on 8 cores:
+
+    git clone -q /work/main /tmp/x && cd /tmp/x && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run
+
+The reference sines of runs/convergence.md shared the machine (tt for the first 15 minutes, ss_cold
+throughout), and scratch model plays ran beside it. Exit code 0 in 42.2 minutes of wall time
+(11,044 s of user CPU for the whole CI), 140 tests passed. Figures labelled by reading each run's
+post.log and command.log and spec/values.csv in build/signoff of that clone.
+
+- signoff/dac_array.toml: SIGNOFF PASS, 589.3 s user CPU, 197 s wall.
+- signoff/dac.toml: SIGNOFF PASS, 16 of 16 spec items and both faults; 10,231.2 s user CPU (171
+  minutes), 42.1 s system, 2,113 s wall.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| glitch | glitch_pvs (pV s) | <= 1.0 | 0.0514 | 0.0604 | 0.0743 | 0.0491 |
+| | reverse glitch (pV s) | | 0.0411 | 0.0346 | 0.0553 | 0.0427 |
+| | peak_mv / energy_pvs | | 0.609 / 0.0811 | 0.531 / 0.1057 | 0.639 / 0.1463 | 0.681 / 0.0783 |
+| | cell 31 least current (%) / dip (mV) | aim >= 50 / <= 50 | 74.9 / 43.2 | 85.0 / 33.2 | 76.4 / 47.7 | 60.2 / 48.5 |
+| | 1 LSB cell least current (%) / dip (mV) | aim >= 50 / <= 50 | 85.8 / 20.9 | 85.7 / 17.9 | 86.1 / 24.2 | 75.5 / 21.8 |
+| glitch_equal_fingers | glitch, reverse, peak, energy | reported | 0.0508, 0.0406, 0.578, 0.0804 | | | |
+| settle | settle_ns (up / down) | <= 2.0 | 1.416 / 1.240 | 1.121 / 1.067 | 1.707 / 1.618 | 1.408 / 1.229 |
+| | settle_clk_ns (up / down) | | 1.576 / 1.413 | 1.367 / 1.346 | 1.961 / 1.883 | 1.529 / 1.346 |
+| | pre_edge_lsb / net area (pV s) | | 55.2 / 0.031 | 39.4 / 0.029 | 32.6 / 0.031 | 54.0 / 0.025 |
+| | ioutn_at_fs_ua | | 4.26 | 7.66 | 5.02 | 3.52 |
+| full_scale | ifs_ma | 3.88 to 4.12 | 3.988 | 3.999 | 4.015 | 3.981 |
+| sine | sfdr_tran_dbc (largest spur, MHz) | >= 55 | 71.68 (105.5) | 69.41 (101.6) | 70.99 (101.6) | 69.63 (152.3) |
+| | fs_drift_pct | | 0.007 | 0.001 | 0.001 | 0.010 |
+| power | pa_mw (VDDA and VDDS) | <= 14, tt | 8.75 | 7.08 | 7.62 | 14.17 |
+| model_agreement | sfdr_gap_db (model dBc, its spur MHz) | <= 3, tt | 2.76 (68.92, 101.6) | 2.21 (71.62, 105.5) | 0.37 (71.35, 105.5) | 1.87 (71.50, 105.5) |
+| ramp | err_lsb | <= 0.5, tt | 0.031 | | | |
+| bias_stability, bias_startup | as 3be5b0c | | 71.5 deg, 4.00 us | 79.0, 7.16 | 79.0, 7.16 | 65.5, 2.49 |
+| sfdr | model sfdr_dbc, samples 1 and 2 | >= 55 (stretch 62) | 68.04, 69.51 | 72.14, 71.50 | 71.56, 71.31 | 72.16, 71.45 |
+| linearity | lin_yield_pct, three samples | >= 95 | 100 | | | |
+| datapath, setup, hold, route, D timing | | | 0, 0.066, 0.112, 0, 0 | | | |
+
+Supply ripple, peak to peak in mV (step bench, full-scale steps / sine bench):
+
+| corner | VDDA to board | VDDS-VSSS | VDDA-VSSA | VDDA-VSSS | VSW-VSSS |
+|---|---|---|---|---|---|
+| tt | 221 / 66 | 3.3 / 1.5 | 4.1 / 1.4 | 2.4 / 0.9 | 5.6 / 4.3 |
+| ss_cold | 135 / 42 | 2.6 / 1.2 | 3.1 / 1.2 | 2.0 / 0.8 | 7.9 / 3.5 |
+| ss_hot | 134 / 41 | 3.0 / 1.3 | 3.5 / 1.5 | 2.4 / 0.9 | 5.7 / 6.0 |
+| ff_hot | 248 / 78 | 4.1 / 1.9 | 4.5 / 1.6 | 2.7 / 1.1 | 6.4 / 6.0 |
+
+Against 3be5b0c: VSW-VSSS in the sine fell from 16 to 31 mV to 3.5 to 6.0 mV, the spurs beside the
+tone are gone, and the transistors' SFDR rose by 2.0, 1.8 and 3.1 dB at tt, ss_cold and ss_hot.
+sfdr_gap_db is within 3 dB at every corner, but at tt it grew from 0.71 to 2.76 dB, because the
+model did not move. The equal-finger glitch at tt fell from 0.0613 to 0.0508 pV s, now below the
+multi-finger array's 0.0514. The ramp's error fell from 0.058 to 0.031 LSB. The analog power rose
+by 1.1 mW at tt and 1.8 mW at ff_hot. Glitch, settling and pre-edge figures moved by less than 0.01
+pV s, at most 0.07 ns and less than 1 LSB.
+
+Verdict: CI green. Both configurations signed off.
