@@ -22,9 +22,9 @@ VCLKSUPPLY clk_supply 0 {vdd}
 * the output settled over the last 0.5 us of the record. The 20 ps maximum step is the step bench's:
 * at 200 ps single periods of a settled output read up to 0.86 LSB apart (runs/supply_order.md). The
 * record is written every 0.5 us as well as at the end, so that a run stopped before its end
-* leaves what it reached.
+* leaves what it reached. VSW-VSSS, the switches' OFF level from dac_swref, is written beside FSADJ.
 .control
-save v(ioutp) v(ioutn) v(clk) v(fsadj)
+save v(ioutp) v(ioutn) v(clk) v(fsadj) v(xdut.vsw) v(vsss)
 set wr_singlescale
 set wr_vecnames
 let part = 1
@@ -35,7 +35,8 @@ while part < 20
   let v_diff = v(ioutp) - v(ioutn)
   let v_clk = v(clk)
   let v_fsadj = v(fsadj)
-  wrdata powerup.txt v_diff v_clk v_fsadj
+  let v_vsw = v(xdut.vsw) - v(vsss)
+  wrdata powerup.txt v_diff v_clk v_fsadj v_vsw
   delete all
   let part = part + 1
   if part < 20
@@ -47,6 +48,7 @@ end
 let v_diff = v(ioutp) - v(ioutn)
 let v_clk = v(clk)
 let v_fsadj = v(fsadj)
-wrdata powerup.txt v_diff v_clk v_fsadj
+let v_vsw = v(xdut.vsw) - v(vsss)
+wrdata powerup.txt v_diff v_clk v_fsadj v_vsw
 .endc
 .end

@@ -101,7 +101,7 @@ With the package (1 nH and 0.1 ohm a VDDS pin) the follower's drain sees the VDD
 VDDS bank leaves. The follower and the bias resistor pass a part of it to VSW. The DC drop at 1 mA
 adds about 0.1 mV. Neither was simulated here.
 
-## The bleed at 1 mA (commit following 7de2e85)
+## The bleed at 1 mA (commit b98ba80)
 
 In the sine bench of the CI run of 3be5b0c, VSW-VSSS fell 28 mV at tt and 35 mV at ss_hot over the
 first 200 ns of the record and only then turned back (runs/signoff_ci.md). The follower carried
