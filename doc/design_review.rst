@@ -407,9 +407,11 @@ and the views a customer needs, and are not covered here.
      - The step bench prints the deviation's net area over the period before each edge beside its
        peak.
      - ``tests/test_meas.py`` holds a held deviation of known area, a doublet of zero area and unequal
-       areas in both orders. CI of 2eae79b: peak 56.3, 38.3, 32.8 and 52.1 LSB at tt, ss_cold, ss_hot
-       and ff_hot, net area 0.079 to 0.128 pV s (``runs/signoff_ci.md``); the peak stays in
-       ``signoff/pending`` (pre_edge_deviation).
+       areas in both orders. CI of 47daef7: peak 55.2, 39.4, 32.6 and 54.0 LSB at tt, ss_cold, ss_hot
+       and ff_hot, net area 0.025 to 0.031 pV s (``runs/signoff_ci.md``). The data edges' return
+       through the macro's ground wires carries it: 0.21 LSB at tt with that return on the die
+       (``runs/settle_vsss.md``, r1). The peak stays in ``signoff/pending`` (pre_edge_deviation), and
+       the buffers that would move the return are rows B1 to B7 below.
    * - d8
      - The extracted devices run with pre_layout=0, which removes part of the PMOS overlap.
      - minor
@@ -443,19 +445,22 @@ and the views a customer needs, and are not covered here.
      - The model agreed with the transistors at tt only and was 6.1 dB optimistic at ff_hot, where
        the transistors' largest spur was the third harmonic.
      - serious
-     - No model term was added. With the cells no longer cut off (D3) the ff_hot gap closed. At
-       ss_cold and ss_hot the transistors' largest spur is now beside the tone, from VSW drifting
-       through the sine record, which the model does not hold.
-     - The sine bench prints sfdr_gap_db at every corner. CI of 2eae79b: 0.98, 3.53, 3.39 and
-       0.62 dB at tt, ss_cold, ss_hot and ff_hot (``runs/signoff_ci.md``). The two slow corners stand
-       in ``signoff/pending`` (sfdr_gap_corners).
+     - No third-harmonic term was added. With the cells no longer cut off (D3) the ff_hot gap
+       closed. The spur beside the tone at ss_cold and ss_hot came from VSW drifting through the
+       sine record, and went with the 1 mA bleed of ``dac_swref``. The model's flips now ramp over
+       their measured edge, so its spectrum no longer hangs on where instant moves fall between
+       the samples (review rows M1 to M8 below).
+     - The sine bench prints sfdr_gap_db at every corner. CI of 47daef7: 0.06, 1.97, 0.73 and
+       2.28 dB at tt, ss_cold, ss_hot and ff_hot (``runs/signoff_ci.md``).
    * - D6
      - The transistor SFDR was not shown converged.
      - serious
      - One reference sine at tt and at ss_cold outside CI with reltol 1e-4 and a 10 ps largest step.
-     - ``runs/convergence.md``: on the circuits of 2eae79b, 69.84 dBc at tt and 67.78 dBc at ss_cold
-       with reltol 1e-4 and a 10 ps largest step, against 69.93 and 68.10 dBc in that commit's CI,
-       0.09 and 0.32 dB apart.
+     - ``runs/convergence.md``: on the circuits of b98ba80, 71.47 dBc at tt and 71.30 dBc at
+       ss_cold with reltol 1e-4 and a 10 ps largest step. The sine bench now runs at a 20 ps largest
+       step, and the CI of 47daef7 on the same circuits read 71.59 and 71.13 dBc, 0.12 and 0.17 dB
+       apart. With the model's edges the model reads 71.53 dBc at tt under every solver setting
+       tried.
    * - D8
      - The model's block runs were shared between runs through a store in build/blocks.
      - serious
@@ -746,3 +751,68 @@ that.
 The reader also asked for a ramp through the output RC against its closed form, equal glitch area
 at zero and 100 ps edges, overlapping ramps of different lengths and an exponential edge of known
 10 to 90 % time as tests. These were not added.
+
+Review of the data input buffers
+--------------------------------
+
+The pre-edge deviation (d10, ``pre_edge_deviation``) was traced to the charge of the data edges,
+which enters through the data pins and leaves through the macro's ground wires
+(``runs/settle_vsss.md``, run r1). One buffer a data pin inside the macro, on VDDS and VSSS, was
+proposed to keep that charge on the die, and was read before design work by one reader who had only
+the specification, the plan and a description of the change, and who worked the cases by hand. The
+reader advised against the change as described. It was not built, and the rows below are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The buffers draw about 1.4 pC in about 30 ps from VDDS at a full-scale step, and every switch
+       gate is held to VDDS, VSW or VSSS, so a droop of a few mV moves the outputs by several LSB.
+     - serious
+     - Not built. A buffer supply branch with its own bank, joined to the register rails through a
+       few ohms, would be the first thing to try.
+     - None run. ``signoff/pending`` (pre_edge_deviation).
+   * - B2
+     - The benches keep the datapath's supply ideal and on the board, so its data edges return
+       through the macro's wires. A datapath on the same die returns much of that charge on the die.
+     - serious
+     - None. The package rule of the plan sets the benches' datapath supply.
+     - r1 in ``runs/settle_vsss.md`` shows the bench's share: 55 to 0.21 LSB at tt with the return
+       on the die.
+   * - B3
+     - At the data edge the master is shut, so each pin loads about 12 fF and not 20, and buffers
+       would take the deviation to about 11 LSB rather than 5 to 7.
+     - minor
+     - Not built.
+     - None run.
+   * - B4
+     - The plan defines no pre-edge figure, and the change would be judged on it alone. The
+       disturbance is not odd in the code step, so it can add even-order spurs.
+     - serious
+     - The step bench prints the peak and the net area (d10). Any change here is to be judged on
+       settling and the sine at every corner as well.
+     - The CI runs in ``runs/signoff_ci.md``: settling and the sine met at every corner with the
+       deviation present.
+   * - B5
+     - A second inverter with 30 ps edges is larger than the timing needs, and its peak current
+       sets B1.
+     - minor
+     - Not built. A 60 to 80 ps edge costs nothing against the 1 ns of setup margin.
+     - None run.
+   * - B6
+     - The datapath's output constraints would have to include the buffer delay.
+     - minor
+     - Not built.
+     - None run.
+   * - B7
+     - The buffers add 268 MOS to every whole-DAC run (about 3 minutes a sine run) and about
+       0.16 mW on VDDS at tt.
+     - minor
+     - Not built.
+     - None run.

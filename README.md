@@ -70,28 +70,26 @@ then compares the merged netlist with the schematic in netgen and stops on any m
 
 The datasheet (`doc/datasheet.md`) gives every figure at every corner with its source and the run
 that made it, the pins and operating conditions, the curves and what is not met. In short, every row
-below as printed by the CI run of commit 3be5b0c (`runs/signoff_ci.md`). Every whole-DAC figure is
-behind the package, on the extracted array with the resistance of its supply, output and source
-lanes. Every row is met at every corner. That run of `signoff/dac.toml` ended SIGNOFF FAIL only
-because `signoff/pending` still held the settling row, which no longer failed. With the row removed,
-the CI run of commit 5b1829d ended SIGNOFF PASS on both `signoff/dac_array.toml` and
-`signoff/dac.toml`, with the same figures. Only SIGNOFF PASS is signed off.
+below as printed by the CI run of commit 47daef7 (`runs/signoff_ci.md`), which ended SIGNOFF PASS on
+both `signoff/dac_array.toml` and `signoff/dac.toml`. Every whole-DAC figure is behind the package,
+on the extracted array with the resistance of its supply, output and source lanes. Every row is met
+at every corner. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| glitch (pV s) | <= 1.0 | 0.051 | 0.060 | 0.074 | 0.050 | extracted |
-| glitch, equal fingers (pV s) | reported | 0.061 | | | | extracted |
-| settle (ns) | <= 2.0 | 1.420 | 1.187 | 1.715 | 1.425 | extracted |
-| full scale (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.981 | extracted |
+| glitch (pV s) | <= 1.0 | 0.051 | 0.060 | 0.074 | 0.049 | extracted |
+| glitch, equal fingers (pV s) | reported | 0.061 | 0.071 | 0.084 | 0.059 | extracted, other corners by hand |
+| settle (ns) | <= 2.0 | 1.416 | 1.121 | 1.707 | 1.408 | extracted |
+| full scale (mA) | 3.88 to 4.12 | 3.988 | 3.999 | 4.015 | 3.981 | extracted |
 | full scale of the array alone, RC extraction (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted |
-| sine, transistors (dBc) | >= 55 | 69.7 | 67.6 | 67.9 | 69.8 | extracted |
-| power, VDDA and VDDS (mW) | <= 14 at tt | 7.63 | | | | extracted |
-| ramp (LSB) | <= 0.5 at tt | 0.058 | | | | extracted |
+| sine, transistors (dBc) | >= 55 | 71.6 | 71.1 | 70.8 | 69.2 | extracted |
+| power, VDDA and VDDS (mW) | <= 14 at tt | 8.75 | | | | extracted |
+| ramp (LSB) | <= 0.5 at tt | 0.031 | | | | extracted |
 | bias phase margin (deg), worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 | schematic |
 | bias start-up (us), worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 | schematic |
-| SFDR, worst of two samples (dBc) | >= 55 | 68.06 | 71.51 | 71.31 | 71.44 | model |
+| SFDR, worst of two samples (dBc) | >= 55 | 71.44 | 68.05 | 71.47 | 71.47 | model |
 | linearity yield (%), three samples | >= 95 | 100 | | | | model |
-| model against transistors at tt (dB) | <= 3 | 0.71 | | | | model, extracted |
+| model against transistors (dB) | <= 3 at tt | 0.06 | 1.97 | 0.73 | 2.28 | model, extracted |
 | datapath failures | 0 | 0 | | | | RTL |
 | setup / hold slack, slow and fast (ns) | >= 0 | 0.066 / 0.112 | | | | routed |
 
@@ -102,18 +100,17 @@ strap, 2.770 mA) and a PMOS turn-around of 1:1.05 fail the array's full-scale ro
 `signoff/dac.toml` a binary source of seven units in place of eight fails the model's linearity row,
 and a column thermometer off by one fails the datapath row.
 
-Through the mid-code transitions one switch of each switching cell keeps conducting (at least 59.5 %
+Through the mid-code transitions one switch of each switching cell keeps conducting (at least 60.2 %
 of its current, common-node dips of at most 49 mV). The multi-finger array's glitch is 12 to 17 %
 lower than the equal-finger array's at every corner (`runs/glitch_fingers.md`).
 
 `signoff/pending` lists what is measured and not met, all aims of the plan: the output moves 33 to 55
-LSB before the switching edge (VSSS against the board, `runs/settle_vsss.md`), the model is 3.5 to
-4.0 dB from the transistors at ss_cold and ss_hot, where VSW drifts 28 to 35 mV through the sine
-record, the model's figure moved 2.6 dB at tt with a tighter simulator tolerance
-(`runs/convergence.md`), the cell register and clock driver miss their budgets, the power-up and
-supply-order runs predate the switch OFF level, signoff's own extraction does not repeat from run to
-run (`runs/extraction_repeat.md`), and the whole sign-off costs 169 to 182 CPU minutes against 120, with CI taking 100 minutes on two
-cores against 70.
+LSB before the switching edge, because the data lines' charge returns through the macro's ground
+wires and lifts the die against the board (`runs/settle_vsss.md`), the cell register and clock
+driver miss their budgets, the power-up and supply-order runs predate the switch OFF level,
+signoff's own extraction does not repeat from run to run (`runs/extraction_repeat.md`), and the
+whole sign-off costs 169 to 192 CPU minutes against 120, with CI taking 100 minutes on two cores
+against 70.
 `doc/design_review.rst` keeps the review findings and what covers each, and `doc/failures.md` the
 design failures met.
 

@@ -91,7 +91,7 @@ SystemVerilog model with parameters from block runs of the extracted array at th
 
 ### Transistor rows
 
-From the CI run of commit b98ba80 in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
+From the CI run of commit 47daef7 in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
 behind the package: two bond wires of 1 nH and 0.1 ohm on each of VDDA, VSSA, VDDS and VSSS, with the
 loads, the set resistor and the reference on the board's ground, and the macro's own decoupling. The
 array is extracted with the resistance of its supply, output and source lanes. The glitch bench
@@ -109,9 +109,9 @@ two cells that switch at mid-code with their common-node dips.
 | | common-node dip, cell 31 / 1 LSB cell (mV) | aim <= 50 | 43 / 21 | 33 / 18 | 48 / 24 | 48 / 22 | extracted |
 | Full-scale settling to 0.5 LSB | from the start of the transition (ns) | <= 2.0 | 1.416 | 1.121 | 1.707 | 1.408 | extracted |
 | | from the CLK edge (ns) | | 1.576 | 1.367 | 1.961 | 1.529 | extracted |
-| Full-scale current | I_FS (mA) | 3.88 to 4.12 | 3.988 | 3.998 | 4.015 | 3.981 | extracted |
+| Full-scale current | I_FS (mA) | 3.88 to 4.12 | 3.988 | 3.999 | 4.015 | 3.981 | extracted |
 | Full-scale current, array alone | I_FS (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted with resistance |
-| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 71.7 | 69.4 | 71.0 | 69.6 | extracted |
+| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 71.6 | 71.1 | 70.8 | 69.2 | extracted |
 | Analog power (VDDA and VDDS), full-scale sine | P_A (mW) | <= 14 at tt | 8.75 | 7.08 | 7.62 | 14.17 | extracted |
 | 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.031 | | | | extracted |
 | Bias loop phase margin, -40 / 125 C | (deg) | >= 60 | 71.5 / 83.2 | 79.0 / 86.5 | 79.0 / 86.5 | 65.5 / 79.6 | schematic |
@@ -121,9 +121,10 @@ Settling is counted to the last time the output is more than 0.5 LSB from its fi
 transition starts where the output first leaves the initial code's waveform after the CLK edge, 0.12
 to 0.28 ns after it, so the figure from the CLK edge is the larger one. Each figure is the worse of
 the step up and the step down. Before the edge the output already moves (33 to 55 LSB peak, 0.025 to
-0.031 pV s net area) when the masters and the data lines take the new code, because VSSS moves
-against the board and the ON switch gates sit on VSSS (`runs/settle_vsss.md`); this stands in
-`signoff/pending`.
+0.031 pV s net area) when the data lines take the new code. Their charge enters through the data
+pins and leaves through the macro's ground wires, so the whole die moves against the board, and the
+outputs, loaded on the board, follow it. With that charge returned on the die the step bench reads
+0.21 LSB at tt (`runs/settle_vsss.md`). This stands in `signoff/pending`.
 
 The specification states analog power at typical only. At ff_hot the decoupling banks leak through their
 gates at 1.32 V and 125 C: the banks added for settling raised pa_mw there by 1.9 mW, and the earlier
@@ -131,8 +132,8 @@ half of the banks took about 1.8 mW (`runs/decoupling_sizing.md`). The OFF-level
 carries a 1 mA bleed at tt, 2.0 mW of standing power at ff_hot, which is where the analog power
 reaches 14.2 mW, above the figure that the specification sets at typical. The ramp is specified at
 typical, and the sine is the every-corner function row. The largest spur of the transistors' sine is
-bin 27 (105.5 MHz) at tt, where the ideal codes alone give 71.8 dBc as a zero-order hold, the second
-harmonic at ss_cold and ss_hot and the third at ff_hot. A busy code that starts from a held one takes
+bin 27 (105.5 MHz) at tt, where the ideal codes alone give 71.8 dBc as a zero-order hold, the third
+harmonic at ss_cold and ff_hot and the second at ss_hot. A busy code that starts from a held one takes
 VSW 5 to 7 mV down before the servo's loop answers (`runs/swref.md`); with the earlier 100 uA bleed
 it was 28 to 35 mV, which put the largest spur beside the tone.
 
@@ -150,7 +151,7 @@ peak on the full-scale steps, almost all of it common to every rail. The supply 
 | VDDS-VSSS, full-scale steps / sine | 3.3 / 1.5 | 2.6 / 1.2 | 3.0 / 1.3 | 4.1 / 1.9 |
 | VDDA-VSSA, full-scale steps / sine | 4.1 / 1.4 | 3.1 / 1.2 | 3.5 / 1.5 | 4.5 / 1.6 |
 | VDDA-VSSS, full-scale steps / sine | 2.4 / 0.9 | 2.0 / 0.8 | 2.4 / 0.9 | 2.7 / 1.1 |
-| VSW-VSSS, full-scale steps / sine | 5.6 / 4.3 | 7.9 / 3.5 | 5.7 / 6.0 | 6.4 / 6.0 |
+| VSW-VSSS, full-scale steps / sine | 5.6 / 4.3 | 7.9 / 3.4 | 5.7 / 6.0 | 6.4 / 5.9 |
 
 With ideal supplies and the capacitance-only array (commit 5172157) the earlier full-swing design
 read 0.148 pV s, 1.590 ns, 4.002 mA, 67.9 dBc, 11.93 mW and 0.040 LSB at tt (`runs/package_tt.md`).
@@ -162,27 +163,26 @@ sample (the 67 cell currents with the sample's mismatch and without it, the outp
 50.78 MHz, and one-cell flips of each weight through their own registers), then plays the test sine
 through the model and draws 1000 arrays at the sample's unit sigma, each centred on the corner's
 cell currents without mismatch. The block runs use the merged array with the resistance of its
-supply, output and source lanes. SFDR, yield and unit sigma are from the CI run of commit 3be5b0c,
-two fixed-seed samples at each corner and three at tt (`runs/signoff_ci.md`). The INL and DNL
-percentiles are from the three samples a corner of commit f6990f0, on the capacitance-only array
-(`runs/model.md`), and were not rerun.
+supply, output and source lanes. Every figure is from the CI run of commit 47daef7, two fixed-seed
+samples at each corner and three at tt (`runs/signoff_ci.md`).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| SFDR | sfdr (dBc), worst of the samples | >= 55 (stretch 62) | 68.06 | 71.51 | 71.31 | 71.44 | model |
+| SFDR | sfdr (dBc), worst of the samples | >= 55 (stretch 62) | 71.44 | 68.05 | 71.47 | 71.47 | model |
 | Linearity | draws within INL 1.5 and DNL 0.5 LSB (%) | >= 95 | 100 | 100 | 100 | 100 | model |
-| | 95th percentile of max INL (LSB) | | 0.50 to 0.58 | 0.56 to 0.65 | 0.44 to 0.51 | 0.44 to 0.52 | model |
-| | 95th percentile of max DNL (LSB) | | 0.21 to 0.24 | 0.23 to 0.27 | 0.18 to 0.21 | 0.18 to 0.22 | model |
+| | 95th percentile of max INL (LSB) | | 0.51 to 0.60 | 0.60 to 0.67 | 0.48 to 0.52 | 0.48 to 0.54 | model |
+| | 95th percentile of max DNL (LSB) | | 0.22 to 0.25 | 0.25 to 0.28 | 0.20 to 0.22 | 0.21 to 0.23 | model |
 | Unit sigma | (%) | | 1.19 to 1.39 | 1.39 to 1.55 | 1.10 to 1.22 | 1.12 to 1.24 | extracted, mismatch |
 
-The stretch goal of 62 dBc is met at every corner. At typical the model gives 68.95 dBc on the sine
-bench's codes against 69.66 dBc from the transistors behind the package, a gap of 0.71 dB against
-the limit of 3 dB. The gap is 3.99, 3.50 and 1.66 dB at ss_cold, ss_hot and ff_hot, where no row
-judges it. At the two slow corners the transistors' largest spur is the one beside the tone from
-VSW's drift, which the model does not hold, while the model's largest spur is the second harmonic.
-In a reference run with reltol 1e-4 and a 10 ps step the transistors' SFDR moved by 0.09 dB at tt and
-0.32 dB at ss_cold, but the model's figure at tt moved from 68.95 to 66.33 dBc
-(`runs/convergence.md`). Both stand in `signoff/pending`.
+The stretch goal of 62 dBc is met at every corner. On the sine bench's codes the model gives 71.53,
+69.16, 71.51 and 71.53 dBc at tt, ss_cold, ss_hot and ff_hot against 71.59, 71.13, 70.78 and 69.24
+dBc from the transistors behind the package, gaps of 0.06, 1.97, 0.73 and 2.28 dB against the limit
+of 3 dB, which the specification sets at typical. The model moves each cell's current as a ramp over
+the 10 to 90 % time of its measured flip and delivers the flip's switching charge over the same ramp,
+so its spectrum does not depend on where the 32 samples a period fall; with instant moves it read
+66.33 to 68.92 dBc at tt depending on the solver settings of its block runs, and now 71.53 dBc under
+every setting tried (`runs/convergence.md`). In a reference run with reltol 1e-4 and a 10 ps step the
+transistors read 71.47 dBc at tt and 71.30 dBc at ss_cold, 0.12 and 0.17 dB from the CI figures.
 
 The unit-cell mismatch run of the array on its bias chain, 30 draws at tt and 10 at each other
 corner (`runs/mismatch.md`), gives a unit sigma of 1.42 % at tt, 1.53 % at ss_cold and 1.20 to 1.22 %
@@ -208,23 +208,25 @@ part of the analog power above.
 
 The glitch bench was also run with an array whose two fingers are both 0.22 um long, drawn and
 extracted the same way, behind the package at every corner (`runs/glitch_fingers.md`: tt in the CI
-run of commit b98ba80, the other corners by hand on the same circuits).
+run of commit 47daef7, every corner by hand on the same circuits).
 
 | Corner | Net area, multi / equal (pV s) | Reverse (pV s) | Peak (mV) | Energy (pV s) |
 |---|---|---|---|---|
-| tt | 0.0514 / 0.0508 | 0.0411 / 0.0406 | 0.609 / 0.578 | 0.0811 / 0.0804 |
-| ss_cold | 0.0604 / 0.0603 | 0.0346 / 0.0345 | 0.531 / 0.513 | 0.1057 / 0.1073 |
-| ss_hot | 0.0743 / 0.0738 | 0.0553 / 0.0549 | 0.639 / 0.617 | 0.1463 / 0.1438 |
-| ff_hot | 0.0491 / 0.0483 | 0.0427 / 0.0422 | 0.681 / 0.648 | 0.0783 / 0.0784 |
+| tt | 0.0514 / 0.0614 | 0.0411 / 0.0510 | 0.609 / 0.602 | 0.0811 / 0.0904 |
+| ss_cold | 0.0604 / 0.0709 | 0.0346 / 0.0448 | 0.531 / 0.531 | 0.1057 / 0.1185 |
+| ss_hot | 0.0743 / 0.0844 | 0.0553 / 0.0653 | 0.639 / 0.631 | 0.1463 / 0.1546 |
+| ff_hot | 0.0491 / 0.0589 | 0.0427 / 0.0526 | 0.681 / 0.674 | 0.0783 / 0.0863 |
 
-The equal-finger array is the lower one at every corner, by 0.2 to 1.6 % in net area and 3 to 5 %
-in peak, and the energies are within 1.7 % either way. The two finger lengths still turn on and off
-2 to 42 ps apart, but the multi-finger switching no longer lowers the glitch. With the earlier
-100 uA bleed of the OFF-level servo, VSW sagged under the bench's pattern, and the multi-finger array
-read 12 to 17 % lower in net area. The stiffer OFF level took 13 to 19 % off the equal-finger glitch
-and left the multi-finger one within 2 %, so that advantage came with the sag and not from the
-stagger. Why the sag cost the equal fingers more was not run. With the full-swing drive before it, both switches were off at the
-crossing and the two arrays read the same within the build-to-build spread of that time.
+The multi-finger array is the lower one at every corner, by 12 to 17 % in net area, 15 to 23 % in
+the reverse glitch and 5 to 11 % in energy, and the peaks are equal within 1.2 %. With the
+low-swing drive one switch of the cell keeps conducting through the transition, so the gates move
+about 0.3 V in 100 to 200 ps and the 23 to 57 mV step between the two fingers' thresholds spaces
+their turn-on and turn-off by 2 to 42 ps. We read this stagger as spreading the charge that each
+side injects into the outputs over a longer time, so the net area and the energy fall while the peak
+does not. That is a reading of the printed figures, not a separate run. With the full-swing drive before it, both switches were off at the crossing, the
+stagger could not act, and the two arrays read the same within the build-to-build spread of that
+time. An earlier record of the same circuits (commit b98ba80) read the equal-finger array within
+1.6 % of the multi-finger one; it was not repeated, and its cause was not found.
 
 ## Curves
 

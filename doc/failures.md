@@ -297,15 +297,20 @@ showed them.
 ## Open
 
 - **Output movement before the switching edge (C2).** The step bench's pre_edge_lsb is 33 to 55 LSB
-  behind the package (net area 0.022 to 0.034 pV s). When the masters and the data lines take a new
-  code, VSSS moves against the board, and the ON gates on VSSS drag the common nodes. With the VSSS
-  bond wires made almost ideal it reads 0.14 LSB (runs/settle_vsss.md). The earlier attempts are in
-  runs/latch_step.md. In signoff/pending.
+  behind the package (net area 0.025 to 0.031 pV s). The 63 thermometer lines' charge enters through
+  the data pins and leaves through the macro's ground wires, so the die moves against the board and
+  the outputs, loaded on the board, follow it. With the data stand-ins referred to the die's VSSS it
+  reads 0.21 LSB at tt (runs/settle_vsss.md). Putting the switch gates' pull-downs on a ground of
+  their own made it worse (69 LSB), because the ON gates then stay with the board while the sources
+  move with the die. Data input buffers were read before design work and not built
+  (doc/design_review.rst, B1 to B7). The earlier attempts are in runs/latch_step.md. In
+  signoff/pending.
 - **Cell register budgets.** Setup needs about 150 ps at tt and 200 ps at ss_hot against 100 ps, CK
   to crossing is 237 to 283 ps at ss_hot against 150 ps, the skew is -10.4 ps at ff_hot_low, and the
   registers take 1.80 mW and the clock driver 1.22 mW at tt (runs/register_drive.md). Hold is met.
   In signoff/pending.
 - **Simulation cost.** The whole sign-off of dac.toml took 169 CPU minutes in the CI run of 3be5b0c
-  against 120, CI 40 minutes on 8 cores against 30, and 100 minutes pinned to two cores against 70. The sine runs (25 to 30 minutes each) set
+  and 192 in that of 47daef7 (sine at a 20 ps largest step, shared machine) against 120, CI 40 to 52
+  minutes on 8 cores against 30, and 100 minutes pinned to two cores against 70. The sine runs (25 to 30 minutes each) set
   the wall time, and every model sample now makes its own block runs (runs/model_block_runs.md).
   Earlier attempts are in runs/simulation_cost.md. In signoff/pending.

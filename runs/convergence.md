@@ -144,3 +144,35 @@ ideal codes give as a zero-order hold, bin 27 (105.5 MHz), where the transistors
 ss_cold, where the switching charges are largest, the second harmonic depends on the edge: 1.7 dB
 lower at half the measured edge and 0.7 dB higher at twice it. The sign-off's own figures with the
 edges are those of the CI run of the commit that brings them (runs/signoff_ci.md).
+
+## The glitch, the step and the sine under the trapezoidal rule (commit 47daef7)
+
+Copies of the clone of the CI run of 47daef7 (runs/signoff_ci.md), each with that clone's build
+folders, one edit each, run at tt beside the power-up runs of runs/powerup.md:
+
+- reference: `options = "method=gear reltol=1e-4 klu"`, and the step and glitch decks' largest step
+  5 ps in place of 20 ps (`tran 5p 62n 0 5p`, `tran 5p 76n 0 5p`);
+- trap: `options = "method=trap reltol=1e-3 chgtol=1e-13 klu"`, decks as committed.
+
+    signoff sim signoff/dac.toml BENCH --corner CORNER --out build/sim_BENCH_CORNER
+
+| bench, corner | figure | gear 1e-3, 20 ps (CI of 47daef7) | trap, chgtol 1e-13 | reference | user CPU, trap / reference (s) |
+|---|---|---|---|---|---|
+| glitch, tt | net area / reverse (pV s) | 0.0514 / 0.0411 | 0.0517 / 0.0414 | 0.0518 / 0.0417 | 245 / 826 |
+| | peak (mV) / energy (pV s) | 0.609 / 0.0811 | 0.642 / 0.0757 | 0.652 / 0.0743 | |
+| step, tt | settle up / down (ns) | 1.416 / 1.240 | 1.311 / 1.192 | 1.253 / 1.117 | 203 / 697 |
+| | from CLK up / down (ns) | 1.576 / 1.413 | 1.469 / 1.363 | 1.415 / 1.290 | |
+| | pre-edge (LSB) / net area (pV s) | 55.2 / 0.031 | 57.6 / 0.029 | 59.3 / 0.027 | |
+| step, ss_hot | settle up / down (ns) | 1.707 / 1.618 | 1.688 / 1.614 | not run | 205 |
+| | pre-edge (LSB) | 32.6 | 34.4 | not run | |
+| sine, tt | sfdr_tran_dbc (spur) | 71.59 (105.5 MHz) | 71.64 (105.5 MHz) | 71.47 (152.3 MHz), b98ba80 above | 1,047 whole command |
+| | sfdr_model_dbc, sfdr_gap_db | 71.53, 0.06 | 71.53, 0.11 | | |
+| sine, ss_cold | sfdr_tran_dbc (spur) | 71.13 (152.3 MHz) | 71.59 (152.3 MHz) | 71.30 (152.3 MHz), b98ba80 above | 1,122 whole command |
+| | sfdr_model_dbc, sfdr_gap_db | 69.16, 1.97 | 70.22, 1.38 | | |
+
+The sine reference is the run of b98ba80 above (the same circuits, reltol 1e-4 and a 10 ps step).
+Under the trapezoidal rule every glitch and step figure at tt moves toward the reference, and the
+settling most: gear at reltol 1e-3 read it 13 % long at tt (1.416 against 1.253 ns), the trapezoidal
+rule 5 % long. The sine stays within 0.3 dB of its reference at both corners. The sign-off takes the
+trapezoidal rule with chgtol 1e-13 from the commit after 47daef7 (runs/simulation_cost.md, attempt
+10).

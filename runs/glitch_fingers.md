@@ -80,3 +80,36 @@ the multi-finger glitch moved by less than 2 %. So the 12 to 17 % by which the m
 was lower came with VSW's sag under the bench's pattern, not from the stagger of its fingers. Why
 the sag cost the equal fingers more was not run; the OFF level is set by a replica of the
 multi-finger switches (runs/swref.md), so the equal-finger array's OFF leak follows VSW differently.
+
+These equal-finger figures were not repeated on the same circuits (below), and the reading above does
+not stand.
+
+## Equal fingers again (commit 47daef7)
+
+The circuits of 47daef7 are those of b98ba80. The multi-finger figures and the equal-finger run at tt
+are from the CI run of 47daef7 (runs/signoff_ci.md). The equal-finger runs at every corner were made
+by hand on a copy of that clone's tree and build folders, the four at once beside three power-up runs
+and the end of that CI run:
+
+    signoff sim signoff/dac.toml glitch_eqf --corner CORNER --out build/sim_eqf_CORNER
+
+| corner | array | net area | reverse | peak | energy |
+|---|---|---|---|---|---|
+| tt | multi-finger | 0.0514 | 0.0411 | 0.609 | 0.0811 |
+| tt | equal | 0.0614 | 0.0510 | 0.602 | 0.0904 |
+| ss_cold | multi-finger | 0.0604 | 0.0346 | 0.531 | 0.1057 |
+| ss_cold | equal | 0.0709 | 0.0448 | 0.531 | 0.1185 |
+| ss_hot | multi-finger | 0.0743 | 0.0553 | 0.639 | 0.1463 |
+| ss_hot | equal | 0.0844 | 0.0653 | 0.631 | 0.1546 |
+| ff_hot | multi-finger | 0.0491 | 0.0427 | 0.681 | 0.0783 |
+| ff_hot | equal | 0.0589 | 0.0526 | 0.674 | 0.0863 |
+
+The hand run at tt printed the same figures as the CI run. At every corner the multi-finger array has
+the lower net area (by 12.0 to 16.7 % of the equal-finger figure), the lower reverse glitch (by 15 to
+23 %) and the lower energy (by 5 to 11 %); the peaks are equal within 1.2 %. These are within 1 % of
+the equal-finger figures with the 100 uA bleed (2eae79b, above), so the bleed did not move the
+equal-finger glitch, as it did not move the multi-finger one. The extraction of dac_array_eqf
+repeats (runs/signoff_ci.md, CI of 47daef7). Why the CI run of b98ba80 and the three hand runs beside
+the next CI read the equal-finger array within 1.6 % of the multi-finger one was not found; their run
+folders were lost when the machine restarted.
+

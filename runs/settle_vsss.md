@@ -70,3 +70,37 @@ Commit after 2eae79b: cells/dac_top.sp holds XDECS1 and XDECS2 (dac_decap_vdds) 
 (384,000 um^2 of dac_decap_vdds and 128,000 um^2 of dac_decap_vdda), about 0.61 mm^2 drawn with 20 %
 for taps and spacing, and 0.68 mm^2 with the VSW bank. The whole sign-off with it is in
 runs/signoff_ci.md.
+
+## The pre-edge deviation and the return of the data edges (commit 47daef7)
+
+Two diagnosis copies of commit 47daef7 (the circuit of the CI run of 47daef7 in runs/signoff_ci.md),
+each with its own build folders copied from that clone, ran
+
+    signoff sim signoff/dac.toml step --corner tt --out build/sim_NAME
+
+beside the CI run and three power-up runs on the 8 cores.
+
+| run | change | settle up / down (ns) | from CLK up / down (ns) | pre-edge up / down (LSB) | net area up / down (pV s) | VDDA to board (mV) | VDDS-VSSS (mV) |
+|---|---|---|---|---|---|---|---|
+| CI of b98ba80 | none | 1.416 / 1.240 | 1.576 / 1.413 | 55.2 (worst) | 0.031 (worst) | 221 | 3.3 |
+| g1 | the gate pull-downs of the 67 registers (XMN12, XMN14) on a ground of their own, 1 pH and 1 mohm to the board | 2.152 / 1.135 | 2.313 / 1.307 | 52.4 / 68.9 | -0.0129 / -0.0223 | 153 | 2.9 |
+| r1 | the 67 data stand-ins' ramps referred to the die's VSSS through a unity VCVS, in place of the board ground | 1.182 / 1.183 | 1.349 / 1.348 | 0.10 / 0.21 | -0.0090 / -0.0048 | 88 | 3.2 |
+
+g1 was meant to split the switch gates' ON level from the registers' ground, and made the deviation
+and the settling worse: with the gates held to the board while the die moves against it, each ON
+switch's gate-source voltage follows the die's whole motion. r1 keeps the data edges' charge on the
+die. The deviation falls from 55 to 0.21 LSB, and settling from 1.42 to 1.18 ns. So nearly all of the
+pre-edge deviation in the current circuit is the 63 thermometer lines' charge entering through the
+data pins and leaving through the macro's ground wires, which lifts the die against the board. The
+outputs, loaded on the board, take that motion through their capacitance to the die. In the earlier
+circuit of runs/decoupling_sizing.md the same change left 20 of 66 LSB, because the die then also
+rang on its own.
+
+r1 is a bench change, not a design. A datapath on the same die as the macro would return much of this
+charge on the die, but the benches keep the datapath's supply ideal and on the board, as the package
+rule of the plan sets. Data input buffers inside the macro on VDDS and VSSS were proposed as the
+design change and read by one reader before design work (doc/design_review.rst, review of the data
+input buffers). The reading found that the buffers would draw the lines' charge from the rails that
+hold the switch gates, that about 12 fF rather than 20 fF of each pin's load moves to the die at the
+data edge, so the deviation would fall to about 11 LSB and not to 0.5, and that the figure is not yet
+defined in the plan. The buffers were not built. pre_edge_deviation stays in signoff/pending.

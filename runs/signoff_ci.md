@@ -554,3 +554,48 @@ by 1.1 mW at tt and 1.8 mW at ff_hot. Glitch, settling and pre-edge figures move
 pV s, at most 0.07 ns and less than 1 LSB.
 
 Verdict: CI green. Both configurations signed off.
+
+## CI of 47daef7: the model's edges and the sine at a 20 ps largest step
+
+Commit 47daef7 (the model's flips as measured ramps, runs/convergence.md, and the sine bench at a
+20 ps largest step, after the circuits of b98ba80), cloned into an empty folder and run as CI runs it,
+with an empty HOME, on 8 cores:
+
+    git clone -q /work/main /tmp/y && cd /tmp/y && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run
+
+The machine was shared for the whole run: three single-thread power-up runs throughout
+(runs/powerup.md), two hand step runs for 15 minutes (runs/settle_vsss.md), and in the last 15
+minutes four hand glitch_eqf runs and two hand sine runs. Exit code 0 in 52.4 minutes of wall time
+(12,388 s of user CPU for the whole CI), 148 tests passed. Figures labelled by reading each run's
+post.log and command.log and spec/values.csv in build/signoff of that clone.
+
+- signoff/dac_array.toml: SIGNOFF PASS, 597.3 s user CPU, 197 s wall.
+- signoff/dac.toml: SIGNOFF PASS, 16 of 16 spec items and both faults; 11,544.4 s user CPU (192
+  minutes), 49.7 s system, 2,709 s wall.
+
+Every figure of the glitch, step, ramp and bias rows equals that of the CI of b98ba80 to the printed
+digits, except glitch_eqf (below). The sine bench now runs at a 20 ps largest step, so its figures
+moved (71.68, 69.41, 70.99 and 69.63 dBc before), and the model has its edges:
+
+| corner | sfdr_tran_dbc (spur) | sfdr_model_dbc (spur) | sfdr_gap_db | pa_mw | VSW-VSSS in the sine (mV pp) |
+|---|---|---|---|---|---|
+| tt | 71.59 (105.5 MHz) | 71.53 (105.5 MHz) | 0.06 | 8.75 | 4.3 |
+| ss_cold | 71.13 (152.3 MHz) | 69.16 (101.6 MHz) | 1.97 | 7.08 | 3.4 |
+| ss_hot | 70.78 (101.6 MHz) | 71.51 (105.5 MHz) | 0.73 | 7.62 | 6.0 |
+| ff_hot | 69.24 (152.3 MHz) | 71.53 (105.5 MHz) | 2.28 | 14.17 | 5.9 |
+
+The model's SFDR over two mismatch samples: 72.13 and 71.44 dBc at tt, 68.05 and 69.44 at ss_cold,
+72.15 and 71.47 at ss_hot, 72.18 and 71.47 at ff_hot; linearity yield 100 % in three samples.
+Glitch at tt, ss_cold, ss_hot and ff_hot: 0.0514, 0.0604, 0.0743 and 0.0491 pV s; settling 1.416,
+1.121, 1.707 and 1.408 ns; pre-edge deviation 55.2, 39.4, 32.6 and 54.0 LSB (net areas 0.031,
+0.029, 0.031 and 0.025 pV s); full scale 3.988, 3.999, 4.015 and 3.981 mA; the ramp 0.031 LSB.
+
+glitch_eqf at tt read 0.0614 pV s (reverse 0.0510, peak 0.602 mV, energy 0.0903 pV s) against
+0.0508 in the CI of b98ba80 on the same circuits, and against 0.0613 in the CI of 3be5b0c. The
+extraction of dac_array_eqf repeats: two more extractions in the fixed folder on a copy gave the
+same file as this clone (md5 b42bc8c9, 22,390 capacitors). The b98ba80 figures of the equal-finger
+array are therefore not repeated by this run; see runs/glitch_fingers.md.
+
+Against the CI of b98ba80 the dac.toml sign-off took 1,313 s more user CPU (11,544 against 10,231 s),
+from the sine's 20 ps largest step and the shared machine. Verdict: CI green; both configurations
+signed off. sfdr_gap_db is within 3 dB at every corner.

@@ -18,6 +18,7 @@ was 25 to 50 % slower there than in the first. The attempts so far, each with it
 | 7. a 16-MOS cell register draft, for its cost only | below | glitch run +3 %; load per iteration -19 %, iterations +11 % | not a design: crossing 0.22 V |
 | 8. chgtol 1e-13 again, on the low-swing drive | below | glitch -20 %, sine -16 % | sine SFDR 71.68 to 69.53 dBc with the 1 mA bleed (third harmonic) |
 | 9. method=trap with chgtol 1e-13, sine, glitch and step | below | sine -18 % against attempt 8 | model's SFDR at tt 68.92 to 67.58 dBc, sfdr_gap_db 3.76 dB |
+| 10. method=trap with chgtol 1e-13, after the model's edges | below, and runs/signoff_ci.md | glitch 245 s against gear's 348 s in attempt 9 | settle at tt 1.416 to 1.311 ns, toward the reference's 1.253 |
 
 Attempts 1 to 3 were kept. Attempt 5 was kept until a row's figure had to come from its own run
 folder; every run now makes its own block runs (record "Model block runs in every run folder"). The
@@ -323,3 +324,19 @@ same options, move the model's SFDR at tt by 1.3 dB and sfdr_gap_db to 3.76 dB, 
 Together they took 34 % off the glitch run and about 36 % off the sine's transistor part (915
 against 1,435 s, not in the same window); a third off the 10,119 to 10,931 s of the last CI runs
 would be about 6,700 to 7,300 s, near the 120 minutes, but neither change keeps its figures.
+
+## Attempt 10: the trapezoidal rule again, after the model's edges
+
+Attempt 9 was not kept only because the model's flip runs, under the same options, moved the model's
+SFDR at tt by 1.3 dB and sfdr_gap_db to 3.76 dB. Since the model's flips ramp over their measured
+edges (commit 96107f2), the model reads 71.53 dBc at tt under gear, trap and both tolerances
+(runs/convergence.md). On the circuits of 47daef7 the trapezoidal rule with chgtol 1e-13 took 245 s
+for the glitch and 203 and 205 s for the step at tt and ss_hot, and 1,047 and 1,122 s for the whole
+sine command at tt and ss_cold, beside two to eight other runs; attempt 9's gear runs took 348 s for
+the glitch, and the gear step 366 s in attempt 6 (variant A, on an older circuit). Every glitch and step figure at tt moved
+toward a reference run at reltol 1e-4 and a 5 ps step (runs/convergence.md), and the sine stayed
+within 0.3 dB of its reference.
+
+Verdict: kept. signoff/dac.toml runs method=trap reltol=1e-3 chgtol=1e-13 from the commit after
+47daef7. The whole sign-off's CPU with it is in runs/signoff_ci.md.
+
