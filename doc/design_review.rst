@@ -399,16 +399,18 @@ and the views a customer needs, and are not covered here.
        does not switch back, late transitions and unequal dips in both orders. CI of 2eae79b behind
        the package: cell 31 least current 74.9, 86.4, 76.6 and 59.4 % at tt, ss_cold, ss_hot and
        ff_hot, dips 43.1, 32.9, 47.8 and 49.0 mV; 1 LSB cell 75.4 to 86.2 %, dips 17.7 to 24.2 mV
-       (``runs/signoff_ci.md``), against the plan's 50 % and 50 mV. The staggered fingers now read
-       lower than equal ones at every corner (``runs/glitch_fingers.md``).
+       (``runs/signoff_ci.md``), against the plan's 50 % and 50 mV. CI of 445a652, under the
+       trapezoidal rule: cell 31 at ff_hot 60.1 % and 50.006 mV, over the dip's aim by 6 uV
+       (``signoff/pending``, switch_dip_ff_hot). The staggered fingers read lower than equal ones
+       at every corner (``runs/glitch_fingers.md``).
    * - d10
      - The pre-edge deviation is a doublet whose peak reads large while its net area is small.
      - minor
      - The step bench prints the deviation's net area over the period before each edge beside its
        peak.
      - ``tests/test_meas.py`` holds a held deviation of known area, a doublet of zero area and unequal
-       areas in both orders. CI of 47daef7: peak 55.2, 39.4, 32.6 and 54.0 LSB at tt, ss_cold, ss_hot
-       and ff_hot, net area 0.025 to 0.031 pV s (``runs/signoff_ci.md``). The data edges' return
+       areas in both orders. CI of 445a652: peak 57.6, 42.1, 34.4 and 57.3 LSB at tt, ss_cold, ss_hot
+       and ff_hot, net area 0.026 to 0.035 pV s (``runs/signoff_ci.md``). The data edges' return
        through the macro's ground wires carries it: 0.21 LSB at tt with that return on the die
        (``runs/settle_vsss.md``, r1). The peak stays in ``signoff/pending`` (pre_edge_deviation), and
        the buffers that would move the return are rows B1 to B7 below.
@@ -450,8 +452,8 @@ and the views a customer needs, and are not covered here.
        sine record, and went with the 1 mA bleed of ``dac_swref``. The model's flips now ramp over
        their measured edge, so its spectrum no longer hangs on where instant moves fall between
        the samples (review rows M1 to M8 below).
-     - The sine bench prints sfdr_gap_db at every corner. CI of 47daef7: 0.06, 1.97, 0.73 and
-       2.28 dB at tt, ss_cold, ss_hot and ff_hot (``runs/signoff_ci.md``).
+     - The sine bench prints sfdr_gap_db at every corner. CI of 445a652: 0.11, 1.38, 0.79 and
+       2.36 dB at tt, ss_cold, ss_hot and ff_hot (``runs/signoff_ci.md``).
    * - D6
      - The transistor SFDR was not shown converged.
      - serious
@@ -459,8 +461,9 @@ and the views a customer needs, and are not covered here.
      - ``runs/convergence.md``: on the circuits of b98ba80, 71.47 dBc at tt and 71.30 dBc at
        ss_cold with reltol 1e-4 and a 10 ps largest step. The sine bench now runs at a 20 ps largest
        step, and the CI of 47daef7 on the same circuits read 71.59 and 71.13 dBc, 0.12 and 0.17 dB
-       apart. With the model's edges the model reads 71.53 dBc at tt under every solver setting
-       tried.
+       apart; under the trapezoidal rule the CI of 445a652 read 71.64 and 71.59 dBc, 0.17 and
+       0.29 dB apart. With the model's edges the model reads 71.53 dBc at tt under every solver
+       setting tried.
    * - D8
      - The model's block runs were shared between runs through a store in build/blocks.
      - serious

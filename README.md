@@ -70,26 +70,26 @@ then compares the merged netlist with the schematic in netgen and stops on any m
 
 The datasheet (`doc/datasheet.md`) gives every figure at every corner with its source and the run
 that made it, the pins and operating conditions, the curves and what is not met. In short, every row
-below as printed by the CI run of commit 47daef7 (`runs/signoff_ci.md`), which ended SIGNOFF PASS on
+below as printed by the CI run of commit 445a652 (`runs/signoff_ci.md`), which ended SIGNOFF PASS on
 both `signoff/dac_array.toml` and `signoff/dac.toml`. Every whole-DAC figure is behind the package,
 on the extracted array with the resistance of its supply, output and source lanes. Every row is met
 at every corner. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| glitch (pV s) | <= 1.0 | 0.051 | 0.060 | 0.074 | 0.049 | extracted |
-| glitch, equal fingers (pV s) | reported | 0.061 | 0.071 | 0.084 | 0.059 | extracted, other corners by hand |
-| settle (ns) | <= 2.0 | 1.416 | 1.121 | 1.707 | 1.408 | extracted |
+| glitch (pV s) | <= 1.0 | 0.052 | 0.061 | 0.075 | 0.049 | extracted |
+| glitch, equal fingers (pV s) | reported | 0.062 | 0.071 | 0.084 | 0.059 | extracted, other corners by hand under gear |
+| settle (ns) | <= 2.0 | 1.311 | 1.106 | 1.688 | 1.425 | extracted |
 | full scale (mA) | 3.88 to 4.12 | 3.988 | 3.999 | 4.015 | 3.981 | extracted |
 | full scale of the array alone, RC extraction (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted |
-| sine, transistors (dBc) | >= 55 | 71.6 | 71.1 | 70.8 | 69.2 | extracted |
+| sine, transistors (dBc) | >= 55 | 71.6 | 71.6 | 70.7 | 69.2 | extracted |
 | power, VDDA and VDDS (mW) | <= 14 at tt | 8.75 | | | | extracted |
-| ramp (LSB) | <= 0.5 at tt | 0.031 | | | | extracted |
+| ramp (LSB) | <= 0.5 at tt | 0.026 | | | | extracted |
 | bias phase margin (deg), worst of -40 and 125 C | >= 60 | 71.5 | 79.0 | 79.0 | 65.5 | schematic |
 | bias start-up (us), worst of -40 and 125 C | <= 10 | 4.00 | 7.16 | 7.16 | 2.49 | schematic |
-| SFDR, worst of two samples (dBc) | >= 55 | 71.44 | 68.05 | 71.47 | 71.47 | model |
+| SFDR, worst of two samples (dBc) | >= 55 | 71.45 | 68.97 | 71.47 | 71.47 | model |
 | linearity yield (%), three samples | >= 95 | 100 | | | | model |
-| model against transistors (dB) | <= 3 at tt | 0.06 | 1.97 | 0.73 | 2.28 | model, extracted |
+| model against transistors (dB) | <= 3 at tt | 0.11 | 1.38 | 0.79 | 2.36 | model, extracted |
 | datapath failures | 0 | 0 | | | | RTL |
 | setup / hold slack, slow and fast (ns) | >= 0 | 0.066 / 0.112 | | | | routed |
 
@@ -100,17 +100,18 @@ strap, 2.770 mA) and a PMOS turn-around of 1:1.05 fail the array's full-scale ro
 `signoff/dac.toml` a binary source of seven units in place of eight fails the model's linearity row,
 and a column thermometer off by one fails the datapath row.
 
-Through the mid-code transitions one switch of each switching cell keeps conducting (at least 60.2 %
-of its current, common-node dips of at most 49 mV). The multi-finger array's glitch is 12 to 17 %
+Through the mid-code transitions one switch of each switching cell keeps conducting (at least 60.1 %
+of its current, common-node dips of 33 to 50 mV). The multi-finger array's glitch is 12 to 17 %
 lower than the equal-finger array's at every corner (`runs/glitch_fingers.md`).
 
 `signoff/pending` lists what is measured and not met, all aims of the plan: the output moves 33 to 55
 LSB before the switching edge, because the data lines' charge returns through the macro's ground
 wires and lifts the die against the board (`runs/settle_vsss.md`), the cell register and clock
-driver miss their budgets, the power-up and supply-order runs predate the switch OFF level,
+driver miss their budgets, the common node of the switching cell dips 50.006 mV at ff_hot against
+the 50 mV aim, the power-up and supply-order runs predate the switch OFF level,
 signoff's own extraction does not repeat from run to run (`runs/extraction_repeat.md`), and the
-whole sign-off costs 169 to 192 CPU minutes against 120, with CI taking 100 minutes on two cores
-against 70.
+whole sign-off costs 155 CPU minutes against 120, with CI taking 40.6 minutes on 8 cores against 30
+and 100 minutes on two cores against 70 (before the trapezoidal rule).
 `doc/design_review.rst` keeps the review findings and what covers each, and `doc/failures.md` the
 design failures met.
 

@@ -91,7 +91,7 @@ SystemVerilog model with parameters from block runs of the extracted array at th
 
 ### Transistor rows
 
-From the CI run of commit 47daef7 in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
+From the CI run of commit 445a652 in a clean clone (`runs/signoff_ci.md`). Every whole-DAC figure is
 behind the package: two bond wires of 1 nH and 0.1 ohm on each of VDDA, VSSA, VDDS and VSSS, with the
 loads, the set resistor and the reference on the board's ground, and the macro's own decoupling. The
 array is extracted with the resistance of its supply, output and source lanes. The glitch bench
@@ -100,28 +100,28 @@ two cells that switch at mid-code with their common-node dips.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.051 | 0.060 | 0.074 | 0.049 | extracted |
-| | reverse, 512 to 511 (pV s) | | 0.041 | 0.035 | 0.055 | 0.043 | extracted |
-| | peak (mV) | | 0.61 | 0.53 | 0.64 | 0.68 | extracted |
-| | energy (pV s) | | 0.081 | 0.106 | 0.146 | 0.078 | extracted |
-| | least switch current, cell 31 (% of its current) | aim >= 50 | 74.9 | 85.0 | 76.4 | 60.2 | extracted |
-| | least switch current, 1 LSB cell (%) | aim >= 50 | 85.8 | 85.7 | 86.1 | 75.5 | extracted |
-| | common-node dip, cell 31 / 1 LSB cell (mV) | aim <= 50 | 43 / 21 | 33 / 18 | 48 / 24 | 48 / 22 | extracted |
-| Full-scale settling to 0.5 LSB | from the start of the transition (ns) | <= 2.0 | 1.416 | 1.121 | 1.707 | 1.408 | extracted |
-| | from the CLK edge (ns) | | 1.576 | 1.367 | 1.961 | 1.529 | extracted |
+| Mid-code glitch, 511 to 512 | net area (pV s) | <= 1.0 | 0.052 | 0.061 | 0.075 | 0.049 | extracted |
+| | reverse, 512 to 511 (pV s) | | 0.041 | 0.035 | 0.056 | 0.043 | extracted |
+| | peak (mV) | | 0.64 | 0.55 | 0.65 | 0.70 | extracted |
+| | energy (pV s) | | 0.076 | 0.105 | 0.149 | 0.074 | extracted |
+| | least switch current, cell 31 (% of its current) | aim >= 50 | 75.3 | 85.2 | 77.0 | 60.1 | extracted |
+| | least switch current, 1 LSB cell (%) | aim >= 50 | 83.8 | 84.6 | 85.7 | 74.4 | extracted |
+| | common-node dip, cell 31 / 1 LSB cell (mV) | aim <= 50 | 44.5 / 21.0 | 33.5 / 18.3 | 48.9 / 24.6 | 50.006 / 22.4 | extracted |
+| Full-scale settling to 0.5 LSB | from the start of the transition (ns) | <= 2.0 | 1.311 | 1.106 | 1.688 | 1.425 | extracted |
+| | from the CLK edge (ns) | | 1.469 | 1.346 | 1.940 | 1.541 | extracted |
 | Full-scale current | I_FS (mA) | 3.88 to 4.12 | 3.988 | 3.999 | 4.015 | 3.981 | extracted |
 | Full-scale current, array alone | I_FS (mA) | 3.88 to 4.12 | 3.990 | 4.000 | 4.016 | 3.983 | extracted with resistance |
-| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 71.6 | 71.1 | 70.8 | 69.2 | extracted |
-| Analog power (VDDA and VDDS), full-scale sine | P_A (mW) | <= 14 at tt | 8.75 | 7.08 | 7.62 | 14.17 | extracted |
-| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.031 | | | | extracted |
+| SFDR, 50.78 MHz, 0 dBFS | sfdr_tran (dBc) | >= 55 | 71.6 | 71.6 | 70.7 | 69.2 | extracted |
+| Analog power (VDDA and VDDS), full-scale sine | P_A (mW) | <= 14 at tt | 8.75 | 7.08 | 7.62 | 14.20 | extracted |
+| 64-code ramp | worst level error (LSB) | <= 0.5 at tt | 0.026 | | | | extracted |
 | Bias loop phase margin, -40 / 125 C | (deg) | >= 60 | 71.5 / 83.2 | 79.0 / 86.5 | 79.0 / 86.5 | 65.5 / 79.6 | schematic |
 | Bias start-up, -40 / 125 C | (us) | <= 10 | 2.78 / 4.00 | 4.74 / 7.16 | 4.74 / 7.16 | 1.72 / 2.49 | schematic |
 
 Settling is counted to the last time the output is more than 0.5 LSB from its final waveform. The
 transition starts where the output first leaves the initial code's waveform after the CLK edge, 0.12
 to 0.28 ns after it, so the figure from the CLK edge is the larger one. Each figure is the worse of
-the step up and the step down. Before the edge the output already moves (33 to 55 LSB peak, 0.025 to
-0.031 pV s net area) when the data lines take the new code. Their charge enters through the data
+the step up and the step down. Before the edge the output already moves (34 to 58 LSB peak, 0.026 to
+0.035 pV s net area) when the data lines take the new code. Their charge enters through the data
 pins and leaves through the macro's ground wires, so the whole die moves against the board, and the
 outputs, loaded on the board, follow it. With that charge returned on the die the step bench reads
 0.21 LSB at tt (`runs/settle_vsss.md`). This stands in `signoff/pending`.
@@ -143,15 +143,15 @@ junction and its wiring to the cell's common node behind its own channel, and th
 larger gate overlap of a conducting switch, so the per-cell figure is negative on the extracted array
 although it is positive on the schematic (`runs/cell_capacitance.md`).
 
-With the macro behind the package, each die rail moves against the board by 134 to 248 mV peak to
+With the macro behind the package, each die rail moves against the board by 137 to 259 mV peak to
 peak on the full-scale steps, almost all of it common to every rail. The supply pairs stay closer:
 
 | Ripple, peak to peak (mV) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | VDDS-VSSS, full-scale steps / sine | 3.3 / 1.5 | 2.6 / 1.2 | 3.0 / 1.3 | 4.1 / 1.9 |
-| VDDA-VSSA, full-scale steps / sine | 4.1 / 1.4 | 3.1 / 1.2 | 3.5 / 1.5 | 4.5 / 1.6 |
-| VDDA-VSSS, full-scale steps / sine | 2.4 / 0.9 | 2.0 / 0.8 | 2.4 / 0.9 | 2.7 / 1.1 |
-| VSW-VSSS, full-scale steps / sine | 5.6 / 4.3 | 7.9 / 3.4 | 5.7 / 6.0 | 6.4 / 5.9 |
+| VDDA-VSSA, full-scale steps / sine | 4.1 / 1.5 | 3.2 / 1.2 | 3.5 / 1.5 | 4.5 / 1.6 |
+| VDDA-VSSS, full-scale steps / sine | 2.5 / 0.9 | 2.0 / 0.8 | 2.4 / 0.9 | 2.7 / 1.1 |
+| VSW-VSSS, full-scale steps / sine | 5.6 / 4.3 | 7.9 / 3.4 | 5.7 / 5.9 | 6.5 / 6.0 |
 
 With ideal supplies and the capacitance-only array (commit 5172157) the earlier full-swing design
 read 0.148 pV s, 1.590 ns, 4.002 mA, 67.9 dBc, 11.93 mW and 0.040 LSB at tt (`runs/package_tt.md`).
@@ -163,26 +163,29 @@ sample (the 67 cell currents with the sample's mismatch and without it, the outp
 50.78 MHz, and one-cell flips of each weight through their own registers), then plays the test sine
 through the model and draws 1000 arrays at the sample's unit sigma, each centred on the corner's
 cell currents without mismatch. The block runs use the merged array with the resistance of its
-supply, output and source lanes. Every figure is from the CI run of commit 47daef7, two fixed-seed
+supply, output and source lanes. Every figure is from the CI run of commit 445a652, two fixed-seed
 samples at each corner and three at tt (`runs/signoff_ci.md`).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| SFDR | sfdr (dBc), worst of the samples | >= 55 (stretch 62) | 71.44 | 68.05 | 71.47 | 71.47 | model |
+| SFDR | sfdr (dBc), worst of the samples | >= 55 (stretch 62) | 71.45 | 68.97 | 71.47 | 71.47 | model |
 | Linearity | draws within INL 1.5 and DNL 0.5 LSB (%) | >= 95 | 100 | 100 | 100 | 100 | model |
 | | 95th percentile of max INL (LSB) | | 0.51 to 0.60 | 0.60 to 0.67 | 0.48 to 0.52 | 0.48 to 0.54 | model |
 | | 95th percentile of max DNL (LSB) | | 0.22 to 0.25 | 0.25 to 0.28 | 0.20 to 0.22 | 0.21 to 0.23 | model |
 | Unit sigma | (%) | | 1.19 to 1.39 | 1.39 to 1.55 | 1.10 to 1.22 | 1.12 to 1.24 | extracted, mismatch |
 
 The stretch goal of 62 dBc is met at every corner. On the sine bench's codes the model gives 71.53,
-69.16, 71.51 and 71.53 dBc at tt, ss_cold, ss_hot and ff_hot against 71.59, 71.13, 70.78 and 69.24
-dBc from the transistors behind the package, gaps of 0.06, 1.97, 0.73 and 2.28 dB against the limit
+70.22, 71.52 and 71.53 dBc at tt, ss_cold, ss_hot and ff_hot against 71.64, 71.59, 70.73 and 69.16
+dBc from the transistors behind the package, gaps of 0.11, 1.38, 0.79 and 2.36 dB against the limit
 of 3 dB, which the specification sets at typical. The model moves each cell's current as a ramp over
 the 10 to 90 % time of its measured flip and delivers the flip's switching charge over the same ramp,
 so its spectrum does not depend on where the 32 samples a period fall; with instant moves it read
 66.33 to 68.92 dBc at tt depending on the solver settings of its block runs, and now 71.53 dBc under
 every setting tried (`runs/convergence.md`). In a reference run with reltol 1e-4 and a 10 ps step the
-transistors read 71.47 dBc at tt and 71.30 dBc at ss_cold, 0.12 and 0.17 dB from the CI figures.
+transistors read 71.47 dBc at tt and 71.30 dBc at ss_cold, 0.17 and 0.29 dB from the CI figures.
+The sign-off runs the trapezoidal rule with a charge tolerance of 1e-13 and reltol 1e-3, which
+reads the glitch and the settling closer to a reference at reltol 1e-4 and a 5 ps step than gear at
+reltol 1e-3 did (settling at tt 1.311 against 1.253 ns, gear 1.416 ns).
 
 The unit-cell mismatch run of the array on its bias chain, 30 draws at tt and 10 at each other
 corner (`runs/mismatch.md`), gives a unit sigma of 1.42 % at tt, 1.53 % at ss_cold and 1.20 to 1.22 %
@@ -230,7 +233,7 @@ time. An earlier record of the same circuits (commit b98ba80) read the equal-fin
 
 ## Curves
 
-The curves below are drawn from the records of the CI run of commit 3be5b0c at typical, behind the
+The curves below are drawn from the records of the CI run of commit 445a652 at typical, behind the
 package, with the extracted array and its wire resistance (`runs/plots_tt.md`).
 
 Mid-code transition at typical, extracted (`runs/plots_tt.md`):
@@ -258,17 +261,15 @@ plan, measured and not met, and they are listed in `signoff/pending`.
 
 | Item | Aim | Best figure | Record |
 |---|---|---|---|
-| Output movement before the switching edge | 0.5 LSB | 32.5 LSB at ss_hot, net area 0.022 to 0.034 pV s; 0.14 LSB with ideal VSSS bond wires | `runs/signoff_ci.md`, `runs/settle_vsss.md` |
-| Model against transistors at every corner | 3 dB | 0.71 and 1.66 dB at tt and ff_hot; 3.99 and 3.50 dB at ss_cold and ss_hot | `runs/signoff_ci.md` |
-| Model converged with the simulator's tolerance | a reference run within 1 dB | transistors 0.09 and 0.32 dB; model 2.6 dB at tt | `runs/convergence.md` |
-| VSW under a busy code | VSW held | falls 28 to 35 mV over the first 200 ns of the sine; 3.6 mA moves it 14 to 17 mV at 125 C on the ff corners | `runs/signoff_ci.md`, `runs/swref.md` |
+| Output movement before the switching edge | 0.5 LSB | 34.4 LSB at ss_hot, net area 0.026 to 0.035 pV s; 0.21 LSB at tt with the data edges returned on the die | `runs/signoff_ci.md`, `runs/settle_vsss.md` |
+| Common-node dip of the switching cell | 50 mV | 50.006 mV at ff_hot, 33.5 to 48.9 mV at the other corners | `runs/signoff_ci.md` |
 | Cell register setup | 100 ps | about 150 ps at tt, 200 ps at ss_hot | `runs/register_drive.md` |
 | CK to switch crossing | 150 ps at ss_hot | 237 to 283 ps at ss_hot | `runs/register_drive.md` |
 | CK to CKB skew | 10 ps | -10.4 ps at ff_hot_low | `runs/register_drive.md` |
 | Register and clock driver power | about 1.0 and 0.9 mW at tt | 1.80 and 1.22 mW at tt | `runs/register_drive.md` |
 | Power-up of the whole macro | a recorded run at tt and ss_cold | tt: valid output 3.54 us after the supplies reach 90 %, on a record stopped at 5.0 us; ss_cold stopped at 4.5 us before the output came up; both before the switch OFF level | `runs/powerup.md` |
 | Supply order (VDDS before the clock) | a recorded run of each order | VDDS last at tt: within 0.5 LSB 0.107 us after VDDS reaches 90 %; VDDA last: stopped at 5.0 us before the output settled; both before the switch OFF level | `runs/supply_order.md` |
-| CPU time of the whole sign-off | 120 minutes, CI within 30 minutes on 8 cores and 70 minutes on two | 169 to 182 minutes; CI 40.0 minutes on 8 cores and 100.1 minutes on two | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
+| CPU time of the whole sign-off | 120 minutes, CI within 30 minutes on 8 cores and 70 minutes on two | 155 minutes; CI 40.6 minutes on 8 cores; 100.1 minutes on two before the trapezoidal rule | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
 
 The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch,
 settling and SFDR rows with them at every corner. The stretch goals, a glitch of 0.5 pV s and a model

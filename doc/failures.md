@@ -305,12 +305,16 @@ showed them.
   move with the die. Data input buffers were read before design work and not built
   (doc/design_review.rst, B1 to B7). The earlier attempts are in runs/latch_step.md. In
   signoff/pending.
+- **Common-node dip at ff_hot.** Under the trapezoidal rule cell 31's common node dips 50.006 mV
+  at ff_hot, 6 uV over the plan's 50 mV aim (48.5 mV under gear). The drive was not changed after
+  this reading. In signoff/pending.
 - **Cell register budgets.** Setup needs about 150 ps at tt and 200 ps at ss_hot against 100 ps, CK
   to crossing is 237 to 283 ps at ss_hot against 150 ps, the skew is -10.4 ps at ff_hot_low, and the
   registers take 1.80 mW and the clock driver 1.22 mW at tt (runs/register_drive.md). Hold is met.
   In signoff/pending.
 - **Simulation cost.** The whole sign-off of dac.toml took 169 CPU minutes in the CI run of 3be5b0c
-  and 192 in that of 47daef7 (sine at a 20 ps largest step, shared machine) against 120, CI 40 to 52
-  minutes on 8 cores against 30, and 100 minutes pinned to two cores against 70. The sine runs (25 to 30 minutes each) set
+  and 192 in that of 47daef7 (sine at a 20 ps largest step, shared machine). Under the trapezoidal
+  rule with chgtol 1e-13 it took 155 in that of 445a652, against 120, and CI 40.6 minutes on 8 cores
+  against 30. Pinned to two cores CI took 100 minutes before that change, against 70. The sine runs (25 to 30 minutes each) set
   the wall time, and every model sample now makes its own block runs (runs/model_block_runs.md).
   Earlier attempts are in runs/simulation_cost.md. In signoff/pending.

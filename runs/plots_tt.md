@@ -74,3 +74,11 @@ python3 -m meas.plots linearity $R/model/tt_sample_1 doc/linearity_tt.png --titl
 They print the CI figures: glitch 0.0512 pV s, settle 1.42 ns (up) and 1.242 ns (down), transistor
 SFDR 69.66 dBc with the model at 68.95 dBc, and for model sample 1 max INL 0.33 and DNL 0.14 LSB with
 a yield of 100 % (95th percentiles 0.54 and 0.23 LSB).
+
+## Plots of commit 445a652
+
+All four plots were redrawn from the records of the CI run of commit 445a652 in its clean clone
+(runs/signoff_ci.md), with R=build/signoff/dac/spec in that clone, by the four commands above. They
+print the CI figures: glitch 0.0517 pV s, settle 1.311 ns (up) and 1.192 ns (down), transistor SFDR
+71.64 dBc with the model at 71.53 dBc, and for model sample 1 max INL 0.33 and DNL 0.14 LSB with a
+yield of 100 % (95th percentiles 0.54 and 0.23 LSB).

@@ -599,3 +599,61 @@ array are therefore not repeated by this run; see runs/glitch_fingers.md.
 Against the CI of b98ba80 the dac.toml sign-off took 1,313 s more user CPU (11,544 against 10,231 s),
 from the sine's 20 ps largest step and the shared machine. Verdict: CI green; both configurations
 signed off. sfdr_gap_db is within 3 dB at every corner.
+
+## CI of 445a652: the trapezoidal rule
+
+Commit 445a652 (signoff/dac.toml's options `method=trap reltol=1e-3 chgtol=1e-13 klu` in place of
+`method=gear reltol=1e-3 klu`, runs/simulation_cost.md attempt 10; no circuit changed since 47daef7),
+cloned into an empty folder and run as CI runs it, with an empty HOME, on 8 cores:
+
+    git clone -q /work/main /tmp/z && cd /tmp/z && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run
+
+Two single-thread power-up runs (runs/powerup.md) shared the machine throughout. Exit code 0 in 40.6
+minutes of wall time (10,304 s of user CPU for the whole CI), 148 tests passed. Figures labelled by
+reading each run's post.log and command.log and spec/values.csv in build/signoff of that clone.
+
+- signoff/dac_array.toml: SIGNOFF PASS, 702.6 s user CPU, 235 s wall.
+- signoff/dac.toml: SIGNOFF PASS, 16 of 16 spec items and both faults; 9,317.1 s user CPU (155
+  minutes), 47.3 s system, 1,928 s wall.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| glitch | glitch_pvs (pV s) | <= 1.0 | 0.0517 | 0.0612 | 0.0751 | 0.0495 |
+| | reverse glitch (pV s) | | 0.0414 | 0.0352 | 0.0558 | 0.0428 |
+| | peak_mv / energy_pvs | | 0.642 / 0.0757 | 0.551 / 0.1052 | 0.655 / 0.1487 | 0.702 / 0.0744 |
+| | cell 31 least current (%) / dip (mV) | aim >= 50 / <= 50 | 75.3 / 44.5 | 85.2 / 33.5 | 77.0 / 48.9 | 60.1 / 50.006 |
+| | 1 LSB cell least current (%) / dip (mV) | aim >= 50 / <= 50 | 83.8 / 21.0 | 84.6 / 18.3 | 85.7 / 24.6 | 74.4 / 22.4 |
+| glitch_equal_fingers | glitch, reverse, peak, energy | reported | 0.0618, 0.0515, 0.644, 0.0805 | | | |
+| settle | settle_ns (up / down) | <= 2.0 | 1.311 / 1.192 | 1.106 / 1.066 | 1.688 / 1.614 | 1.425 / 1.294 |
+| | settle_clk_ns (up / down) | | 1.469 / 1.363 | 1.346 / 1.341 | 1.940 / 1.880 | 1.541 / 1.405 |
+| | pre_edge_lsb / net area (pV s) | | 57.6 / 0.029 | 42.1 / 0.030 | 34.4 / 0.035 | 57.3 / 0.026 |
+| full_scale | ifs_ma | 3.88 to 4.12 | 3.988 | 3.999 | 4.015 | 3.981 |
+| sine | sfdr_tran_dbc (largest spur, MHz) | >= 55 | 71.64 (105.5) | 71.59 (152.3) | 70.73 (101.6) | 69.16 (152.3) |
+| power | pa_mw (VDDA and VDDS) | <= 14, tt | 8.75 | 7.08 | 7.62 | 14.20 |
+| model_agreement | sfdr_gap_db (model dBc, its spur MHz) | <= 3, tt | 0.11 (71.53, 105.5) | 1.38 (70.22, 101.6) | 0.79 (71.52, 105.5) | 2.36 (71.53, 105.5) |
+| ramp | err_lsb | <= 0.5, tt | 0.026 | | | |
+| bias_stability, bias_startup | as 47daef7 | | 71.5 deg, 4.00 us | 79.0, 7.16 | 79.0, 7.16 | 65.5, 2.49 |
+| sfdr | model sfdr_dbc, samples 1 and 2 | >= 55 (stretch 62) | 72.13, 71.45 | 68.97, 70.54 | 72.15, 71.47 | 72.18, 71.47 |
+| linearity | lin_yield_pct, three samples | >= 95 | 100 | | | |
+| datapath, setup, hold, route, D timing | | | 0, 0.066, 0.112, 0, 0 | | | |
+
+Supply ripple, peak to peak in mV (step bench, full-scale steps / sine bench):
+
+| corner | VDDA to board | VDDS-VSSS | VDDA-VSSA | VDDA-VSSS | VSW-VSSS |
+|---|---|---|---|---|---|
+| tt | 218 / 70 | 3.3 / 1.5 | 4.1 / 1.5 | 2.5 / 0.9 | 5.6 / 4.3 |
+| ss_cold | 137 / 42 | 2.6 / 1.2 | 3.2 / 1.2 | 2.0 / 0.8 | 7.9 / 3.4 |
+| ss_hot | 140 / 39 | 3.0 / 1.3 | 3.5 / 1.5 | 2.4 / 0.9 | 5.7 / 5.9 |
+| ff_hot | 259 / 87 | 4.1 / 1.9 | 4.5 / 1.6 | 2.7 / 1.1 | 6.5 / 6.0 |
+
+Against 47daef7 on the same circuits: the sign-off of dac.toml took 2,227 s less user CPU (9,317
+against 11,544 s, 19 %) and 13 minutes less wall time, the whole CI 40.6 against 52.4 minutes (the
+earlier run shared the machine with more runs). Settling fell from 1.416 to 1.311 ns at tt, toward
+the reference of runs/convergence.md, moved by less than 0.02 ns at the other corners (up at ff_hot),
+and the pre-edge peak rose by 1.8 to 3.3 LSB; the glitch rose by at most 0.001 pV s; the ramp's error fell
+from 0.031 to 0.026 LSB; the model's SFDR at ss_cold rose by 0.9 and 1.1 dB in the two samples. At
+ff_hot the common node of cell 31 dips 50.006 mV, over the plan's 50 mV aim by 6 uV (48.5 mV under
+gear); it stands in signoff/pending (switch_dip_ff_hot).
+
+Verdict: CI green; both configurations signed off. The sign-off's 155 CPU minutes are over the
+120 aimed at, and CI's 40.6 minutes over 30 (signoff/pending, simulation_cost).

@@ -338,5 +338,9 @@ toward a reference run at reltol 1e-4 and a 5 ps step (runs/convergence.md), and
 within 0.3 dB of its reference.
 
 Verdict: kept. signoff/dac.toml runs method=trap reltol=1e-3 chgtol=1e-13 from the commit after
-47daef7. The whole sign-off's CPU with it is in runs/signoff_ci.md.
+47daef7. In the CI run of 445a652 the sign-off of signoff/dac.toml took 9,317 s of user CPU (155
+minutes) and 1,928 s of wall time, against 11,544 s and 2,709 s for 47daef7 on the same circuits, and
+the whole CI 40.6 minutes (runs/signoff_ci.md). That is 1.4 and 9.9 % over the two measures of
+5172157 on this machine (9,184 and 8,475 s), within the 15 % of the package change, and still 35
+minutes over the 120 minutes aimed at.
 
