@@ -400,8 +400,9 @@ and the views a customer needs, and are not covered here.
        the package: cell 31 least current 74.9, 86.4, 76.6 and 59.4 % at tt, ss_cold, ss_hot and
        ff_hot, dips 43.1, 32.9, 47.8 and 49.0 mV; 1 LSB cell 75.4 to 86.2 %, dips 17.7 to 24.2 mV
        (``runs/signoff_ci.md``), against the plan's 50 % and 50 mV. CI of 445a652, under the
-       trapezoidal rule: cell 31 at ff_hot 60.1 % and 50.006 mV, over the dip's aim by 6 uV
-       (``signoff/pending``, switch_dip_ff_hot). The staggered fingers read lower than equal ones
+       trapezoidal rule: cell 31 at ff_hot 60.1 % and 50.006 mV, and 50.83 mV at reltol 1e-4 and a
+       5 ps step (``runs/convergence.md``), over the dip's aim (``signoff/pending``,
+       switch_dip_ff_hot). The staggered fingers read lower than equal ones
        at every corner (``runs/glitch_fingers.md``).
    * - d10
      - The pre-edge deviation is a doublet whose peak reads large while its net area is small.

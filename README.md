@@ -107,7 +107,7 @@ lower than the equal-finger array's at every corner (`runs/glitch_fingers.md`).
 `signoff/pending` lists what is measured and not met, all aims of the plan: the output moves 33 to 55
 LSB before the switching edge, because the data lines' charge returns through the macro's ground
 wires and lifts the die against the board (`runs/settle_vsss.md`), the cell register and clock
-driver miss their budgets, the common node of the switching cell dips 50.006 mV at ff_hot against
+driver miss their budgets, the common node of the switching cell dips 50.0 to 50.8 mV at ff_hot against
 the 50 mV aim, the power-up and supply-order runs predate the switch OFF level,
 signoff's own extraction does not repeat from run to run (`runs/extraction_repeat.md`), and the
 whole sign-off costs 155 CPU minutes against 120, with CI taking 40.6 minutes on 8 cores against 30

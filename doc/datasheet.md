@@ -262,7 +262,7 @@ plan, measured and not met, and they are listed in `signoff/pending`.
 | Item | Aim | Best figure | Record |
 |---|---|---|---|
 | Output movement before the switching edge | 0.5 LSB | 34.4 LSB at ss_hot, net area 0.026 to 0.035 pV s; 0.21 LSB at tt with the data edges returned on the die | `runs/signoff_ci.md`, `runs/settle_vsss.md` |
-| Common-node dip of the switching cell | 50 mV | 50.006 mV at ff_hot, 33.5 to 48.9 mV at the other corners | `runs/signoff_ci.md` |
+| Common-node dip of the switching cell | 50 mV | 50.006 mV at ff_hot (50.83 mV at reltol 1e-4 and a 5 ps step), 33.5 to 48.9 mV at the other corners | `runs/signoff_ci.md`, `runs/convergence.md` |
 | Cell register setup | 100 ps | about 150 ps at tt, 200 ps at ss_hot | `runs/register_drive.md` |
 | CK to switch crossing | 150 ps at ss_hot | 237 to 283 ps at ss_hot | `runs/register_drive.md` |
 | CK to CKB skew | 10 ps | -10.4 ps at ff_hot_low | `runs/register_drive.md` |

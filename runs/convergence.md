@@ -160,6 +160,9 @@ folders, one edit each, run at tt beside the power-up runs of runs/powerup.md:
 |---|---|---|---|---|---|
 | glitch, tt | net area / reverse (pV s) | 0.0514 / 0.0411 | 0.0517 / 0.0414 | 0.0518 / 0.0417 | 245 / 826 |
 | | peak (mV) / energy (pV s) | 0.609 / 0.0811 | 0.642 / 0.0757 | 0.652 / 0.0743 | |
+| | cell 31 least current (%) / dip (mV) | 74.9 / 43.2 | 75.3 / 44.5 | 74.6 / 44.8 | |
+| glitch, ff_hot | net area (pV s) | 0.0491 | 0.0495 | 0.0499 | CI / 793 |
+| | cell 31 least current (%) / dip (mV) | 60.2 / 48.5 | 60.1 / 50.006 | 60.2 / 50.83 | |
 | step, tt | settle up / down (ns) | 1.416 / 1.240 | 1.311 / 1.192 | 1.253 / 1.117 | 203 / 697 |
 | | from CLK up / down (ns) | 1.576 / 1.413 | 1.469 / 1.363 | 1.415 / 1.290 | |
 | | pre-edge (LSB) / net area (pV s) | 55.2 / 0.031 | 57.6 / 0.029 | 59.3 / 0.027 | |
@@ -173,6 +176,9 @@ folders, one edit each, run at tt beside the power-up runs of runs/powerup.md:
 The sine reference is the run of b98ba80 above (the same circuits, reltol 1e-4 and a 10 ps step).
 Under the trapezoidal rule every glitch and step figure at tt moves toward the reference, and the
 settling most: gear at reltol 1e-3 read it 13 % long at tt (1.416 against 1.253 ns), the trapezoidal
-rule 5 % long. The sine stays within 0.3 dB of its reference at both corners. The sign-off takes the
+rule 5 % long. The sine stays within 0.3 dB of its reference at both corners. The glitch at ff_hot
+was run as a reference afterwards (its trapezoidal figures are those of the CI run of 445a652): the
+common node of cell 31 dips 50.83 mV there, so the plan's 50 mV aim is missed by 0.8 mV, and gear at
+reltol 1e-3 had read it 2.3 mV short. The sign-off takes the
 trapezoidal rule with chgtol 1e-13 from the commit after 47daef7 (runs/simulation_cost.md, attempt
 10).

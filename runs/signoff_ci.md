@@ -653,7 +653,8 @@ the reference of runs/convergence.md, moved by less than 0.02 ns at the other co
 and the pre-edge peak rose by 1.8 to 3.3 LSB; the glitch rose by at most 0.001 pV s; the ramp's error fell
 from 0.031 to 0.026 LSB; the model's SFDR at ss_cold rose by 0.9 and 1.1 dB in the two samples. At
 ff_hot the common node of cell 31 dips 50.006 mV, over the plan's 50 mV aim by 6 uV (48.5 mV under
-gear); it stands in signoff/pending (switch_dip_ff_hot).
+gear, 50.83 mV in a later reference run at reltol 1e-4 and a 5 ps step, runs/convergence.md); it
+stands in signoff/pending (switch_dip_ff_hot).
 
 Verdict: CI green; both configurations signed off. The sign-off's 155 CPU minutes are over the
 120 aimed at, and CI's 40.6 minutes over 30 (signoff/pending, simulation_cost).
