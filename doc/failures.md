@@ -307,8 +307,9 @@ showed them.
   signoff/pending.
 - **Common-node dip at ff_hot.** Under the trapezoidal rule cell 31's common node dips 50.006 mV
   at ff_hot, and 50.83 mV in a reference run at reltol 1e-4 and a 5 ps step, over the plan's 50 mV
-  aim (48.5 mV under gear at reltol 1e-3, which read it short). The drive was not changed after
-  this reading. In signoff/pending.
+  aim (48.5 mV under gear at reltol 1e-3, which read it short). Pull-downs of 2.5 um in place
+  of 3 um gave 47.2 mV at the cost of 4 to 8 ps of CK to crossing, and were not committed
+  (runs/register_drive.md). In signoff/pending.
 - **Cell register budgets.** Setup needs about 150 ps at tt and 200 ps at ss_hot against 100 ps, CK
   to crossing is 237 to 283 ps at ss_hot against 150 ps, the skew is -10.4 ps at ff_hot_low, and the
   registers take 1.80 mW and the clock driver 1.22 mW at tt (runs/register_drive.md). Hold is met.

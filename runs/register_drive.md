@@ -195,3 +195,39 @@ The CK to crossing delay is three stages (the set stack on a 64 to 104 ps CK edg
 and the 97 fF gate) plus the lag that make-before-break needs. The VSW charge alone sets a floor
 near 0.7 mW for 67 registers toggling every other cycle at tt, so the register power aim leaves
 little for the register itself.
+
+## The common-node dip at ff_hot, attempt 1: pull-downs of 2.5 um
+
+Under the trapezoidal rule the common node of cell 31 dips 50.006 mV at ff_hot (CI of 445a652) and
+50.83 mV in a reference run (runs/convergence.md), over the plan's 50 mV aim. A copy of commit
+cb841d4 with XMN12 and XMN14 of dac_latch at 2.5 um in place of 3 um, with the build folders of the
+CI clone of 445a652 (the same arrays), ran
+
+    signoff sim signoff/dac.toml glitch --corner C --out build/sim_glitch_C
+    signoff sim signoff/dac.toml step --corner C --out build/sim_step_C      # tt and ss_hot
+    signoff sim benches/blocks.toml latch_timing --corner C --out build/sim_lt_C   # tt, ss_hot, ff_hot
+
+beside the two-core CI run and two power-up runs; latch_timing was also run on the clone of 47daef7
+(the same cells as 445a652) for the 3 um figures.
+
+| figure | 3 um (CI of 445a652) | 2.5 um |
+|---|---|---|
+| cell 31 dip, tt / ss_cold / ss_hot / ff_hot (mV) | 44.5 / 33.5 / 48.9 / 50.006 | 42.9 / 32.6 / 47.0 / 47.2 |
+| cell 31 least current, same corners (%) | 75.3 / 85.2 / 77.0 / 60.1 | 75.0 / 85.2 / 77.0 / 60.1 |
+| 1 LSB cell dip, same corners (mV) | 21.0 / 18.3 / 24.6 / 22.4 | 20.2 / 17.7 / 23.5 / 20.9 |
+| glitch, same corners (pV s) | 0.0517 / 0.0612 / 0.0751 / 0.0495 | 0.0522 / 0.0616 / 0.0760 / 0.0494 |
+| peak at tt / ff_hot (mV) | 0.642 / 0.702 | 0.671 / 0.737 |
+| settling up at tt / ss_hot (ns) | 1.311 / 1.688 | 1.286 / 1.682 |
+| CK to crossing, rising / falling, tt (ps) | 167.9 / 169.8 | 172.4 / 174.3 |
+| CK to crossing, rising / falling, ss_hot (ps) | 279.4 / 282.8 | 287.1 / 290.4 |
+| CK to crossing, rising / falling, ff_hot (ps) | 128.9 / 130.1 | 132.4 / 133.6 |
+| Q fall, 10 to 90 %, tt / ss_hot (ps) | 71.6 / 120.1 | 87.3 / 142.6 |
+
+The weaker pull-down takes the dip under 50 mV at every corner, with 2.8 mV to spare at ff_hot
+against the 0.8 mV by which the reference run reads above the CI figure. It costs 4 to 8 ps of CK to
+crossing, whose 150 ps budget is already missed at ss_hot (cell_register_timing), and raises the
+glitch peak by 5 %.
+
+Verdict: not committed. The change trades one missed aim of the plan against another, and it needs a
+whole CI run, which did not fit in the time left after the two-core run. It is the first attempt at
+switch_dip_ff_hot in signoff/pending.
