@@ -111,7 +111,7 @@ driver miss their budgets, the common node of the switching cell dips 50.0 to 50
 the 50 mV aim, the power-up and supply-order runs predate the switch OFF level,
 signoff's own extraction does not repeat from run to run (`runs/extraction_repeat.md`), and the
 whole sign-off costs 155 CPU minutes against 120, with CI taking 40.6 minutes on 8 cores against 30
-and 100 minutes on two cores against 70 (before the trapezoidal rule).
+and 81.7 minutes on two cores against 70.
 `doc/design_review.rst` keeps the review findings and what covers each, and `doc/failures.md` the
 design failures met.
 

@@ -658,3 +658,19 @@ stands in signoff/pending (switch_dip_ff_hot).
 
 Verdict: CI green; both configurations signed off. The sign-off's 155 CPU minutes are over the
 120 aimed at, and CI's 40.6 minutes over 30 (signoff/pending, simulation_cost).
+
+## Two-core run of 445a652
+
+Commit 445a652 cloned into an empty folder and run as CI runs it, with an empty HOME, pinned to two
+cores:
+
+    git clone -q /work/main /tmp/w && cd /tmp/w && HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run
+
+Two single-thread power-up runs and, for 20 minutes, hand glitch, step and latch_timing runs
+(runs/register_drive.md) shared the machine on the other six cores. Exit code 0 in 81.7 minutes of
+wall time (8,948 s of user CPU), 148 tests passed. signoff/dac_array.toml: SIGNOFF PASS, 603.2 s
+user CPU, 341 s wall. signoff/dac.toml: SIGNOFF PASS, 8,082.2 s user CPU (135 minutes), 4,304 s wall
+(71.7 minutes); every figure in spec/values.csv equals that of the 8-core run of 445a652. Against the
+100.1 minutes of 5b1829d on two cores this is 18.4 minutes less, and 11.7 minutes over the 70 aimed
+at. Verdict: CI green on two cores; the two-core time is missed and stands in signoff/pending
+(simulation_cost).

@@ -342,5 +342,7 @@ Verdict: kept. signoff/dac.toml runs method=trap reltol=1e-3 chgtol=1e-13 from t
 minutes) and 1,928 s of wall time, against 11,544 s and 2,709 s for 47daef7 on the same circuits, and
 the whole CI 40.6 minutes (runs/signoff_ci.md). That is 1.4 and 9.9 % over the two measures of
 5172157 on this machine (9,184 and 8,475 s), within the 15 % of the package change, and still 35
-minutes over the 120 minutes aimed at.
+minutes over the 120 minutes aimed at. Pinned to two cores the whole CI of 445a652 took 81.7 minutes, and the
+sign-off of dac.toml 71.7 minutes and 8,082 s of user CPU, against 100.1 and 91.3 minutes for
+5b1829d.
 
