@@ -52,3 +52,30 @@ was still rising at 4.5 us (FSADJ 0.37 V of 0.6 V), so no time is read there.
 Verdict: tt, from a record stopped at 5.0 us: valid output 3.54 us after the supplies reach 90 %.
 ss_cold: not measured. The row stays in signoff/pending (powerup) until both corners run to the end
 of the deck's 10 us record.
+
+## With the switch OFF level (commit 47daef7), a partial record at tt
+
+benches/powerup.sp now writes VSW-VSSS (the OFF level from dac_swref, on VDDS) beside FSADJ. A copy
+of the clone of the CI run of 47daef7, with that clone's build folders:
+
+    signoff sim signoff/dac.toml powerup --corner tt --out build/sim_pu_tt
+    signoff sim signoff/dac.toml powerup --corner ss_cold --out build/sim_pu_sc
+
+Both ran single-threaded beside the CI runs of this session. ss_cold was stopped with its record
+written to 1.0 us, to free a core, and says nothing yet. tt was stopped with its record written to
+3.0 us (3 h 36 min of CPU, about 4.3 CPU s a simulated ns), when the session's time ran short. Mean
+over the last 20 ns before each written record:
+
+| time | v_diff (mV) | FSADJ (V) | VSW-VSSS (V) | earlier run, v_diff / FSADJ |
+|---|---|---|---|---|
+| 1.0 us | 0.01 | 0.001 | 0.082 | 0.10 / 0.001 |
+| 1.5 us | 0.01 | -0.000 | 0.250 | 0.03 / -0.000 |
+| 2.0 us | 3.78 | 0.055 | 0.275 | 3.78 / 0.055 |
+| 2.5 us | 25.88 | 0.161 | 0.284 | 25.97 / 0.161 |
+| 3.0 us | 53.78 | 0.325 | 0.288 | 53.97 / 0.325 |
+
+The bias chain follows the earlier run to the printed digits, and VSW reaches 0.275 V by 2.0 us and
+0.288 V at 3.0 us, still rising, while FSADJ is at a tenth of its value at 2.0 us. So up to 3.0 us the OFF level does not
+delay the output; whether its slow last millivolts move the time to valid output (3.54 us after the
+supplies reach 90 % in the earlier run) is not known, since the record stops before it. Verdict:
+not measured with the OFF level; in signoff/pending (powerup).

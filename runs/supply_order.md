@@ -69,3 +69,29 @@ VDDS, VDDD and the clock's supply up from the start; VDDA and the reference ramp
 with the bias chain (v_diff 0.17 mV at 2.0 us, 21.5 mV at 2.5 us, 47.6 mV at 3.0 us), and
 meas/powerup.py fails the record as written: "the output does not stay within the band before the
 record ends". Verdict: not measured; in signoff/pending (supply_order).
+
+## VDDS after VDDA with the switch OFF level (commit 47daef7), a partial record
+
+benches/supply_order.sp now runs to 5 us and writes VSW-VSSS beside VDDS-VSSS, since VDDS also
+supplies dac_swref. A copy of the clone of the CI run of 47daef7, with that clone's build folders:
+
+    signoff sim signoff/dac.toml supply_order --corner tt --out build/sim_so_tt
+
+It ran single-threaded beside the CI runs of this session and was stopped with its record written to
+3.0 us (3 h 36 min of CPU), when the session's time ran short. Mean over the last 20 ns before each
+written record:
+
+| time | VDDS-VSSS (V) | v_diff (mV) | VSW-VSSS (V) |
+|---|---|---|---|
+| 1.0 us | 1.067 | 26.68 | 0.032 |
+| 1.5 us | 1.200 | 98.80 | 0.238 |
+| 2.0 us | 1.200 | 99.36 | 0.272 |
+| 2.5 us | 1.200 | 99.45 | 0.283 |
+| 3.0 us | 1.200 | 99.48 | 0.287 |
+
+The output now follows VSW: it is 0.3 mV (1.7 LSB) below the earlier run's settled 99.69 mV at
+2.0 us and still rising 0.03 mV (0.15 LSB) over the last 0.5 us, with VSW still rising 4.7 mV.
+meas/powerup.py on the record as written (SIGNOFF_DIR set to the run folder) reads 1.113 us after VDDS
+reaches 90 %, because it takes the last 0.5 us as the steady waveform; the final level is not
+simulated, so that figure is not a result. Verdict: not measured with the OFF level; in
+signoff/pending (supply_order).
