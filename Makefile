@@ -35,8 +35,12 @@ LAYOUT := build/gds/dac_array.gds build/gds/dac_array_eqf.gds
 
 layout: $(LAYOUT)
 
+# The kit's PCell library writes and then deletes a file of a fixed name in the temporary folder when
+# it is imported, so two layout builds at once (signoff builds its layout faults side by side) can
+# delete each other's file. Each build gets a temporary folder of its own.
 $(LAYOUT) &: layout/array.py layout/gen_array_netlist.py
-	$(PYTHON_EXE) layout/array.py
+	@mkdir -p build/tmp
+	TMPDIR=$(abspath build/tmp) $(PYTHON_EXE) layout/array.py
 
 # The benches simulate Magic's RC netlists rewritten by layout/merge_fingers.py: each drawn device's
 # fingers merged, the outputs' resistors kept, the supply and the source lanes reduced to stars of

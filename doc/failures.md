@@ -122,6 +122,11 @@ showed them.
   never fell inside 0.5 LSB. The step pattern now holds each code one period longer at the input than
   is measured at the switches, and settle_ns read 1.58 ns in both directions (step at tt, schematic).
   A 10 pF test capacitor on VBC made it worse (2.35 ns), so the bias lines are not the cause.
+- **A layout fault's build failed in CI.** In the CI run of b20cb8c signoff/dac_array.toml ended
+  SIGNOFF FAIL because the build of the layout_vdd_one_strap fault stopped on import of the kit's
+  PCell library: that library writes a preprocessed module to a fixed name in the temporary folder
+  and deletes it, and the two layout faults were built side by side. The Makefile now gives each
+  layout build its own temporary folder (TMPDIR in build/tmp).
 
 ## Cell register, second design
 

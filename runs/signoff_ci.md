@@ -674,3 +674,13 @@ user CPU, 341 s wall. signoff/dac.toml: SIGNOFF PASS, 8,082.2 s user CPU (135 mi
 100.1 minutes of 5b1829d on two cores this is 18.4 minutes less, and 11.7 minutes over the 70 aimed
 at. Verdict: CI green on two cores; the two-core time is missed and stands in signoff/pending
 (simulation_cost).
+
+## CI of b20cb8c: a layout fault's build failed
+
+Commit b20cb8c (records and documents only since 445a652), cloned and run as above on 8 cores.
+signoff/dac_array.toml ended SIGNOFF FAIL: DRC, LVS, extraction and its three spec rows passed, and
+the faults step read 2 of 3, because the build of layout_vdd_one_strap stopped with
+"FileNotFoundError: '/tmp/via_stack_code_pre.py'" on import of the kit's PCell library, which writes
+and deletes that file while the other layout fault was being built beside it. The run was stopped
+during signoff/dac.toml. The Makefile now gives each layout build its own temporary folder
+(doc/failures.md); the next run is below.
