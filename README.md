@@ -104,14 +104,14 @@ Through the mid-code transitions one switch of each switching cell keeps conduct
 of its current, common-node dips of 33 to 50 mV). The multi-finger array's glitch is 12 to 17 %
 lower than the equal-finger array's at every corner (`runs/glitch_fingers.md`).
 
-`signoff/pending` lists what is measured and not met, all aims of the plan: the output moves 33 to 55
+`signoff/pending` lists what is measured and not met, all aims of the plan: the output moves 34 to 58
 LSB before the switching edge, because the data lines' charge returns through the macro's ground
 wires and lifts the die against the board (`runs/settle_vsss.md`), the cell register and clock
 driver miss their budgets, the common node of the switching cell dips 50.0 to 50.8 mV at ff_hot against
-the 50 mV aim, the power-up and supply-order runs predate the switch OFF level,
+the 50 mV aim, the power-up and supply-order runs with the switch OFF level were stopped at 3.0 us,
 signoff's own extraction does not repeat from run to run (`runs/extraction_repeat.md`), and the
-whole sign-off costs 155 CPU minutes against 120, with CI taking 40.6 minutes on 8 cores against 30
-and 81.7 minutes on two cores against 70.
+whole CI takes 81.7 minutes pinned to two cores against 70 (27.9 minutes on 8 cores with the machine
+to itself, with 118 CPU minutes for the sign-off, both within their aims).
 `doc/design_review.rst` keeps the review findings and what covers each, and `doc/failures.md` the
 design failures met.
 

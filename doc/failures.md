@@ -321,7 +321,8 @@ showed them.
   In signoff/pending.
 - **Simulation cost.** The whole sign-off of dac.toml took 169 CPU minutes in the CI run of 3be5b0c
   and 192 in that of 47daef7 (sine at a 20 ps largest step, shared machine). Under the trapezoidal
-  rule with chgtol 1e-13 it took 155 in that of 445a652, against 120, and CI 40.6 minutes on 8 cores
-  against 30, and pinned to two cores CI took 81.7 minutes (100 before that change) against 70. The sine runs (25 to 30 minutes each) set
+  rule with chgtol 1e-13 it took 155 in that of 445a652 beside other runs and 118 in that of ea2af77
+  alone on the machine, against 120, with CI 27.9 minutes against 30. Pinned to two cores CI took
+  81.7 minutes (100 before that change) against 70. The sine runs (25 to 30 minutes each) set
   the wall time, and every model sample now makes its own block runs (runs/model_block_runs.md).
   Earlier attempts are in runs/simulation_cost.md. In signoff/pending.

@@ -684,3 +684,22 @@ the faults step read 2 of 3, because the build of layout_vdd_one_strap stopped w
 and deletes that file while the other layout fault was being built beside it. The run was stopped
 during signoff/dac.toml. The Makefile now gives each layout build its own temporary folder
 (doc/failures.md); the next run is below.
+
+## CI of ea2af77: alone on the machine
+
+Commit ea2af77 (each layout build with its own temporary folder; circuits, benches and options as
+445a652), cloned into an empty folder and run as CI runs it, with an empty HOME, on 8 cores, with no
+other run on the machine:
+
+    git clone -q /work/main /tmp/g && cd /tmp/g && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run
+
+Exit code 0 in 27.9 minutes of wall time (7,888 s of user CPU for the whole CI), 148 tests passed.
+signoff/dac_array.toml: SIGNOFF PASS, 3 of 3 faults caught, 555.1 s user CPU, 174 s wall.
+signoff/dac.toml: SIGNOFF PASS, 16 of 16 spec items and both faults, 7,098.6 s user CPU (118.3
+minutes), 1,271 s wall. Every figure in spec/values.csv equals that of the CI run of 445a652.
+
+The same sign-off took 9,317 s in the run of 445a652 beside two single-thread simulations and 8,082 s
+pinned to two cores beside up to six, so the user CPU of one sign-off moves by about a quarter with
+the machine's load. Alone, it is within the 120 minutes and CI within the 30 minutes aimed at; the
+two-core run of 445a652 (81.7 minutes) is still over its 70. Verdict: CI green; both configurations
+signed off.
