@@ -402,8 +402,8 @@ and the views a customer needs, and are not covered here.
        (``runs/signoff_ci.md``), against the plan's 50 % and 50 mV. CI of 445a652, under the
        trapezoidal rule: cell 31 at ff_hot 60.1 % and 50.006 mV, and 50.83 mV at reltol 1e-4 and a
        5 ps step (``runs/convergence.md``), over the dip's aim (``signoff/pending``,
-       switch_dip_ff_hot). The staggered fingers read lower than equal ones
-       at every corner (``runs/glitch_fingers.md``).
+       switch_dip_ff_hot). No effect of the staggered fingers on the glitch is
+       shown (``runs/glitch_fingers.md``).
    * - d10
      - The pre-edge deviation is a doublet whose peak reads large while its net area is small.
      - minor

@@ -220,16 +220,12 @@ run of commit 47daef7, every corner by hand on the same circuits).
 | ss_hot | 0.0743 / 0.0844 | 0.0553 / 0.0653 | 0.639 / 0.631 | 0.1463 / 0.1546 |
 | ff_hot | 0.0491 / 0.0589 | 0.0427 / 0.0526 | 0.681 / 0.674 | 0.0783 / 0.0863 |
 
-The multi-finger array is the lower one at every corner, by 12 to 17 % in net area, 15 to 23 % in
-the reverse glitch and 5 to 11 % in energy, and the peaks are equal within 1.2 %. With the
-low-swing drive one switch of the cell keeps conducting through the transition, so the gates move
-about 0.3 V in 100 to 200 ps and the 23 to 57 mV step between the two fingers' thresholds spaces
-their turn-on and turn-off by 2 to 42 ps. We read this stagger as spreading the charge that each
-side injects into the outputs over a longer time, so the net area and the energy fall while the peak
-does not. That is a reading of the printed figures, not a separate run. With the full-swing drive before it, both switches were off at the crossing, the
-stagger could not act, and the two arrays read the same within the build-to-build spread of that
-time. An earlier record of the same circuits (commit b98ba80) read the equal-finger array within
-1.6 % of the multi-finger one; it was not repeated, and its cause was not found.
+In these runs the multi-finger array reads about 0.010 pV s lower in both directions at every
+corner (0.0098 to 0.0105 pV s). Two extractions of one layout moved the glitch by 0.011 pV s (0.147
+and 0.158 pV s on an earlier circuit, `runs/extraction_repeat.md`), and the CI of b98ba80 and three
+hand runs read the equal-finger array 0.2 to 1.6 % lower on the same circuits. A stagger of the
+fingers moves the injected charge in time and leaves the net area alone, so these runs show no
+effect of the finger lengths on the glitch.
 
 ## Curves
 

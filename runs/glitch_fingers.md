@@ -38,21 +38,18 @@ At every corner the multi-finger array has the lower net area (by 12 to 17 %), t
 glitch (by 15 to 23 %) and the lower energy (by 5 to 11 %). The peaks are equal within 1.2 %. The
 equal-finger run prints no per-finger currents, so its least current is not known.
 
-## Reading
+## Printed stagger
 
 The multi-finger glitch run prints when each finger of cell 31 reaches half of its current:
 stagger_on -6.5, -30.6, -19.0 and -1.6 ps and stagger_off 10.0, 42.3, 21.4 and 1.4 ps at tt,
 ss_cold, ss_hot and ff_hot. With the full-swing drive of commit de964be the two fingers reached half
-current 0.3 to 6 ps apart (runs/switch_sizing.md), and both switches of the cell were off at the
-crossing, so the threshold step could not act. The low-swing gates move about 0.3 V in 100 to 200 ps,
-so the 23 to 57 mV step between the fingers' thresholds now spaces them by tens of picoseconds, most
-at ss_cold. This is a reading of the printed figures, not a separate experiment. The single-cell
-bench gives the same order: 0.025 against 0.035 pV s at tt (runs/register_drive.md).
+current 0.3 to 6 ps apart (runs/switch_sizing.md). The single-cell bench reads 0.025 against
+0.035 pV s at tt (runs/register_drive.md), where the equal-finger half of that bench found no finger
+half-current times and was noted there as needing checking.
 
 The earlier comparisons (runs/signoff_ci.md, de964be: 0.145 against 0.154 pV s; 3addf4e: 0.147
-against 0.143) were within the 7 % spread of two builds of one commit at that time; since then the
-extraction is repeatable (runs/extraction_repeat.md), and the 12 to 17 % here is larger than that
-spread at every corner.
+against 0.143) were within the 7 % spread of two builds of one commit at that time
+(runs/extraction_repeat.md).
 
 ## With the 1 mA bleed (commit b98ba80)
 
@@ -76,13 +73,8 @@ same circuits after `make build`, the three at once beside the CI run of the nex
 With VSW held by the 1 mA bleed the equal-finger array is the lower one at every corner, by 0.2 to
 1.6 % in net area, 0.3 to 1.2 % in the reverse glitch and 3 to 5 % in peak; the energies are within
 1.7 % either way. Against the 100 uA bleed above, the equal-finger glitch fell by 13 to 19 % while
-the multi-finger glitch moved by less than 2 %. So the 12 to 17 % by which the multi-finger array
-was lower came with VSW's sag under the bench's pattern, not from the stagger of its fingers. Why
-the sag cost the equal fingers more was not run; the OFF level is set by a replica of the
-multi-finger switches (runs/swref.md), so the equal-finger array's OFF leak follows VSW differently.
-
-These equal-finger figures were not repeated on the same circuits (below), and the reading above does
-not stand.
+the multi-finger glitch moved by less than 2 %. These equal-finger figures were not repeated on the
+same circuits (below).
 
 ## Equal fingers again (commit 47daef7)
 
@@ -113,3 +105,11 @@ repeats (runs/signoff_ci.md, CI of 47daef7). Why the CI run of b98ba80 and the t
 the next CI read the equal-finger array within 1.6 % of the multi-finger one was not found; their run
 folders were lost when the machine restarted.
 
+## Conclusion
+
+In these runs the multi-finger array reads about 0.010 pV s lower in both directions at every corner
+(0.0097 to 0.0105 pV s, commits 2eae79b and 47daef7). Two extractions of one layout moved the
+glitch by 0.011 pV s (0.147 and 0.158 pV s on an earlier circuit, runs/extraction_repeat.md), and
+the CI of b98ba80 and three hand runs read the equal-finger array 0.2 to 1.6 % lower on the same
+circuits. A stagger of the fingers moves the injected charge in time and leaves the net area alone,
+so these runs show no effect of the finger lengths on the glitch.
