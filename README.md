@@ -103,7 +103,8 @@ and a column thermometer off by one fails the datapath row.
 Through the mid-code transitions one switch of each switching cell keeps conducting (at least 60.1 %
 of its current, common-node dips of 33 to 50 mV). The runs show no effect of the finger lengths on
 the glitch: the two arrays differ by at most 0.0105 pV s, no more than two extractions of one layout
-moved it, and the CI of b98ba80 read the equal-finger array lower (`runs/glitch_fingers.md`).
+moved it, and the CIs of b98ba80 and 90ccdb4 read the equal-finger array lower
+(`runs/glitch_fingers.md`).
 
 `signoff/pending` lists what is measured and not met, all aims of the plan: the output moves 34 to 58
 LSB before the switching edge, because the data lines' charge returns through the macro's ground

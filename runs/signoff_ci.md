@@ -703,3 +703,35 @@ pinned to two cores beside up to six, so the user CPU of one sign-off moves by a
 the machine's load. Alone, it is within the 120 minutes and CI within the 30 minutes aimed at; the
 two-core run of 445a652 (81.7 minutes) is still over its 70. Verdict: CI green; both configurations
 signed off.
+
+## CI of 90ccdb4: documents only
+
+Commit 90ccdb4 (README, datasheet, review row D3 and runs/glitch_fingers.md; circuits, benches and
+options as 445a652), cloned into an empty folder and run as CI runs it, with an empty HOME, on 8
+cores, with no other run of this project on the machine:
+
+    git clone -q /work/main /tmp/ci20 && cd /tmp/ci20 && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run
+
+Exit code 0 in 36.0 minutes of wall time (10,394 s of user CPU for the whole CI), 148 tests passed.
+signoff/dac_array.toml: SIGNOFF PASS, 3 of 3 faults caught, 650.8 s user CPU, 207 s wall.
+signoff/dac.toml: SIGNOFF PASS, 16 of 16 spec items and both faults, 9,516.6 s user CPU (158.6
+minutes), 1,733 s wall. Figures labelled by reading spec/values.csv and the glitch_eqf post.log in
+build/signoff of that clone.
+
+Against the CI of 445a652, every figure in spec/values.csv is equal to its printed digits except:
+
+| row | 445a652 | 90ccdb4 |
+|---|---|---|
+| glitch_equal_fingers, tt (pV s) | 0.0618 | 0.0512 |
+| sine, ff_hot (dBc) | 69.16 | 69.14 |
+| sfdr, ss_cold, samples 1 and 2 (dBc) | 68.97, 70.54 | 69.10, 70.51 |
+| sfdr, ss_hot, sample 1 (dBc) | 72.15 | 72.16 |
+
+glitch_eqf at tt read 0.0512 pV s (reverse 0.0411, peak 0.623 mV, energy 0.0729 pV s), below the
+multi-finger array's 0.0517 (reverse 0.0414, peak 0.642, energy 0.0757) in the same run. The
+fixed-folder extraction of dac_array_eqf in this clone wrote 22,451 capacitors (md5 969150b1)
+against the 22,390 (b42bc8c9) recorded for the CI of 47daef7, on the same circuits; the build
+extracts dac_array twice and compares, but not dac_array_eqf. Why this extraction differs from that
+of 47daef7 was not run. The user CPU of the sign-off is a third more than in the run of ea2af77
+alone (7,099 s); the machine's other load during this run was not read. Verdict: CI green; both
+configurations signed off.
