@@ -224,9 +224,9 @@ In these runs the multi-finger array reads about 0.010 pV s lower in both direct
 corner (0.0098 to 0.0105 pV s). Two extractions of one layout moved the glitch by 0.011 pV s (0.147
 and 0.158 pV s on an earlier circuit, `runs/extraction_repeat.md`), and the CI of b98ba80 and three
 hand runs read the equal-finger array 0.2 to 1.6 % lower on the same circuits, as did the CI of
-90ccdb4 at tt (0.0512 against 0.0517 pV s, `runs/glitch_fingers.md`). A stagger of the
-fingers moves the injected charge in time and leaves the net area alone, so these runs show no
-effect of the finger lengths on the glitch.
+90ccdb4 at tt (0.0512 against 0.0517 pV s, `runs/glitch_fingers.md`). A stagger of the fingers
+moves the injected charge in time and leaves the net area alone, so these runs show no effect of the
+finger lengths on the glitch.
 
 ## Curves
 

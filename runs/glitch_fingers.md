@@ -114,8 +114,8 @@ The circuits of 90ccdb4 are those of 47daef7. Its CI (runs/signoff_ci.md) read a
 | tt | multi-finger | 0.0517 | 0.0414 | 0.642 | 0.0757 |
 | tt | equal | 0.0512 | 0.0411 | 0.623 | 0.0729 |
 
-The equal-finger array reads 1.1 % lower in net area, against 16.7 % higher in the CI of 47daef7 on
-the same circuits. The fixed-folder extraction of dac_array_eqf in that clone was another file
+The equal-finger array reads 1.1 % below the multi-finger net area; in the CI of 47daef7 on the same
+circuits it read 19.5 % above it (0.0614 against 0.0514 pV s). The fixed-folder extraction of dac_array_eqf in that clone was another file
 (22,451 capacitors) than in the CI of 47daef7 (22,390).
 
 ## Conclusion
@@ -124,5 +124,6 @@ In these runs the multi-finger array reads about 0.010 pV s lower in both direct
 (0.0097 to 0.0105 pV s, commits 2eae79b and 47daef7). Two extractions of one layout moved the
 glitch by 0.011 pV s (0.147 and 0.158 pV s on an earlier circuit, runs/extraction_repeat.md), and
 the CI of b98ba80 and three hand runs read the equal-finger array 0.2 to 1.6 % lower on the same
-circuits, as did the CI of 90ccdb4 at tt (1.1 %). A stagger of the fingers moves the injected charge in time and leaves the net area alone,
-so these runs show no effect of the finger lengths on the glitch.
+circuits, as did the CI of 90ccdb4 at tt (1.1 %). A stagger of the fingers moves the injected charge
+in time and leaves the net area alone, so these runs show no effect of the finger lengths on the
+glitch.

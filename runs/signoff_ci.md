@@ -735,3 +735,18 @@ extracts dac_array twice and compares, but not dac_array_eqf. Why this extractio
 of 47daef7 was not run. The user CPU of the sign-off is a third more than in the run of ea2af77
 alone (7,099 s); the machine's other load during this run was not read. Verdict: CI green; both
 configurations signed off.
+
+## CI of ddebc8c: records only
+
+Commit ddebc8c (the record above, README, datasheet, runs/glitch_fingers.md and the
+extraction_repeat row of signoff/pending; circuits, benches and options as 90ccdb4), cloned into an
+empty folder and run the same way, with no other run of this project on the machine:
+
+    git clone -q /work/main /tmp/ci21 && cd /tmp/ci21 && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run
+
+Exit code 0 in 36.1 minutes of wall time, 148 tests passed. signoff/dac_array.toml: SIGNOFF PASS,
+662.5 s user CPU, 210 s wall. signoff/dac.toml: SIGNOFF PASS, 9,463.5 s user CPU (157.7 minutes),
+1,697 s wall. spec/values.csv equals that of 90ccdb4 (compared with diff), and the fixed-folder
+extraction of dac_array_eqf is the same file (md5 969150b1, 22,451 capacitors). Both runs are over
+the 30 minutes and 120 CPU minutes aimed at (signoff/pending, simulation_cost). Verdict: CI green;
+both configurations signed off.
