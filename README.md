@@ -113,7 +113,8 @@ driver miss their budgets, the common node of the switching cell dips 50.0 to 50
 the 50 mV aim, the power-up and supply-order runs with the switch OFF level were stopped at 3.0 us,
 signoff's own extraction does not repeat from run to run (`runs/extraction_repeat.md`), and the
 whole CI takes 81.7 minutes pinned to two cores against 70 (27.9 minutes on 8 cores with the machine
-to itself, with 118 CPU minutes for the sign-off, both within their aims).
+to itself and 118 CPU minutes for the sign-off in the CI of ea2af77, within their aims; 36.0 and 36.1
+minutes with 158 to 159 CPU minutes in those of 90ccdb4 and ddebc8c, over them).
 `doc/design_review.rst` keeps the review findings and what covers each, and `doc/failures.md` the
 design failures met.
 

@@ -266,7 +266,7 @@ plan, measured and not met, and they are listed in `signoff/pending`.
 | Register and clock driver power | about 1.0 and 0.9 mW at tt | 1.80 and 1.22 mW at tt | `runs/register_drive.md` |
 | Power-up of the whole macro | a recorded run at tt and ss_cold | tt: valid output 3.54 us after the supplies reach 90 %, on a record stopped at 5.0 us; ss_cold stopped at 4.5 us before the output came up; both before the switch OFF level; with it, tt stopped at 3.0 us with the bias chain on the same course | `runs/powerup.md` |
 | Supply order (VDDS before the clock) | a recorded run of each order | VDDS last at tt: within 0.5 LSB 0.107 us after VDDS reaches 90 %; VDDA last: stopped at 5.0 us before the output settled; both before the switch OFF level; with it, VDDS last stopped at 3.0 us with the output still rising with VSW | `runs/supply_order.md` |
-| CPU time of the whole sign-off | 120 minutes, CI within 30 minutes on 8 cores and 70 minutes on two | 118 minutes alone on 8 cores, 155 beside other runs; CI 27.9 minutes alone on 8 cores and 81.7 minutes on two | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
+| CPU time of the whole sign-off | 120 minutes, CI within 30 minutes on 8 cores and 70 minutes on two | 118 minutes alone on 8 cores (ea2af77), 155 beside other runs, 158 and 159 in the CIs of 90ccdb4 and ddebc8c; CI 27.9 minutes alone on 8 cores (36.0 and 36.1 in those two) and 81.7 minutes on two | `runs/signoff_ci.md`, `runs/simulation_cost.md` |
 
 The cell register and clock driver miss their plan budgets, yet the whole DAC meets the glitch,
 settling and SFDR rows with them at every corner. The stretch goals, a glitch of 0.5 pV s and a model
